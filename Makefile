@@ -1,0 +1,57 @@
+# ------------------------------------------------------------------------------
+# Makefile   build, simulate and sign off quotientclock
+# ------------------------------------------------------------------------------
+
+SHELL   := /bin/bash
+PYTHON  ?= python3
+SIGNOFF ?= signoff
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+XSCHEM_CELLS := qc_bias qc_ota qc_sc2to1 qc_rbranch qc_cbranch qc_integ qc_vco
+NETLISTS     := $(XSCHEM_CELLS:%=build/netlists/%.spice) build/netlists/qc_logic.spice
+
+export PYTHONPATH := $(CURDIR)$(if $(PYTHONPATH),:$(PYTHONPATH))
+
+.PHONY: build sim test pytest signoff pending clean
+
+# ------------------------------------------------------------------------------
+# Netlists
+# ------------------------------------------------------------------------------
+
+build: $(NETLISTS)
+
+build/netlists/%.spice: xschem/%.sch scripts/netlist_xschem.sh
+	bash scripts/netlist_xschem.sh $< $@
+
+build/netlists/qc_logic.spice: rtl/qc_logic.sv scripts/synth_logic.sh scripts/verilog_to_spice.py
+	bash scripts/synth_logic.sh
+
+# ------------------------------------------------------------------------------
+# Whole timer at the typical corner
+# ------------------------------------------------------------------------------
+
+sim: build
+	$(SIGNOFF) sim signoff/quotientclock.toml startup --corner tt
+	$(SIGNOFF) sim signoff/quotientclock.toml loop --corner tt
+
+# ------------------------------------------------------------------------------
+# Tests and sign-off
+# ------------------------------------------------------------------------------
+
+test: build pytest signoff pending
+
+pytest:
+	$(PYTHON) -m pytest -q tests
+
+signoff: build
+	@for config in $(CONFIGS); do \
+	    echo "== signoff run $$config"; \
+	    $(SIGNOFF) run $$config || exit 1; \
+	done
+
+pending:
+	@echo "== signoff/pending"
+	@cat signoff/pending
+
+clean:
+	rm -rf build

@@ -1,0 +1,130 @@
+..
+   ------------------------------------------------------------------------------
+   design_review.rst   review findings on the timer plan
+   ------------------------------------------------------------------------------
+
+=========================
+quotientclock design review
+=========================
+
+1 Findings on the first plan
+============================
+
+The plan was read by reviewers who saw only the requirements and the plan. Each finding
+below was shown with a failing case worked by hand or from the kit's model files. The fix is
+part of the architecture that the first build carries, and the last column names the run that
+covers it. Results of those runs are given in section 3.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 9 31 20
+
+   * - Item
+     - Failing case
+     - Severity
+     - Fix
+     - Run
+   * - R1
+     - At tt with the nominal code, C_SW was connected to B only after phi_R. The resistors
+       pushed about 36 nA into B while M2 could take back only I_b, so B rose about 18 mV
+       and each window delivered 0.65 of the charge assumed. The loop locked near 2.9 kHz.
+     - blocking
+     - C_SW hangs on B during phi_R (phi_C covers counts 0 and 1), so the net resistor
+       current charges C_SW directly. The residual dip of B is a ratio of C_B to C_SW,
+       carried by the trim code calculation.
+     - loop bench at tt with ftrim 0, nominal and 255, printing V(B) in phi_R and the
+       window charge against V_N C_SW; the planted fault late_csw_connect
+   * - R2
+     - M1 had to ramp from a keep-alive current to 86 nA inside the 15.5 us window, so A
+       collapsed toward B and the window charge was set by the OTA slew.
+     - blocking
+     - A 100 pF reservoir C_A supplies the pulse. M1 runs at the average R_hp current and
+       OTA1 regulates the period average of A, compensated at its output.
+     - stab_r at the average M1 current, and the mean of V(A) over phi_R against V_P
+   * - R3
+     - The poly CD corner widens res_high_po and narrows res_generic_po. With narrow R_gp,
+       G_gp/G_hp fell from 0.576 to about 0.52 at ss and the drift box reached 1.2%.
+     - blocking
+     - R_hp is 1.41 um or wider and R_gp 1.0 um or wider, and the tt TC code centres the
+       ss and ff slopes.
+     - rbranch_tc bench at tt, ss with high resistors and ff with low resistors
+   * - R4
+     - An OTA offset of about 1.3 mV sigma, fixed in mV against V_N = VDD/16, gives
+       about 2.6 %/V of line sensitivity per mV. Ten samples all pass with a probability
+       near 1e-4.
+     - blocking
+     - Both OTAs are chopped at the input and the mirror, toggled every two VCO periods.
+     - ota_offset bench over ten seeds, chop held in each state and chopped
+   * - R5
+     - The I_b sink at B has V_DS = V_N, so its current carries 1 - exp(-V_N/U_T), which
+       moves by 1.4% over temperature and 1.7% over supply.
+     - major
+     - The sink's reference device has its drain held at V_N, the source into V_C is
+       cascoded, and I_b is 0.3 nA.
+     - integ_dc bench from 0 to 70 C and 1.62 to 1.98 V
+   * - R6
+     - With B as a slow open-loop pole, each period's charge error reached C1 only 11% a
+       period, and settling took about 9.5 ms.
+     - major
+     - B is the dominant pole of its loop, with crossover near 1/(2 T_out) and below half
+       the OTA2 output pole.
+     - stab_c at every corner, and an ftrim step at lock timed to 1%
+   * - R7
+     - At ss_cold V_C climbed at I_b/C1, about 8 mV/ms, and start-up took about 14 ms.
+     - blocking
+     - An acquisition current of about 10 I_b charges V_C until M2 first conducts, V_C is
+       precharged from a replica of the VCO control device, and B is precharged in reset.
+     - startup bench at ss_cold and ff_hot with ftrim 0 and 255
+   * - R8
+     - Clocking twelve or more flip-flops at the VCO rate and an uncosted squarer put the
+       power at 140 to 170 nW.
+     - blocking
+     - Three flip-flops run on the VCO clock, the rest on clk_out, and the squarer has its
+       own budget line.
+     - power row with the supply current of each block beside it
+   * - R9
+     - About 104 whole-circuit runs of 3.5 ms each plus three of 14 ms exceeded the CI time.
+     - major
+     - Whole-circuit runs are short, the line bench runs only the two supply ends, and the
+       trim and drift benches compute the code from one run.
+     - one whole-circuit deck timed at tt, and the wall time of the sign-off run in CI
+
+2 Findings of the second reading
+================================
+
+A second reading of the plan and the specification raised three more cases. They are
+entered here as they held for the plan, with the state of each in this build.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 9 31 20
+
+   * - Item
+     - Failing case
+     - Severity
+     - Fix or state
+     - Run
+   * - S1
+     - A loop gain of 0.15 per period leaves 17% of the starting error after 16 periods,
+       so a short run from typed initial conditions reads drift, line sensitivity and ripple
+       shift low (a true 1.15% box reads 0.96%).
+     - major
+     - Every whole-timer frequency is accepted only if a straight line through the last
+       twelve output periods leaves less than 0.02% to settle at the slowest plan ratio
+       (0.85 a period). Otherwise the bench fails.
+     - measurement tests of remaining_error, and every loop, line, ripple, trim and drift run
+   * - S2
+     - OTA2's gain is held near 50 by the B-loop crossover, so a systematic input error of
+       about 2 mV, which falls as 1/T with the gain, drifts the frequency by about 2% over
+       0 to 70 C.
+     - major
+     - See section 3.
+     - drift bench; OTA DC gain from ota_dc
+   * - S3
+     - The drawn blocks have no configuration of kind analog, so a DRC error or an LVS
+       mismatch in them would not fail CI.
+     - major
+     - A configuration of kind analog for each drawn block, with zero DRC errors, an LVS
+       match and the extracted netlist simulated, comes with the layout. Until then it is
+       listed as pending.
+     - not built yet

@@ -1,0 +1,151 @@
+# ------------------------------------------------------------------------------
+# post.py   figures of the deck benches from their tables
+# ------------------------------------------------------------------------------
+"""Run after a deck, in the project's root: ``python3 -m quotientclock.post BENCH``.
+
+Reads the tables that the deck wrote in $SIGNOFF_DIR (or the folder given with --dir) and
+prints each figure as ``name = value``.  Any table or measurement that cannot be read ends the
+run with exit status 1, so that no figure is printed from it.
+"""
+
+from __future__ import annotations
+
+import argparse
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from . import measure
+from .measure import MeasurementError
+from .waveform import WaveformError, column, read_table, scale
+
+OUTPUT_PERIODS  = 8       # output periods in each frequency measurement
+SETTLE_PERIODS  = 12      # output periods judged for settling
+SETTLED_ERROR   = 2e-4    # remaining relative error accepted as settled
+START_TOLERANCE = 0.01    # start-up: within 1% of the final frequency
+BLOCKS = ("bias", "ref", "ota", "rbranch", "cbranch", "integ", "vco", "logic")
+
+
+def emit(name: str, value: float) -> None:
+    print(f"{name} = {value:.6g}")
+
+
+# ------------------------------------------------------------------------------
+# Locked clock
+# ------------------------------------------------------------------------------
+
+def clock_edges(table: dict) -> tuple[np.ndarray, np.ndarray, float]:
+    time = scale(table, "time")
+    clock = column(table, "v(clk_out)")
+    supply = float(np.median(column(table, "v(vdd)")))
+    return time, measure.crossings(time, clock, 0.5 * supply, "rise"), supply
+
+
+def locked_frequency(table: dict) -> tuple[float, np.ndarray, float]:
+    """Frequency over the last whole output periods, refused if the loop is still moving."""
+    time, edges, supply = clock_edges(table)
+    frequency = measure.frequency(edges, OUTPUT_PERIODS)
+    if len(edges) < SETTLE_PERIODS + 1:
+        raise MeasurementError(f"{len(edges) - 1} output periods, {SETTLE_PERIODS} needed to judge settling")
+    remaining = measure.remaining_error(measure.period_frequencies(edges[-(SETTLE_PERIODS + 1):]))
+    if remaining > SETTLED_ERROR:
+        raise MeasurementError(f"not settled: {remaining:.3%} of the frequency still to come")
+    return frequency, edges, remaining
+
+
+def loop(folder: Path) -> None:
+    table = read_table(folder / "loop.dat")
+    time = scale(table, "time")
+    frequency, edges, remaining = locked_frequency(table)
+    start, stop = edges[-(OUTPUT_PERIODS + 1)], edges[-1]
+    supply = column(table, "v(vdd)")
+
+    emit("freq_hz", frequency)
+    emit("remaining_pct", 100 * remaining)
+    emit("swing_pct", measure.swing_pct(time, column(table, "v(clk_out)"), float(np.median(supply)), start, stop))
+
+    total = 0.0
+    for block in BLOCKS:
+        current = measure.mean_value(time, column(table, f"i(v_{block})"), start, stop)
+        emit(f"i_{block}_na", 1e9 * current)
+        total += measure.mean_value(time, supply * column(table, f"i(v_{block})"), start, stop)
+    if total <= 0:
+        raise MeasurementError("total supply power is not positive")
+    emit("power_nw", 1e9 * total)
+
+
+def line(folder: Path) -> None:
+    supplies, frequencies = [], []
+    for name in ("line_low", "line_high"):
+        table = read_table(folder / f"{name}.dat")
+        frequency, _, _ = locked_frequency(table)
+        supplies.append(float(np.median(column(table, "v(vdd)"))))
+        frequencies.append(frequency)
+        emit(f"freq_{name.split('_')[1]}_hz", frequency)
+    emit("sens_pct_per_v", measure.line_sensitivity(supplies, frequencies))
+
+
+def ripple(folder: Path) -> None:
+    clean, _, _ = locked_frequency(read_table(folder / "ripple_off.dat"))
+    rippled, _, _ = locked_frequency(read_table(folder / "ripple_on.dat"))
+    emit("freq_clean_hz", clean)
+    emit("freq_ripple_hz", rippled)
+    emit("shift_pct", measure.shift_pct(rippled, clean))
+
+
+def startup(folder: Path) -> None:
+    table = read_table(folder / "startup.dat")
+    time, edges, supply = clock_edges(table)
+    settle, final = measure.settle_time(edges, START_TOLERANCE, OUTPUT_PERIODS, OUTPUT_PERIODS)
+    lock_edges = measure.crossings(time, column(table, "v(lock)"), 0.5 * supply, "rise")
+    if len(lock_edges) == 0:
+        raise MeasurementError("lock never rose")
+    emit("freq_hz", final)
+    emit("settle_ms", 1e3 * settle)
+    emit("lock_ms", 1e3 * lock_edges[0])
+    emit("lock_margin_ms", 1e3 * (lock_edges[0] - settle))
+
+
+# ------------------------------------------------------------------------------
+# Block benches
+# ------------------------------------------------------------------------------
+
+def bias(folder: Path) -> None:
+    table = read_table(folder / "bias.dat")
+    time = scale(table, "time")
+    current = column(table, "i(vib)")
+    emit("start_us", 1e6 * measure.start_time(time, current, 0.1))
+    emit("current_na", 1e9 * measure.mean_value(time, current, 0.9 * time[-1], time[-1]))
+
+
+def stability(folder: Path) -> None:
+    table = read_table(folder / "loopgain.dat")
+    margin, crossover = measure.phase_margin(scale(table, "frequency"), column(table, "real(lg)"),
+                                             column(table, "imag(lg)"))
+    emit("pm_deg", margin)
+    emit("crossover_hz", crossover)
+
+
+BENCHES = {
+    "loop": loop, "line": line, "ripple": ripple, "startup": startup,
+    "bias": bias, "stab_r": stability, "stab_c": stability,
+}
+
+
+def main(argv: list[str] | None = None) -> int:
+    parser = argparse.ArgumentParser(prog="quotientclock.post")
+    parser.add_argument("bench", choices=sorted(BENCHES))
+    parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR", "."))
+    arguments = parser.parse_args(argv)
+    try:
+        BENCHES[arguments.bench](Path(arguments.dir))
+    except (WaveformError, MeasurementError) as error:
+        print(f"{arguments.bench}: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

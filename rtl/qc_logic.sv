@@ -1,0 +1,105 @@
+// ------------------------------------------------------------------------------
+// qc_logic.sv   divider, phase decode, reset and lock
+// ------------------------------------------------------------------------------
+
+module qc_logic (
+    input  logic clk,
+    input  logic en,
+    input  logic bias_ok,
+    output logic phi_r,
+    output logic phi_c,
+    output logic phi_z,
+    output logic phi_s,
+    output logic chop,
+    output logic phi1,
+    output logic phi2,
+    output logic rst,
+    output logic clk_out,
+    output logic lock
+);
+
+    localparam int LOCK_PERIODS = 72;
+
+    // Gray-code divide by 8, the only flip-flops on the VCO clock
+    logic [2:0] gray;
+
+    always_ff @(posedge clk or negedge en) begin
+        if (!en) begin
+            gray <= 3'b000;
+        end else begin
+            case (gray)
+                3'b000:  gray <= 3'b001;
+                3'b001:  gray <= 3'b011;
+                3'b011:  gray <= 3'b010;
+                3'b010:  gray <= 3'b110;
+                3'b110:  gray <= 3'b111;
+                3'b111:  gray <= 3'b101;
+                3'b101:  gray <= 3'b100;
+                default: gray <= 3'b000;
+            endcase
+        end
+    end
+
+    // Phase decode
+    // Every output edge follows a single counter bit, so a one-gate decode
+    // cannot glitch. phi_z and phi_s edges both follow gray[0].
+    logic count_0, count_01, count_3to6, count_7;
+
+    assign count_0    = ~(gray[2] | gray[1] | gray[0]);
+    assign count_01   = ~(gray[2] | gray[1]);
+    assign count_3to6 = gray[0] ? gray[2] : gray[1];
+    assign count_7    = gray[2] & ~gray[1] & ~gray[0];
+
+    assign chop    = gray[2] ^ gray[1];
+    assign phi1    = gray[0] & ~chop;
+    assign phi2    = ~gray[0] & chop;
+
+    // clk_out leaves the macro into 50 fF, so the netlist gets a buffer of its own
+    logic out_clock;
+
+    assign out_clock = gray[2];
+
+`ifdef SYNTHESIS
+    sky130_fd_sc_hd__buf_2 clk_out_buffer (.A(out_clock), .X(clk_out));
+`else
+    assign clk_out = out_clock;
+`endif
+
+    // Reset forces the branch switches open and C_SW and vc to their
+    // precharge. Release comes just after a clk_out edge (count 4), where
+    // only phi_s changes.
+    assign phi_r = count_0 & ~rst;
+    assign phi_c = count_01 & ~rst;
+    assign phi_z = count_3to6 | rst;
+    assign phi_s = count_7 | rst;
+
+    // Reset synchroniser on clk_out
+    logic       run;
+    logic [1:0] release_sync;
+
+    assign run = en & bias_ok;
+
+    always_ff @(posedge out_clock or negedge run) begin
+        if (!run) begin
+            release_sync <= 2'b00;
+        end else begin
+            release_sync <= {release_sync[0], 1'b1};
+        end
+    end
+
+    assign rst = ~release_sync[1];
+
+    // Lock counter on clk_out
+    logic [6:0] periods;
+
+    always_ff @(posedge out_clock or posedge rst) begin
+        if (rst) begin
+            periods <= '0;
+            lock    <= 1'b0;
+        end else if (!lock) begin
+            periods <= periods + 7'd1;
+            lock    <= (periods == 7'(LOCK_PERIODS - 1));
+        end
+    end
+
+endmodule

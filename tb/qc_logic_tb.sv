@@ -1,0 +1,198 @@
+// ------------------------------------------------------------------------------
+// qc_logic_tb.sv   self-checking testbench of qc_logic
+// ------------------------------------------------------------------------------
+
+`timescale 1ns / 1ps
+
+module qc_logic_tb;
+
+    localparam real CLK_PERIOD   = 15625.0;  // 64 kHz VCO
+    localparam int  LOCK_PERIODS = 72;
+
+    logic clk = 1'b0;
+    logic en;
+    logic bias_ok;
+    logic phi_r, phi_c, phi_z, phi_s, chop, phi1, phi2, rst, clk_out, lock;
+
+    qc_logic dut (
+        .clk(clk), .en(en), .bias_ok(bias_ok),
+        .phi_r(phi_r), .phi_c(phi_c), .phi_z(phi_z), .phi_s(phi_s), .chop(chop),
+        .phi1(phi1), .phi2(phi2), .rst(rst), .clk_out(clk_out), .lock(lock)
+    );
+
+    always #(CLK_PERIOD / 2) clk = ~clk;
+
+    // ------------------------------------------------------------------------
+    // reference model
+    // ------------------------------------------------------------------------
+    int  count = 0;           // binary count of VCO periods, 0..7
+    int  release_edges = 0;   // clk_out rising edges seen while en and bias_ok are high
+    int  locked_edges = 0;    // clk_out rising edges since the reset release
+    bit  expect_rst = 1'b1;
+    bit  expect_lock = 1'b0;
+
+    always @(posedge clk or negedge en) begin
+        if (!en) begin
+            count <= 0;
+        end else begin
+            count <= (count + 1) % 8;
+        end
+    end
+
+    // clk_out rises where the count goes from 3 to 4
+    always @(posedge clk) begin
+        if (en && count == 3) begin
+            if (en && bias_ok) begin
+                release_edges = release_edges + 1;
+            end
+            if (!expect_rst) begin
+                locked_edges = locked_edges + 1;
+                if (locked_edges == LOCK_PERIODS) begin
+                    expect_lock = 1'b1;
+                end
+            end
+            if (release_edges == 2) begin
+                expect_rst = 1'b0;
+            end
+        end
+    end
+
+    always @(negedge en or negedge bias_ok) begin
+        release_edges = 0;
+        locked_edges = 0;
+        expect_rst = 1'b1;
+        expect_lock = 1'b0;
+    end
+
+    // ------------------------------------------------------------------------
+    // checks
+    // ------------------------------------------------------------------------
+    int checks = 0;
+    int failures = 0;
+
+    task automatic check(input string name, input logic actual, input bit expected);
+        checks = checks + 1;
+        if (actual !== expected) begin
+            failures = failures + 1;
+            if (failures <= 20) begin
+                $display("FAIL %t: %s is %b, expected %b (count %0d)", $time, name, actual, expected,
+                         count);
+            end
+        end
+    endtask
+
+    task automatic check_all();
+        bit in_reset;
+        in_reset = expect_rst;
+        check("phi_r",   phi_r,   !in_reset && count == 0);
+        check("phi_c",   phi_c,   !in_reset && (count == 0 || count == 1));
+        check("phi_z",   phi_z,   in_reset || (count >= 3 && count <= 6));
+        check("phi_s",   phi_s,   in_reset || count == 7);
+        check("chop",    chop,    count == 2 || count == 3 || count == 6 || count == 7);
+        check("phi1",    phi1,    count == 1 || count == 5);
+        check("phi2",    phi2,    count == 3 || count == 7);
+        check("clk_out", clk_out, count >= 4);
+        check("rst",     rst,     in_reset);
+        check("lock",    lock,    expect_lock);
+    endtask
+
+    // outputs are compared in the middle of every VCO period
+    always @(negedge clk) begin
+        check_all();
+    end
+
+    // no output may ever be unknown once en has been low
+    bit watch_unknown = 1'b0;
+
+    always @(phi_r, phi_c, phi_z, phi_s, chop, phi1, phi2, rst, clk_out, lock) begin
+        if (watch_unknown && (^{phi_r, phi_c, phi_z, phi_s, chop, phi1, phi2, rst, clk_out, lock}) === 1'bx) begin
+            failures = failures + 1;
+            if (failures <= 20) begin
+                $display("FAIL %t: unknown output %b", $time, {phi_r, phi_c, phi_z, phi_s, chop, phi1, phi2, rst, clk_out, lock});
+            end
+        end
+    end
+
+    // reset must assert at once, without a clock edge
+    task automatic check_async_reset();
+        #1;
+        check("rst at once", rst, 1'b1);
+        check("lock at once", lock, 1'b0);
+        check("phi_r in reset", phi_r, 1'b0);
+        check("phi_c in reset", phi_c, 1'b0);
+        check("phi_z in reset", phi_z, 1'b1);
+        check("phi_s in reset", phi_s, 1'b1);
+    endtask
+
+    // ------------------------------------------------------------------------
+    // sequence
+    // ------------------------------------------------------------------------
+    task automatic wait_out_periods(input int periods);
+        repeat (8 * periods) @(posedge clk);
+    endtask
+
+    int release_time;
+    int lock_time;
+
+    initial begin
+        $timeformat(-9, 0, " ns", 12);
+
+        // power-up: inputs unknown, then low, which is the edge that the
+        // asynchronous resets see
+        #10;
+        en = 1'b0;
+        bias_ok = 1'b0;
+
+        // disabled, with the clock still running
+        #(3.3 * CLK_PERIOD);
+        watch_unknown = 1'b1;
+        check_all();
+        check("counter held", clk_out, 1'b0);
+
+        // enabled, bias not yet good: phases run in reset
+        #(2.7 * CLK_PERIOD) en = 1'b1;
+        wait_out_periods(5);
+
+        // bias good at an odd time: release after two clk_out edges
+        #(0.37 * CLK_PERIOD) bias_ok = 1'b1;
+        @(negedge rst);
+        release_time = $time;
+        @(posedge lock);
+        lock_time = $time;
+        check("lock delay", (lock_time - release_time) > (LOCK_PERIODS - 1) * 8 * CLK_PERIOD, 1'b1);
+        check("lock delay", (lock_time - release_time) < (LOCK_PERIODS + 1) * 8 * CLK_PERIOD, 1'b1);
+        wait_out_periods(20);
+
+        // bias drops mid-period
+        #(0.61 * CLK_PERIOD) bias_ok = 1'b0;
+        check_async_reset();
+        wait_out_periods(3);
+        #(0.2 * CLK_PERIOD) bias_ok = 1'b1;
+        wait_out_periods(80);
+
+        // en drops: counter and reset clear at once
+        #(0.43 * CLK_PERIOD) en = 1'b0;
+        check_async_reset();
+        check("counter cleared", clk_out, 1'b0);
+        check("phi1 cleared", phi1, 1'b0);
+        wait_out_periods(2);
+
+        // en returns with the bias already good
+        #(0.19 * CLK_PERIOD) en = 1'b1;
+        wait_out_periods(90);
+
+        // short bias dropout, shorter than a VCO period
+        #(0.3 * CLK_PERIOD) bias_ok = 1'b0;
+        check_async_reset();
+        #(0.1 * CLK_PERIOD) bias_ok = 1'b1;
+        wait_out_periods(76);
+
+        $display("qc_logic_tb: %0d checks, %0d failures", checks, failures);
+        if (checks < 100 || failures != 0) begin
+            $fatal(1, "qc_logic_tb: FAILED");
+        end
+        $display("qc_logic_tb: PASSED");
+        $finish;
+    end
+
+endmodule

@@ -1,0 +1,12 @@
+/* unknown_cell.v   a cell that the library does not have */
+
+module unknown_cell(a, y);
+  input a;
+  wire a;
+  output y;
+  wire y;
+  sky130_fd_sc_hd__inv_17 _0_ (
+    .A(a),
+    .Y(y)
+  );
+endmodule
