@@ -6,7 +6,7 @@
 .param vdd=1.8
 .csparam supply={vdd}
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
-.include /work/main/build/netlists/qc_bias.spice
+.include ../build/netlists/qc_bias.spice
 .temp 27
 
 * ------------------------------------------------------------------------------

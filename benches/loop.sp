@@ -6,7 +6,7 @@ quotientclock loop bench
 .param vdd=1.8
 .param vsup={vdd}
 .param ftrim=97
-.param tctrim=8
+.param tctrim=10
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 .include ../build/netlists/qc_bias.spice
@@ -56,7 +56,7 @@ Xdut   en f0 f1 f2 f3 f4 f5 f6 f7 tc0 tc1 tc2 tc3 clk_out lock
 .control
 set num_threads=1
 save v(clk_out) v(vdd) i(v_bias) i(v_ref) i(v_ota) i(v_rbranch) i(v_cbranch) i(v_integ) i(v_vco) i(v_logic)
-tran 0.2u 4m
+tran 0.5u 4m
 set wr_singlescale
 set wr_vecnames
 wrdata loop.dat v(clk_out) v(vdd) i(v_bias) i(v_ref) i(v_ota) i(v_rbranch) i(v_cbranch) i(v_integ) i(v_vco) i(v_logic)

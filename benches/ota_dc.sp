@@ -5,7 +5,7 @@
 
 .param vdd=1.8 vcm=0.175
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
-.include /work/main/build/netlists/qc_ota.spice
+.include ../build/netlists/qc_ota.spice
 .temp 27
 
 * ------------------------------------------------------------------------------

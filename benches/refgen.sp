@@ -6,9 +6,9 @@
 .param vdd=1.8 tvco=15.625u edge=5n
 .csparam supply={vdd}
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
-.include /work/main/build/netlists/qc_sc2to1.spice
-.include /work/main/build/netlists/qc_ota.spice
-.include /work/main/spice/qc_refgen.spice
+.include ../build/netlists/qc_sc2to1.spice
+.include ../build/netlists/qc_ota.spice
+.include ../spice/qc_refgen.spice
 .temp 27
 
 * ------------------------------------------------------------------------------

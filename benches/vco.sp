@@ -7,7 +7,7 @@ qc_vco frequency, current and floor against vcs
 .param vcs_set=0
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
-.include /work/main/build/netlists/qc_vco.spice
+.include ../build/netlists/qc_vco.spice
 
 * ------------------------------------------------------------------------------
 * supplies and stimulus

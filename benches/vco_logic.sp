@@ -7,8 +7,8 @@ qc_vco driving the qc_logic transistor netlist
 .param vcs_set=0.42
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
-.include /work/main/build/netlists/qc_vco.spice
-.include /work/main/build/netlists/qc_logic.spice
+.include ../build/netlists/qc_vco.spice
+.include ../build/netlists/qc_logic.spice
 
 * ------------------------------------------------------------------------------
 * supplies and stimulus
@@ -47,10 +47,12 @@ Crst     rst       0      10f
 Clock    lock      0      50f
 Cvpre    vpre      0      20f
 
-.option trtol=1
+* The logic's flip-flops latch wrong states when a VCO edge falls inside a
+* long time step at the default reltol, so it is tightened here.
+.option trtol=1 reltol=1e-5
 .control
 set num_threads=1
-save v(clk) v(clk_out) v(phi_r) v(phi_c) v(phi_z) v(phi_s) v(chop) v(phi1) v(phi2) v(rst) v(lock) i(Vlogic) i(Vvco)
+save v(vdd_logic) v(clk) v(clk_out) v(phi_r) v(phi_c) v(phi_z) v(phi_s) v(chop) v(phi1) v(phi2) v(rst) v(lock) i(Vlogic) i(Vvco)
 tran 20n 1m
 
 * ------------------------------------------------------------------------------
@@ -66,14 +68,15 @@ meas tran t_fall when v(clk_out)=0.9 fall=1 td=$&t_first
 let clk_out_duty = (t_fall - t_first)*clk_out_freq*100
 meas tran clk_out_low min v(clk_out) from=$&t_first to=$&t_last
 meas tran clk_out_high max v(clk_out) from=$&t_first to=$&t_last
-let clk_out_swing = (clk_out_high - clk_out_low)/{vdd}*100
+meas tran vdd_value find v(vdd_logic) at=1u
+let clk_out_swing = (clk_out_high - clk_out_low)/vdd_value*100
 
 * VCO periods per output period
 let t_vco_first = -1
 meas tran t_vco_first when v(clk)=0.9 rise=1 td=$&t_first
 let t_vco_ninth = -1
 meas tran t_vco_ninth when v(clk)=0.9 rise=9 td=$&t_first
-let vco_periods_ratio = (t_vco_ninth - t_vco_first)*clk_out_freq
+let vco_periods_ratio = 8/((t_vco_ninth - t_vco_first)*clk_out_freq)
 
 * ------------------------------------------------------------------------------
 * phases inside one output period, in VCO periods from the clk_out rise
@@ -127,8 +130,8 @@ meas tran rst_start find v(rst) at=1u
 meas tran lock_end find v(lock) at=1m
 meas tran idd_logic avg i(Vlogic) from=$&t_first to=$&t_last
 meas tran idd_vco avg i(Vvco) from=$&t_first to=$&t_last
-let logic_nw = -idd_logic*{vdd}*1e9
-let vco_nw = -idd_vco*{vdd}*1e9
+let logic_nw = -idd_logic*vdd_value*1e9
+let vco_nw = -idd_vco*vdd_value*1e9
 
 echo "FIGURE clk_out_freq_hz       $&clk_out_freq"
 echo "FIGURE clk_out_duty_pct      $&clk_out_duty"

@@ -197,3 +197,31 @@ def phase_margin(frequency_hz, real, imag) -> tuple[float, float]:
     crossover = float(np.exp(x0 + share * (x1 - x0)))
     phase_at = phase[k - 1] + share * (phase[k] - phase[k - 1])
     return 180.0 + float(phase_at), crossover
+
+
+# ------------------------------------------------------------------------------
+# Noise
+# ------------------------------------------------------------------------------
+
+def integrated_noise(frequency_hz, density, low_hz: float) -> float:
+    """rms value of a noise density (per root hertz) from low_hz to the end of the sweep."""
+    frequency_hz = np.asarray(frequency_hz, dtype=float)
+    density = np.asarray(density, dtype=float)
+    if len(frequency_hz) < 2 or np.any(np.diff(frequency_hz) <= 0):
+        raise MeasurementError("the noise sweep needs rising frequencies")
+    if np.any(density < 0):
+        raise MeasurementError("a noise density is negative")
+    if not frequency_hz[0] <= low_hz < frequency_hz[-1]:
+        raise MeasurementError(f"{low_hz:g} Hz lies outside the noise sweep")
+    selected = frequency_hz >= low_hz
+    f, power = frequency_hz[selected], density[selected] ** 2
+    return float(np.sqrt(np.sum(0.5 * (power[1:] + power[:-1]) * np.diff(f))))
+
+
+def relative_gain(frequency_low: float, frequency_high: float, step_v: float) -> float:
+    """d ln f / dV of an oscillator from two frequencies a control step apart."""
+    if frequency_low <= 0 or frequency_high <= 0:
+        raise MeasurementError("frequencies must be positive")
+    if step_v <= 0:
+        raise MeasurementError("the control step must be positive")
+    return float(np.log(frequency_high / frequency_low) / step_v)

@@ -128,9 +128,29 @@ def stability(folder: Path) -> None:
     emit("crossover_hz", crossover)
 
 
+JITTER_STEP_V    = 0.01   # control step between the two VCO runs
+JITTER_LOW_HZ    = 190.0  # FLL bandwidth at a loop gain of 0.15 a period
+VCO_PERIODS      = 16
+
+
+def jitter(folder: Path) -> None:
+    frequencies = []
+    for name in ("jitter_low", "jitter_high"):
+        table = read_table(folder / f"{name}.dat")
+        time = scale(table, "time")
+        edges = measure.crossings(time, column(table, "v(clk)"), 0.5 * float(column(table, "v(clk)").max()))
+        frequencies.append(measure.frequency(edges, VCO_PERIODS))
+    gain = measure.relative_gain(frequencies[0], frequencies[1], JITTER_STEP_V)
+    noise = read_table(folder / "jitter_noise.dat")
+    sigma = measure.integrated_noise(scale(noise, "frequency"), column(noise, "onoise_spectrum"), JITTER_LOW_HZ)
+    emit("vco_gain_per_v", gain)
+    emit("control_noise_uv", 1e6 * sigma)
+    emit("period_rms_pct", 100 * gain * sigma)
+
+
 BENCHES = {
     "loop": loop, "line": line, "ripple": ripple, "startup": startup,
-    "bias": bias, "stab_r": stability, "stab_c": stability,
+    "bias": bias, "stab_r": stability, "stab_c": stability, "jitter": jitter,
 }
 
 

@@ -27,7 +27,7 @@ ROOT = Path(__file__).resolve().parent.parent
 LEVELS = ("spice/qc_refgen.spice", "spice/qc_core.spice", "spice/qc_top.spice")
 TARGET_HZ = 8000.0
 DRIFT_TEMPERATURES = (0.0, 17.5, 35.0, 52.5, 70.0)
-TRAN_STEP = "0.2u"
+TRAN_STEP = "0.5u"
 TRAN_STOP = "4m"
 
 

@@ -26,7 +26,7 @@ DIVIDE_M = 8
 
 # nominal codes of the typical corner
 NOMINAL_CODE     = 97
-NOMINAL_TC_CODE  = 8
+NOMINAL_TC_CODE  = 10
 NOMINAL_TC_RATIO = 0.576
 
 

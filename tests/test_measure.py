@@ -169,3 +169,37 @@ def test_phase_margin_refuses_positive_feedback_and_no_crossover():
         measure.phase_margin(frequency, np.full(51, 10.0), np.zeros(51))
     with pytest.raises(MeasurementError):
         measure.phase_margin(frequency, np.full(51, 0.5), np.zeros(51))
+
+
+# ------------------------------------------------------------------------------
+# Noise
+# ------------------------------------------------------------------------------
+
+def test_integrated_white_noise():
+    frequency = np.linspace(1.0, 1e6 + 1.0, 100001)
+    density = np.full_like(frequency, 1e-8)
+    assert measure.integrated_noise(frequency, density, 1.0) == pytest.approx(1e-8 * math.sqrt(1e6), rel=1e-6)
+    assert measure.integrated_noise(frequency, density, 250001.0) == pytest.approx(1e-8 * math.sqrt(0.75e6),
+                                                                                rel=1e-4)
+
+
+def test_integrated_noise_of_a_first_order_filter():
+    frequency = np.logspace(0, 9, 90001)
+    corner, white = 1e4, 1e-8
+    density = white / np.sqrt(1 + (frequency / corner) ** 2)
+    expected = white * math.sqrt(corner * (math.atan(1e9 / corner) - math.atan(1.0 / corner)))
+    assert measure.integrated_noise(frequency, density, 1.0) == pytest.approx(expected, rel=1e-3)
+
+
+def test_integrated_noise_refuses_bad_sweeps():
+    with pytest.raises(MeasurementError):
+        measure.integrated_noise([1.0, 10.0], [1e-8, -1e-8], 1.0)
+    with pytest.raises(MeasurementError):
+        measure.integrated_noise([1.0, 10.0], [1e-8, 1e-8], 20.0)
+
+
+def test_relative_gain_sign_and_size():
+    assert measure.relative_gain(48e3, 48e3 * math.exp(0.28), 0.01) == pytest.approx(28.0)
+    assert measure.relative_gain(48e3 * math.exp(0.28), 48e3, 0.01) == pytest.approx(-28.0)
+    with pytest.raises(MeasurementError):
+        measure.relative_gain(48e3, 50e3, 0.0)

@@ -94,7 +94,7 @@ C {devices/lab_pin.sym} -420 -1150 0 0 {name=l_14 sig_type=std_logic lab=nfloor}
 C {devices/lab_pin.sym} -380 -1150 2 0 {name=l_15 sig_type=std_logic lab=VSS}
 T {unit of the stage floor devices} -320 -1175 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} -800 -1000 0 0 {name=MNFH
-L=0.15
+L=1
 W=0.42
 nf=1
 mult=1
@@ -111,7 +111,7 @@ C {devices/lab_pin.sym} -780 -1030 2 0 {name=l_16 sig_type=std_logic lab=nfloor}
 C {devices/lab_pin.sym} -780 -970 2 0 {name=l_17 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} -820 -1000 0 0 {name=l_18 sig_type=std_logic lab=en_b}
 C {devices/lab_pin.sym} -780 -1000 2 0 {name=l_19 sig_type=std_logic lab=VSS}
-T {floor off while disabled} -720 -1025 0 0 0.2 0.2 {}
+T {floor off while disabled, long L for low leakage} -720 -1025 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} -400 -1000 0 0 {name=MPPR
 L=2
 W=0.5
@@ -208,7 +208,7 @@ C {devices/lab_pin.sym} -420 -700 0 0 {name=l_38 sig_type=std_logic lab=vpre}
 C {devices/lab_pin.sym} -380 -700 2 0 {name=l_39 sig_type=std_logic lab=VSS}
 T {replica unit} -320 -725 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} -800 -550 0 0 {name=MNPH
-L=0.15
+L=1
 W=0.42
 nf=1
 mult=1
@@ -225,7 +225,7 @@ C {devices/lab_pin.sym} -780 -580 2 0 {name=l_40 sig_type=std_logic lab=vpre}
 C {devices/lab_pin.sym} -780 -520 2 0 {name=l_41 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} -820 -550 0 0 {name=l_42 sig_type=std_logic lab=en_b}
 C {devices/lab_pin.sym} -780 -550 2 0 {name=l_43 sig_type=std_logic lab=VSS}
-T {defined low while disabled} -720 -575 0 0 0.2 0.2 {}
+T {defined low while disabled, long L for low leakage} -720 -575 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} -400 -550 0 0 {name=MPEI
 L=0.15
 W=0.42
@@ -287,7 +287,7 @@ C {devices/lab_pin.sym} 80 -1300 0 0 {name=l_54 sig_type=std_logic lab=pbias}
 C {devices/lab_pin.sym} 120 -1300 2 0 {name=l_55 sig_type=std_logic lab=VDD}
 T {one unit, the stages use two} 180 -1325 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 500 -1300 0 0 {name=MPRH
-L=0.15
+L=1
 W=0.42
 nf=1
 mult=1
@@ -304,7 +304,7 @@ C {devices/lab_pin.sym} 520 -1270 2 0 {name=l_56 sig_type=std_logic lab=pbias}
 C {devices/lab_pin.sym} 520 -1330 2 0 {name=l_57 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 480 -1300 0 0 {name=l_58 sig_type=std_logic lab=en}
 C {devices/lab_pin.sym} 520 -1300 2 0 {name=l_59 sig_type=std_logic lab=VDD}
-T {starve devices off while disabled} 580 -1325 0 0 0.2 0.2 {}
+T {starve devices off while disabled, long L for low leakage} 580 -1325 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 100 -1150 0 0 {name=MNRS
 L=0.15
 W=0.42
@@ -532,7 +532,7 @@ C {devices/lab_pin.sym} -820 850 0 0 {name=l_106 sig_type=std_logic lab=nfloor}
 C {devices/lab_pin.sym} -780 850 2 0 {name=l_107 sig_type=std_logic lab=VSS}
 T {floor, runs the ring at vcs = 0} -720 825 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} -800 1000 0 0 {name=MPH1
-L=0.15
+L=1
 W=0.42
 nf=1
 mult=1
@@ -549,7 +549,7 @@ C {devices/lab_pin.sym} -780 1030 2 0 {name=l_108 sig_type=std_logic lab=o1}
 C {devices/lab_pin.sym} -780 970 2 0 {name=l_109 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} -820 1000 0 0 {name=l_110 sig_type=std_logic lab=en}
 C {devices/lab_pin.sym} -780 1000 2 0 {name=l_111 sig_type=std_logic lab=VDD}
-T {hold high while disabled} -720 975 0 0 0.2 0.2 {}
+T {hold high while disabled, long L for low leakage} -720 975 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} -350 100 0 0 {name=MPS2
 L=1
 W=0.5
@@ -646,7 +646,7 @@ C {devices/lab_pin.sym} -370 700 0 0 {name=l_130 sig_type=std_logic lab=nfloor}
 C {devices/lab_pin.sym} -330 700 2 0 {name=l_131 sig_type=std_logic lab=VSS}
 T {floor, runs the ring at vcs = 0} -270 675 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} -350 850 0 0 {name=MNH2
-L=0.15
+L=1
 W=0.42
 nf=1
 mult=1
@@ -663,7 +663,7 @@ C {devices/lab_pin.sym} -330 820 2 0 {name=l_132 sig_type=std_logic lab=o2}
 C {devices/lab_pin.sym} -330 880 2 0 {name=l_133 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} -370 850 0 0 {name=l_134 sig_type=std_logic lab=en_b}
 C {devices/lab_pin.sym} -330 850 2 0 {name=l_135 sig_type=std_logic lab=VSS}
-T {hold low while disabled} -270 825 0 0 0.2 0.2 {}
+T {hold low while disabled, long L for low leakage} -270 825 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 100 100 0 0 {name=MPS3
 L=1
 W=0.5
@@ -760,7 +760,7 @@ C {devices/lab_pin.sym} 80 700 0 0 {name=l_154 sig_type=std_logic lab=nfloor}
 C {devices/lab_pin.sym} 120 700 2 0 {name=l_155 sig_type=std_logic lab=VSS}
 T {floor, runs the ring at vcs = 0} 180 675 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 100 850 0 0 {name=MPH3
-L=0.15
+L=1
 W=0.42
 nf=1
 mult=1
@@ -777,7 +777,7 @@ C {devices/lab_pin.sym} 120 880 2 0 {name=l_156 sig_type=std_logic lab=o3}
 C {devices/lab_pin.sym} 120 820 2 0 {name=l_157 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 80 850 0 0 {name=l_158 sig_type=std_logic lab=en}
 C {devices/lab_pin.sym} 120 850 2 0 {name=l_159 sig_type=std_logic lab=VDD}
-T {hold high while disabled} 180 825 0 0 0.2 0.2 {}
+T {hold high while disabled, long L for low leakage} 180 825 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 550 100 0 0 {name=MPS4
 L=1
 W=0.5
@@ -874,7 +874,7 @@ C {devices/lab_pin.sym} 530 700 0 0 {name=l_178 sig_type=std_logic lab=nfloor}
 C {devices/lab_pin.sym} 570 700 2 0 {name=l_179 sig_type=std_logic lab=VSS}
 T {floor, runs the ring at vcs = 0} 630 675 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 550 850 0 0 {name=MNH4
-L=0.15
+L=1
 W=0.42
 nf=1
 mult=1
@@ -891,7 +891,7 @@ C {devices/lab_pin.sym} 570 820 2 0 {name=l_180 sig_type=std_logic lab=o4}
 C {devices/lab_pin.sym} 570 880 2 0 {name=l_181 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 530 850 0 0 {name=l_182 sig_type=std_logic lab=en_b}
 C {devices/lab_pin.sym} 570 850 2 0 {name=l_183 sig_type=std_logic lab=VSS}
-T {hold low while disabled} 630 825 0 0 0.2 0.2 {}
+T {hold low while disabled, long L for low leakage} 630 825 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1000 100 0 0 {name=MPS5
 L=1
 W=0.5
@@ -988,7 +988,7 @@ C {devices/lab_pin.sym} 980 700 0 0 {name=l_202 sig_type=std_logic lab=nfloor}
 C {devices/lab_pin.sym} 1020 700 2 0 {name=l_203 sig_type=std_logic lab=VSS}
 T {floor, runs the ring at vcs = 0} 1080 675 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1000 850 0 0 {name=MPH5
-L=0.15
+L=1
 W=0.42
 nf=1
 mult=1
@@ -1005,7 +1005,7 @@ C {devices/lab_pin.sym} 1020 880 2 0 {name=l_204 sig_type=std_logic lab=o5}
 C {devices/lab_pin.sym} 1020 820 2 0 {name=l_205 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 980 850 0 0 {name=l_206 sig_type=std_logic lab=en}
 C {devices/lab_pin.sym} 1020 850 2 0 {name=l_207 sig_type=std_logic lab=VDD}
-T {hold high while disabled} 1080 825 0 0 0.2 0.2 {}
+T {hold high while disabled, long L for low leakage} 1080 825 0 0 0.2 0.2 {}
 T {--------------------------------------------------------------
 squarer
 --------------------------------------------------------------} -900 1280 0 0 0.3 0.3 {}
@@ -1108,7 +1108,7 @@ C {devices/lab_pin.sym} -820 2100 0 0 {name=l_226 sig_type=std_logic lab=nfloor}
 C {devices/lab_pin.sym} -780 2100 2 0 {name=l_227 sig_type=std_logic lab=VSS}
 T {4 MNF units} -720 2075 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} -800 2250 0 0 {name=MNQH1
-L=0.15
+L=1
 W=0.42
 nf=1
 mult=1
@@ -1125,7 +1125,7 @@ C {devices/lab_pin.sym} -780 2220 2 0 {name=l_228 sig_type=std_logic lab=q1}
 C {devices/lab_pin.sym} -780 2280 2 0 {name=l_229 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} -820 2250 0 0 {name=l_230 sig_type=std_logic lab=en_b}
 C {devices/lab_pin.sym} -780 2250 2 0 {name=l_231 sig_type=std_logic lab=VSS}
-T {hold low while disabled} -720 2225 0 0 0.2 0.2 {}
+T {hold low while disabled, long L for low leakage} -720 2225 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} -300 1500 0 0 {name=MPQS2
 L=1
 W=0.5
@@ -1222,7 +1222,7 @@ C {devices/lab_pin.sym} -320 2100 0 0 {name=l_250 sig_type=std_logic lab=nfloor}
 C {devices/lab_pin.sym} -280 2100 2 0 {name=l_251 sig_type=std_logic lab=VSS}
 T {32 MNF units} -220 2075 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} -300 2250 0 0 {name=MPQH2
-L=0.15
+L=1
 W=0.42
 nf=1
 mult=1
@@ -1239,7 +1239,7 @@ C {devices/lab_pin.sym} -280 2280 2 0 {name=l_252 sig_type=std_logic lab=q2}
 C {devices/lab_pin.sym} -280 2220 2 0 {name=l_253 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} -320 2250 0 0 {name=l_254 sig_type=std_logic lab=en}
 C {devices/lab_pin.sym} -280 2250 2 0 {name=l_255 sig_type=std_logic lab=VDD}
-T {hold high while disabled} -220 2225 0 0 0.2 0.2 {}
+T {hold high while disabled, long L for low leakage} -220 2225 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 200 1500 0 0 {name=MPQ3
 L=1
 W=0.42

@@ -1,0 +1,97 @@
+..
+   ------------------------------------------------------------------------------
+   design_notes.rst   design failures met while building the timer
+   ------------------------------------------------------------------------------
+
+=============================
+quotientclock design notes
+=============================
+
+Each entry records a failure met while the first cut was built, with its cause and the
+fix now in the design. Figures are from schematic simulations at tt (1.8 V, 27 C) before
+trim unless a corner is named. The bench that showed each one is named in the entry.
+
+1 Bias and OTA
+==============
+
+1.1 Low OTA gain with a low-threshold mirror
+--------------------------------------------
+
+The first qc_ota used nfet_01v8_lvt mirror devices and reached a DC gain of only 81
+(ota_dc). In weak inversion the Early voltage of nfet_01v8_lvt in the kit's models is about
+4 V and barely grows with channel length, against about 10 V for nfet_01v8 at L = 20 um.
+The mirror is now nfet_01v8 at W/L = 1/20 and the input pair has its bulk on the tail,
+which gives a gain of 165.
+
+1.2 bias_ok rose with the start-up kick
+---------------------------------------
+
+bias_ok rose 2 us after the ib_ota1 current entered its 10% band (bias), because the
+bias_ok timer capacitor was charged by the start-up kick current. The timer is now held low
+until the kick has ended, so bias_ok comes about 60 us after the current has settled.
+
+1.3 Ratio error of the reference chain
+--------------------------------------
+
+A single qc_sc2to1 stage fed from an ideal input had a ratio error of +0.08% at 1.8 V
+falling to -0.45% at 0.225 V (refgen). NMOS channel charge is left on the flying plates,
+and the PMOS half of each transmission gate hardly conducts below 0.5 V, so nothing cancels
+it. Switches of L = 0.15 um cut the error under 0.07% at tt but raised it to +1.3% at ff and
+70 C through off leakage, so L = 0.5 um stays. The chain now reads vp/VDD 0.12467 (-0.26%)
+and vn/VDD 0.062379 (-0.19%), against the aim of 0.1%. This is still open. Dummy switches on
+the plates or bottom-plate sampling with early and late phases are the next steps. The
+static part is taken up by the frequency trim.
+
+1.4 OTA input chopper injects into the references
+-------------------------------------------------
+
+With the two OTAs as load, vp and vn moved by about 0.3% (refgen with and without the OTAs).
+The input chopper's channel charge is injected into the high-impedance reference outputs at
+every chop edge. This is still open.
+
+2 Branches and integrator
+=========================
+
+2.1 Simulator gmin read as leakage
+----------------------------------
+
+integ_dc first read -5 pA of net standing current with a dependence on vc of about 9 pA/V.
+The default gmin of 1e-12 S across every junction in ngspice produced it. The bench sets
+gmin to 1e-15 and says why. Whole-timer benches must do the same at vc, b and vcs.
+
+2.2 Phase margin of the summing-node loop
+-----------------------------------------
+
+stab_c first gave 43 degrees at tt and 40 degrees at ff_hot. OTA2's DC gain of 42.6 dB was
+higher than the plan assumed and its output pole lies near 1 kHz. Smaller followers raised
+tt to 50 degrees, and halving the standing current I_b to 0.15 nA moved the crossover to
+1/(2 T_out), which gives 65.5, 59.3 and 49.5 degrees at tt, ss_cold and ff_hot. I_b is now
+0.15 nA rather than the 0.3 nA of the plan.
+
+2.3 Precharge loaded vpre
+-------------------------
+
+The first qc_integ switched the 52.7 pF of C1 straight onto vpre, which can drive only gates.
+A unity-gain buffer that runs only during rst now drives vc and vcs to vpre.
+
+2.4 Slow bias node in the integrator
+------------------------------------
+
+The ib node of qc_integ settled in milliseconds because about 7 pF of mirror gate sat on
+1 nA. The mirror now uses small unit devices. Wide or short PFETs carry far less current
+per W/L than the narrow unit in weak inversion (W/L = 10/5 gave 66 pA against 1 nA for ten
+units), so every ratio that matters is built from the unit geometry.
+
+2.5 b overshot in reset
+-----------------------
+
+b rose to 325 mV during rst, because the precharge follower M_pre was fed straight from VDD
+and only 0.15 nA pulled b down. M_pre is now fed from a current source of about 30 nA, a
+pull-down of a few nA acts on b during rst, and M2's drain is cut from vc while rst is high.
+
+2.6 Replica sink ran away
+-------------------------
+
+When the OTA2 output fell, the cascode M_cas turned off, the sink's gate node rose and the
+sink pulled b down at about 27 nA. A weak diode now bounds the sink at about 1.8 I_b in that
+state.

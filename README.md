@@ -1,0 +1,84 @@
+<!-- ------------------------------------------------------------------------------
+     README.md   quotientclock timer macro
+     ------------------------------------------------------------------------------ -->
+
+# quotientclock
+
+quotientclock is an always-on 8 kHz wake-up timer macro for SKY130 (sky130A) at 1.8 V. A
+five-stage current-starved ring VCO is frequency-locked to the time constant of a switched
+resistor R_SW and a switched capacitor C_SW that carry one current in series, so the output
+frequency is a ratio of on-chip passives and needs no outside reference:
+
+    f_out = 1 / (M R_SW C_SW),   M = 8,  R_SW = 3.1 MOhm,  C_SW = 5 pF
+
+The switched-resistor scheme follows "A 4.7nW 13.8ppm/°C Self-Biased Wakeup Timer Using a
+Switched-Resistor Scheme" (ISSCC 2016, paper 5.8). The references V_P = VDD/8 and
+V_N = VDD/16 come from four switched-capacitor 2-to-1 stages, so the lock point does not
+follow the supply. The temperature coefficient of R_SW is cancelled by a ratio of
+conductances: R_hp (res_high_po) feeds the summing node B and R_gp (res_generic_po) drains
+it in the same window.
+
+## 1 Block diagram
+
+```
+ VDD-[2:1]-VDD/2-[2:1]-VDD/4-[2:1]-V_P-[2:1]-V_N                      qc_refgen
+                                   |         |
+       V_P -(chopped OTA1)-> M1 -> A (C_A)                              qc_rbranch
+                                   |
+                     phi_R -/- R_hp -/- phi_R
+                                   |
+                                   B (C_B)  <- phi_C -/- C_SW (ftrim)   qc_cbranch
+                     phi_R -/- R_gp (tctrim) -/- phi_R -> VSS           qc_rbranch
+       V_N -(chopped OTA2)-> M2, drain V_C (C1)                         qc_integ
+                                   |
+                     phi_S sampler -> V_CS -> ring VCO 64 kHz          qc_vco
+                                                   |
+             qc_logic: Gray divide by 8, phases, reset, lock -> clk_out 8 kHz, lock
+             qc_bias: beta multiplier, start-up, bias_ok
+```
+
+## 2 Ports
+
+The macro qc_top has the ports below. Trim inputs are static.
+
+| Port | Direction | Function |
+|---|---|---|
+| VDD, VSS | supply | 1.62 to 1.98 V |
+| en | input | high enables; low powers the loop down and clears lock |
+| f0 to f7 | input | frequency trim code ftrim, C_SW = 3.50 pF + code x 20 fF |
+| tc0 to tc3 | input | TC trim code tctrim, G_gp/G_hp from 0.50 to 0.65 |
+| clk_out | output | 8 kHz, rail to rail, 50% duty |
+| lock | output | high once the loop has settled, low while en is low |
+
+## 3 Results
+
+RESULTS
+
+## 4 Set-up and use
+
+`signoff` is a required tool: it is the project's sign-off, and only a run whose last line is
+`SIGNOFF PASS` is signed off. The other tools are those of the machine image (ngspice,
+xschem, Yosys with read_slang, Icarus Verilog) and the sky130A PDK under `$PDK_ROOT`, with
+Python 3, numpy, scipy and pytest.
+
+| Command | What it does |
+|---|---|
+| `make build` | netlists every xschem leaf cell and synthesises the logic onto sky130_fd_sc_hd |
+| `make sim` | builds, then runs the whole timer at tt and prints its frequency, power and lock time |
+| `make test` | builds, runs the measurement tests and `signoff run` on each configuration in signoff/, and prints signoff/pending |
+
+`make test` is the test command that CI runs (`.ci/run`). Every row of the specification
+that is not met yet, and every part not built yet, is listed in signoff/pending with its
+reason.
+
+## 5 Layout of the repository
+
+| Folder | Contents |
+|---|---|
+| xschem/ | leaf cells as xschem schematics |
+| spice/ | hand-written levels above them (qc_refgen, qc_core, qc_top) |
+| rtl/, tb/ | the logic in SystemVerilog and its Icarus testbench |
+| benches/ | ngspice decks, one per bench |
+| quotientclock/ | measurement code (Python), with tests in tests/ |
+| signoff/ | sign-off configuration, the locked limits and the pending list |
+| doc/ | datasheet, design notes and design review |
