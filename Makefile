@@ -12,7 +12,7 @@ NETLISTS     := $(XSCHEM_CELLS:%=build/netlists/%.spice) build/netlists/qc_logic
 
 export PYTHONPATH := $(CURDIR)$(if $(PYTHONPATH),:$(PYTHONPATH))
 
-.PHONY: build sim test pytest signoff pending clean
+.PHONY: build schematics sim test pytest signoff pending clean
 
 # ------------------------------------------------------------------------------
 # Netlists
@@ -25,6 +25,15 @@ build/netlists/%.spice: xschem/%.sch scripts/netlist_xschem.sh
 
 build/netlists/qc_logic.spice: rtl/qc_logic.sv scripts/synth_logic.sh scripts/verilog_to_spice.py
 	bash scripts/synth_logic.sh
+
+# ------------------------------------------------------------------------------
+# Schematics from their generators
+# ------------------------------------------------------------------------------
+
+schematics:
+	@for cell in $(XSCHEM_CELLS); do \
+	    $(PYTHON) scripts/schematics/$$cell.py || exit 1; \
+	done
 
 # ------------------------------------------------------------------------------
 # Whole timer at the typical corner

@@ -4,9 +4,9 @@ K {}
 V {}
 S {}
 E {}
-T {------------------------------------------------------------------------------
-qc_rbranch.sch   switched resistor branch with TC trim
-------------------------------------------------------------------------------} -1700 -1500 0 0 0.4 0.4 {}
+T {* ------------------------------------------------------------------------------
+* qc_rbranch.sch   switched resistor branch with TC trim, written by scripts/schematics/qc_rbranch.py
+* ------------------------------------------------------------------------------} -1700 -1500 0 0 0.4 0.4 {}
 C {devices/ipin.sym} -1700 -1300 0 0 {name=p1 lab=gate}
 C {devices/iopin.sym} -1700 -1260 0 0 {name=p2 lab=a}
 C {devices/iopin.sym} -1700 -1220 0 0 {name=p3 lab=b}
@@ -17,123 +17,123 @@ C {devices/ipin.sym} -1700 -1060 0 0 {name=p7 lab=tc2}
 C {devices/ipin.sym} -1700 -1020 0 0 {name=p8 lab=tc3}
 C {devices/iopin.sym} -1700 -980 0 0 {name=p9 lab=VDD}
 C {devices/iopin.sym} -1700 -940 0 0 {name=p10 lab=VSS}
-T {Follower and reservoir} -1200 -920 0 0 0.5 0.5 {}
-C {sky130_fd_pr/nfet_01v8.sym} -1200 -800 0 0 {name=M1 L=1 W=4 nf=1 mult=1 ad=1.16 pd=8.58 as=1.16 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} -1180 -830 0 0 {name=l1 sig_type=std_logic lab=VDD}
+T {Follower and reservoir} -1200 -900 0 0 0.4 0.4 {}
+C {sky130_fd_pr/nfet_01v8.sym} -1200 -800 0 0 {name=M1 L=1 W=4 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} -1180 -830 0 1 {name=l1 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} -1220 -800 0 0 {name=l2 sig_type=std_logic lab=gate}
-C {devices/lab_pin.sym} -1180 -770 0 0 {name=l3 sig_type=std_logic lab=a}
-C {devices/lab_pin.sym} -1180 -800 0 0 {name=l4 sig_type=std_logic lab=VSS}
-T {weak inversion at 10.7 nA, L=1 for low DIBL} -1140 -760 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} -1180 -770 0 1 {name=l3 sig_type=std_logic lab=a}
+C {devices/lab_pin.sym} -1180 -800 0 1 {name=l4 sig_type=std_logic lab=VSS}
+T {weak inversion at 10.7 nA, L=1 for low DIBL} -1140 -775 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} -780 -800 0 0 {name=C_A model=cap_mim_m3_1 W=30 L=30 MF=55 spiceprefix=X}
-C {devices/lab_pin.sym} -780 -830 0 0 {name=l5 sig_type=std_logic lab=a}
-C {devices/lab_pin.sym} -780 -770 0 0 {name=l6 sig_type=std_logic lab=VSS}
-T {55 x 1.82 pF = 100 pF, supplies the phi_r pulse} -720 -760 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} -780 -830 0 1 {name=l5 sig_type=std_logic lab=a}
+C {devices/lab_pin.sym} -780 -770 0 1 {name=l6 sig_type=std_logic lab=VSS}
+T {55 x 1.82 pF = 100 pF, supplies the phi_r pulse} -720 -775 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} -360 -800 0 0 {name=C_comp model=cap_mim_m3_1 W=30 L=30 MF=9 spiceprefix=X}
-C {devices/lab_pin.sym} -360 -830 0 0 {name=l7 sig_type=std_logic lab=gate}
-C {devices/lab_pin.sym} -360 -770 0 0 {name=l8 sig_type=std_logic lab=VSS}
-T {9 x 1.82 pF, OTA1 dominant pole, M1 pole above twice crossover} -300 -760 0 0 0.2 0.2 {}
-C {devices/capa.sym} 60 -800 0 0 {name=C_wire_a m=1 value=50f footprint=1206 device="wire load"}
-C {devices/lab_pin.sym} 60 -830 0 0 {name=l9 sig_type=std_logic lab=a}
-C {devices/lab_pin.sym} 60 -770 0 0 {name=l10 sig_type=std_logic lab=VSS}
-T {estimated wire load} 120 -760 0 0 0.2 0.2 {}
-C {devices/capa.sym} 480 -800 0 0 {name=C_wire_b m=1 value=50f footprint=1206 device="wire load"}
-C {devices/lab_pin.sym} 480 -830 0 0 {name=l11 sig_type=std_logic lab=b}
-C {devices/lab_pin.sym} 480 -770 0 0 {name=l12 sig_type=std_logic lab=VSS}
-T {estimated wire load} 540 -760 0 0 0.2 0.2 {}
-C {devices/capa.sym} -1200 -560 0 0 {name=C_wire_gate m=1 value=20f footprint=1206 device="wire load"}
-C {devices/lab_pin.sym} -1200 -590 0 0 {name=l13 sig_type=std_logic lab=gate}
-C {devices/lab_pin.sym} -1200 -530 0 0 {name=l14 sig_type=std_logic lab=VSS}
-T {estimated wire load} -1140 -520 0 0 0.2 0.2 {}
-T {R_hp unit array} -1200 -320 0 0 0.5 0.5 {}
+C {devices/lab_pin.sym} -360 -830 0 1 {name=l7 sig_type=std_logic lab=gate}
+C {devices/lab_pin.sym} -360 -770 0 1 {name=l8 sig_type=std_logic lab=VSS}
+T {9 x 1.82 pF, OTA1 dominant pole, M1 pole above twice crossover} -300 -775 0 0 0.2 0.2 {}
+C {devices/capa.sym} 60 -800 0 0 {name=C_wire_a value=50f m=1}
+C {devices/lab_pin.sym} 60 -830 0 1 {name=l9 sig_type=std_logic lab=a}
+C {devices/lab_pin.sym} 60 -770 0 1 {name=l10 sig_type=std_logic lab=VSS}
+T {estimated wire load} 120 -775 0 0 0.2 0.2 {}
+C {devices/capa.sym} 480 -800 0 0 {name=C_wire_b value=50f m=1}
+C {devices/lab_pin.sym} 480 -830 0 1 {name=l11 sig_type=std_logic lab=b}
+C {devices/lab_pin.sym} 480 -770 0 1 {name=l12 sig_type=std_logic lab=VSS}
+T {estimated wire load} 540 -775 0 0 0.2 0.2 {}
+C {devices/capa.sym} -1200 -560 0 0 {name=C_wire_gate value=20f m=1}
+C {devices/lab_pin.sym} -1200 -590 0 1 {name=l13 sig_type=std_logic lab=gate}
+C {devices/lab_pin.sym} -1200 -530 0 1 {name=l14 sig_type=std_logic lab=VSS}
+T {estimated wire load} -1140 -535 0 0 0.2 0.2 {}
+T {R_hp unit array} -1200 -300 0 0 0.4 0.4 {}
 C {sky130_fd_pr/res_high_po.sym} -1200 -200 0 0 {name=R_hp[15:0] W=1.41 L=354.3 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} -1200 -230 0 0 {name=l15 sig_type=std_logic lab=ra,hp[15:1]}
-C {devices/lab_pin.sym} -1200 -170 0 0 {name=l16 sig_type=std_logic lab=hp[15:1],rhb}
+C {devices/lab_pin.sym} -1200 -230 0 1 {name=l15 sig_type=std_logic lab=ra,hp[15:1]}
+C {devices/lab_pin.sym} -1200 -170 0 1 {name=l16 sig_type=std_logic lab=hp[15:1],rhb}
 C {devices/lab_pin.sym} -1220 -200 0 0 {name=l17 sig_type=std_logic lab=VSS}
-T {16 x 81.9 kOhm = 1.31 MOhm at 1.41 um, heads 0.27 percent} -1140 -160 0 0 0.2 0.2 {}
+T {16 x 81.9 kOhm = 1.31 MOhm at 1.41 um, heads 0.27 percent} -1140 -175 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} -780 -200 0 0 {name=R_hp_dummy[1:0] W=1.41 L=354.3 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} -780 -230 0 0 {name=l18 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} -780 -170 0 0 {name=l19 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} -780 -230 0 1 {name=l18 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} -780 -170 0 1 {name=l19 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} -800 -200 0 0 {name=l20 sig_type=std_logic lab=VSS}
-T {dummies at both ends of the array} -720 -160 0 0 0.2 0.2 {}
-C {devices/capa.sym} -360 -200 0 0 {name=C_wire_ra m=1 value=20f footprint=1206 device="wire load"}
-C {devices/lab_pin.sym} -360 -230 0 0 {name=l21 sig_type=std_logic lab=ra}
-C {devices/lab_pin.sym} -360 -170 0 0 {name=l22 sig_type=std_logic lab=VSS}
-T {estimated wire load} -300 -160 0 0 0.2 0.2 {}
-C {devices/capa.sym} 60 -200 0 0 {name=C_wire_rhb m=1 value=20f footprint=1206 device="wire load"}
-C {devices/lab_pin.sym} 60 -230 0 0 {name=l23 sig_type=std_logic lab=rhb}
-C {devices/lab_pin.sym} 60 -170 0 0 {name=l24 sig_type=std_logic lab=VSS}
-T {estimated wire load} 120 -160 0 0 0.2 0.2 {}
-T {R_gp with TC trim segments} -1200 80 0 0 0.5 0.5 {}
+T {dummies at both ends of the array} -720 -175 0 0 0.2 0.2 {}
+C {devices/capa.sym} -360 -200 0 0 {name=C_wire_ra value=20f m=1}
+C {devices/lab_pin.sym} -360 -230 0 1 {name=l21 sig_type=std_logic lab=ra}
+C {devices/lab_pin.sym} -360 -170 0 1 {name=l22 sig_type=std_logic lab=VSS}
+T {estimated wire load} -300 -175 0 0 0.2 0.2 {}
+C {devices/capa.sym} 60 -200 0 0 {name=C_wire_rhb value=20f m=1}
+C {devices/lab_pin.sym} 60 -230 0 1 {name=l23 sig_type=std_logic lab=rhb}
+C {devices/lab_pin.sym} 60 -170 0 1 {name=l24 sig_type=std_logic lab=VSS}
+T {estimated wire load} 120 -175 0 0 0.2 0.2 {}
+T {R_gp with TC trim segments} -1200 100 0 0 0.4 0.4 {}
 C {sky130_fd_pr/res_generic_po.sym} -1200 200 0 0 {name=R_gp[49:0] W=1 L=789.4 model=res_generic_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} -1200 170 0 0 {name=l25 sig_type=std_logic lab=rgt,gp[49:1]}
-C {devices/lab_pin.sym} -1200 230 0 0 {name=l26 sig_type=std_logic lab=gp[49:1],s3}
-T {50 units of 40.3 kOhm, G_gp/G_hp = 0.65 with all segments shorted} -1140 240 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} -1200 170 0 1 {name=l25 sig_type=std_logic lab=rgt,gp[49:1]}
+C {devices/lab_pin.sym} -1200 230 0 1 {name=l26 sig_type=std_logic lab=gp[49:1],s3}
+T {50 units of 40.3 kOhm, G_gp/G_hp = 0.65 with all segments shorted} -1140 225 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_generic_po.sym} -780 200 0 0 {name=R_seg3[7:0] W=1 L=789.4 model=res_generic_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} -780 170 0 0 {name=l27 sig_type=std_logic lab=s3,g3[7:1]}
-C {devices/lab_pin.sym} -780 230 0 0 {name=l28 sig_type=std_logic lab=g3[7:1],s2}
-T {8 units} -720 240 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} -780 170 0 1 {name=l27 sig_type=std_logic lab=s3,g3[7:1]}
+C {devices/lab_pin.sym} -780 230 0 1 {name=l28 sig_type=std_logic lab=g3[7:1],s2}
+T {8 units} -720 225 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_generic_po.sym} -360 200 0 0 {name=R_seg2[3:0] W=1 L=789.4 model=res_generic_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} -360 170 0 0 {name=l29 sig_type=std_logic lab=s2,g2[3:1]}
-C {devices/lab_pin.sym} -360 230 0 0 {name=l30 sig_type=std_logic lab=g2[3:1],s1}
-T {4 units} -300 240 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} -360 170 0 1 {name=l29 sig_type=std_logic lab=s2,g2[3:1]}
+C {devices/lab_pin.sym} -360 230 0 1 {name=l30 sig_type=std_logic lab=g2[3:1],s1}
+T {4 units} -300 225 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_generic_po.sym} 60 200 0 0 {name=R_seg1[1:0] W=1 L=789.4 model=res_generic_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 60 170 0 0 {name=l31 sig_type=std_logic lab=s1,g1}
-C {devices/lab_pin.sym} 60 230 0 0 {name=l32 sig_type=std_logic lab=g1,s0}
-T {2 units} 120 240 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 60 170 0 1 {name=l31 sig_type=std_logic lab=s1,g1}
+C {devices/lab_pin.sym} 60 230 0 1 {name=l32 sig_type=std_logic lab=g1,s0}
+T {2 units} 120 225 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_generic_po.sym} 480 200 0 0 {name=R_seg0 W=1 L=789.4 model=res_generic_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 480 170 0 0 {name=l33 sig_type=std_logic lab=s0}
-C {devices/lab_pin.sym} 480 230 0 0 {name=l34 sig_type=std_logic lab=rgv}
-T {1 unit, about 20 ppm/K a step} 540 240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} -1200 440 0 0 {name=Mtc3 L=0.15 W=2 nf=1 mult=1 ad=0.58 pd=4.58 as=0.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} -1180 410 0 0 {name=l35 sig_type=std_logic lab=s3}
+C {devices/lab_pin.sym} 480 170 0 1 {name=l33 sig_type=std_logic lab=s0}
+C {devices/lab_pin.sym} 480 230 0 1 {name=l34 sig_type=std_logic lab=rgv}
+T {1 unit, about 20 ppm/K a step} 540 225 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} -1200 440 0 0 {name=Mtc3 L=0.15 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} -1180 410 0 1 {name=l35 sig_type=std_logic lab=s3}
 C {devices/lab_pin.sym} -1220 440 0 0 {name=l36 sig_type=std_logic lab=tc3}
-C {devices/lab_pin.sym} -1180 470 0 0 {name=l37 sig_type=std_logic lab=s2}
-C {devices/lab_pin.sym} -1180 440 0 0 {name=l38 sig_type=std_logic lab=VSS}
-T {static short, Ron 0.5 percent of a unit} -1140 480 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} -780 440 0 0 {name=Mtc2 L=0.15 W=2 nf=1 mult=1 ad=0.58 pd=4.58 as=0.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} -760 410 0 0 {name=l39 sig_type=std_logic lab=s2}
+C {devices/lab_pin.sym} -1180 470 0 1 {name=l37 sig_type=std_logic lab=s2}
+C {devices/lab_pin.sym} -1180 440 0 1 {name=l38 sig_type=std_logic lab=VSS}
+T {static short, Ron 0.5 percent of a unit} -1140 465 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} -780 440 0 0 {name=Mtc2 L=0.15 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} -760 410 0 1 {name=l39 sig_type=std_logic lab=s2}
 C {devices/lab_pin.sym} -800 440 0 0 {name=l40 sig_type=std_logic lab=tc2}
-C {devices/lab_pin.sym} -760 470 0 0 {name=l41 sig_type=std_logic lab=s1}
-C {devices/lab_pin.sym} -760 440 0 0 {name=l42 sig_type=std_logic lab=VSS}
-T {static short, Ron 0.5 percent of a unit} -720 480 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} -360 440 0 0 {name=Mtc1 L=0.15 W=2 nf=1 mult=1 ad=0.58 pd=4.58 as=0.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} -340 410 0 0 {name=l43 sig_type=std_logic lab=s1}
+C {devices/lab_pin.sym} -760 470 0 1 {name=l41 sig_type=std_logic lab=s1}
+C {devices/lab_pin.sym} -760 440 0 1 {name=l42 sig_type=std_logic lab=VSS}
+T {static short, Ron 0.5 percent of a unit} -720 465 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} -360 440 0 0 {name=Mtc1 L=0.15 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} -340 410 0 1 {name=l43 sig_type=std_logic lab=s1}
 C {devices/lab_pin.sym} -380 440 0 0 {name=l44 sig_type=std_logic lab=tc1}
-C {devices/lab_pin.sym} -340 470 0 0 {name=l45 sig_type=std_logic lab=s0}
-C {devices/lab_pin.sym} -340 440 0 0 {name=l46 sig_type=std_logic lab=VSS}
-T {static short, Ron 0.5 percent of a unit} -300 480 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 60 440 0 0 {name=Mtc0 L=0.15 W=2 nf=1 mult=1 ad=0.58 pd=4.58 as=0.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 80 410 0 0 {name=l47 sig_type=std_logic lab=s0}
+C {devices/lab_pin.sym} -340 470 0 1 {name=l45 sig_type=std_logic lab=s0}
+C {devices/lab_pin.sym} -340 440 0 1 {name=l46 sig_type=std_logic lab=VSS}
+T {static short, Ron 0.5 percent of a unit} -300 465 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 60 440 0 0 {name=Mtc0 L=0.15 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 80 410 0 1 {name=l47 sig_type=std_logic lab=s0}
 C {devices/lab_pin.sym} 40 440 0 0 {name=l48 sig_type=std_logic lab=tc0}
-C {devices/lab_pin.sym} 80 470 0 0 {name=l49 sig_type=std_logic lab=rgv}
-C {devices/lab_pin.sym} 80 440 0 0 {name=l50 sig_type=std_logic lab=VSS}
-T {static short, Ron 0.5 percent of a unit} 120 480 0 0 0.2 0.2 {}
-C {devices/capa.sym} 480 440 0 0 {name=C_wire_rgt m=1 value=20f footprint=1206 device="wire load"}
-C {devices/lab_pin.sym} 480 410 0 0 {name=l51 sig_type=std_logic lab=rgt}
-C {devices/lab_pin.sym} 480 470 0 0 {name=l52 sig_type=std_logic lab=VSS}
-T {estimated wire load} 540 480 0 0 0.2 0.2 {}
-T {Branch switches} -1200 680 0 0 0.5 0.5 {}
-C {sky130_fd_pr/nfet_01v8.sym} -1200 800 0 0 {name=Msw_ha L=0.15 W=1 nf=1 mult=1 ad=0.29 pd=2.58 as=0.29 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} -1180 770 0 0 {name=l53 sig_type=std_logic lab=a}
+C {devices/lab_pin.sym} 80 470 0 1 {name=l49 sig_type=std_logic lab=rgv}
+C {devices/lab_pin.sym} 80 440 0 1 {name=l50 sig_type=std_logic lab=VSS}
+T {static short, Ron 0.5 percent of a unit} 120 465 0 0 0.2 0.2 {}
+C {devices/capa.sym} 480 440 0 0 {name=C_wire_rgt value=20f m=1}
+C {devices/lab_pin.sym} 480 410 0 1 {name=l51 sig_type=std_logic lab=rgt}
+C {devices/lab_pin.sym} 480 470 0 1 {name=l52 sig_type=std_logic lab=VSS}
+T {estimated wire load} 540 465 0 0 0.2 0.2 {}
+T {Branch switches} -1200 700 0 0 0.4 0.4 {}
+C {sky130_fd_pr/nfet_01v8.sym} -1200 800 0 0 {name=Msw_ha L=0.15 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} -1180 770 0 1 {name=l53 sig_type=std_logic lab=a}
 C {devices/lab_pin.sym} -1220 800 0 0 {name=l54 sig_type=std_logic lab=phi_r}
-C {devices/lab_pin.sym} -1180 830 0 0 {name=l55 sig_type=std_logic lab=ra}
-C {devices/lab_pin.sym} -1180 800 0 0 {name=l56 sig_type=std_logic lab=VSS}
-T {Ron 0.04 percent of R_hp, small channel charge} -1140 840 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} -780 800 0 0 {name=Msw_hb L=0.15 W=1 nf=1 mult=1 ad=0.29 pd=2.58 as=0.29 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} -760 770 0 0 {name=l57 sig_type=std_logic lab=rhb}
+C {devices/lab_pin.sym} -1180 830 0 1 {name=l55 sig_type=std_logic lab=ra}
+C {devices/lab_pin.sym} -1180 800 0 1 {name=l56 sig_type=std_logic lab=VSS}
+T {Ron 0.04 percent of R_hp, small channel charge} -1140 825 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} -780 800 0 0 {name=Msw_hb L=0.15 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} -760 770 0 1 {name=l57 sig_type=std_logic lab=rhb}
 C {devices/lab_pin.sym} -800 800 0 0 {name=l58 sig_type=std_logic lab=phi_r}
-C {devices/lab_pin.sym} -760 830 0 0 {name=l59 sig_type=std_logic lab=b}
-C {devices/lab_pin.sym} -760 800 0 0 {name=l60 sig_type=std_logic lab=VSS}
-T {Ron 0.04 percent of R_hp, small channel charge} -720 840 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} -360 800 0 0 {name=Msw_gb L=0.15 W=1 nf=1 mult=1 ad=0.29 pd=2.58 as=0.29 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} -340 770 0 0 {name=l61 sig_type=std_logic lab=b}
+C {devices/lab_pin.sym} -760 830 0 1 {name=l59 sig_type=std_logic lab=b}
+C {devices/lab_pin.sym} -760 800 0 1 {name=l60 sig_type=std_logic lab=VSS}
+T {Ron 0.04 percent of R_hp, small channel charge} -720 825 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} -360 800 0 0 {name=Msw_gb L=0.15 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} -340 770 0 1 {name=l61 sig_type=std_logic lab=b}
 C {devices/lab_pin.sym} -380 800 0 0 {name=l62 sig_type=std_logic lab=phi_r}
-C {devices/lab_pin.sym} -340 830 0 0 {name=l63 sig_type=std_logic lab=rgt}
-C {devices/lab_pin.sym} -340 800 0 0 {name=l64 sig_type=std_logic lab=VSS}
-T {Ron 0.02 percent of R_gp, small channel charge} -300 840 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 60 800 0 0 {name=Msw_gv L=0.15 W=1 nf=1 mult=1 ad=0.29 pd=2.58 as=0.29 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 80 770 0 0 {name=l65 sig_type=std_logic lab=rgv}
+C {devices/lab_pin.sym} -340 830 0 1 {name=l63 sig_type=std_logic lab=rgt}
+C {devices/lab_pin.sym} -340 800 0 1 {name=l64 sig_type=std_logic lab=VSS}
+T {Ron 0.02 percent of R_gp, small channel charge} -300 825 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 60 800 0 0 {name=Msw_gv L=0.15 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 80 770 0 1 {name=l65 sig_type=std_logic lab=rgv}
 C {devices/lab_pin.sym} 40 800 0 0 {name=l66 sig_type=std_logic lab=phi_r}
-C {devices/lab_pin.sym} 80 830 0 0 {name=l67 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 80 800 0 0 {name=l68 sig_type=std_logic lab=VSS}
-T {Ron 0.02 percent of R_gp} 120 840 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 80 830 0 1 {name=l67 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 80 800 0 1 {name=l68 sig_type=std_logic lab=VSS}
+T {Ron 0.02 percent of R_gp} 120 825 0 0 0.2 0.2 {}
