@@ -39,9 +39,17 @@ schematics:
 # Whole timer at the typical corner
 # ------------------------------------------------------------------------------
 
+# The decks run as they are, with the kit's typical models; the start-up run is long
+# (about two hours of CPU), so both run side by side.
+SIM_DIR := build/sim
+
 sim: build
-	$(SIGNOFF) sim signoff/quotientclock.toml startup --corner tt
-	$(SIGNOFF) sim signoff/quotientclock.toml loop --corner tt
+	@mkdir -p $(SIM_DIR)/loop $(SIM_DIR)/startup
+	@cd $(SIM_DIR)/loop && ngspice -b $(CURDIR)/benches/loop.sp > ngspice.log 2>&1 & \
+	 cd $(SIM_DIR)/startup && ngspice -b $(CURDIR)/benches/startup.sp > ngspice.log 2>&1 & \
+	 wait
+	$(PYTHON) -m quotientclock.post loop --dir $(SIM_DIR)/loop
+	$(PYTHON) -m quotientclock.post startup --dir $(SIM_DIR)/startup
 
 # ------------------------------------------------------------------------------
 # Tests and sign-off

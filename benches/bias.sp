@@ -7,7 +7,6 @@
 .csparam supply={vdd}
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../build/netlists/qc_bias.spice
-.temp 27
 
 * ------------------------------------------------------------------------------
 * Supply ramp and enable

@@ -27,16 +27,20 @@ quotientclock line sensitivity bench
 V_supply supply 0 {vsup}
 R_supply supply vdd 1
 
+* The kit flip-flops resolve the wrong state when a VCO edge falls inside a long
+* time step at the default tolerance, so the whole timer runs at reltol 1e-5.
+.option reltol=1e-5
+
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(clk_out) v(vdd)
-tran 0.5u 4m
+tran 0.5u 3m
 wrdata line_low.dat v(clk_out) v(vdd)
 alterparam vsup=1.98
 reset
-tran 0.5u 4m
+tran 0.5u 3m
 wrdata line_high.dat v(clk_out) v(vdd)
 .endc
 .end

@@ -53,10 +53,14 @@ Xdut   en f0 f1 f2 f3 f4 f5 f6 f7 tc0 tc1 tc2 tc3 clk_out lock
 
 .include timer_state.spice
 
+* The kit flip-flops resolve the wrong state when a VCO edge falls inside a long
+* time step at the default tolerance, so the whole timer runs at reltol 1e-5.
+.option reltol=1e-5
+
 .control
 set num_threads=1
 save v(clk_out) v(vdd) i(v_bias) i(v_ref) i(v_ota) i(v_rbranch) i(v_cbranch) i(v_integ) i(v_vco) i(v_logic)
-tran 0.5u 4m
+tran 0.5u 3m
 set wr_singlescale
 set wr_vecnames
 wrdata loop.dat v(clk_out) v(vdd) i(v_bias) i(v_ref) i(v_ota) i(v_rbranch) i(v_cbranch) i(v_integ) i(v_vco) i(v_logic)

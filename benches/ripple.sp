@@ -29,16 +29,20 @@ quotientclock supply ripple bench
 V_supply supply 0 PULSE({vsup - ripple/2} {vsup + ripple/2} 0 5n 5n 4.995u 10u)
 R_supply supply vdd 1
 
+* The kit flip-flops resolve the wrong state when a VCO edge falls inside a long
+* time step at the default tolerance, so the whole timer runs at reltol 1e-5.
+.option reltol=1e-5
+
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(clk_out) v(vdd)
-tran 0.5u 4m
+tran 0.5u 3m
 wrdata ripple_off.dat v(clk_out) v(vdd)
 alterparam ripple=0.02
 reset
-tran 0.5u 4m
+tran 0.5u 3m
 wrdata ripple_on.dat v(clk_out) v(vdd)
 .endc
 .end

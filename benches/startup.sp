@@ -28,6 +28,10 @@ R_en     vdd en 10k
 
 Xdut     en f0 f1 f2 f3 f4 f5 f6 f7 tc0 tc1 tc2 tc3 clk_out lock vdd 0 qc_top
 
+* The kit flip-flops resolve the wrong state when a VCO edge falls inside a long
+* time step at the default tolerance, so the whole timer runs at reltol 1e-5.
+.option reltol=1e-5
+
 .control
 set num_threads=1
 set wr_singlescale

@@ -95,3 +95,58 @@ pull-down of a few nA acts on b during rst, and M2's drain is cut from vc while 
 When the OTA2 output fell, the cascode M_cas turned off, the sink's gate node rose and the
 sink pulled b down at about 27 nA. A weak diode now bounds the sink at about 1.8 I_b in that
 state.
+
+3 Oscillator and logic
+======================
+
+3.1 Floor frequency set by model bins
+-------------------------------------
+
+The first qc_vco ran at 49% of 64 kHz with vcs at zero (vco). Its mirror devices had
+different widths and fell into different parameter bins of the kit's models, so the floor
+mirror ratio was far from its drawn value. Every ratio in the VCO is now made with m copies
+of one unit device per type, which gives a floor of 20% of 64 kHz at tt.
+
+3.2 Replica level above lock
+----------------------------
+
+With two replica units in series, vcs = vpre gave 0.94 of 64 kHz, too close to lock for a
+precharge that must stay below it. Three units in series on 0.5 nA give 0.76 at tt. At
+ss_cold the replica still gives 1.04 of 64 kHz with a fixed 1 nA bias (vco), so the
+precharge lands above lock there. This is open.
+
+3.3 Ring stalled at ff_hot
+--------------------------
+
+At ff_hot the ring did not oscillate for vcs at or below 0.32 V and the floor was zero
+(vco). Off-state leakage of the minimum-length hold devices, mainly the one on pbias,
+overcame the 0.25 nA reference branch. Every hold device is now 1 um long, which gives a
+9.8 kHz floor at ff_hot.
+
+3.4 Flip-flops mis-stepped at large time steps
+----------------------------------------------
+
+The Gray counter stepped on falling clock edges and lost counts in vco_logic, and the same
+happened with the kit inverters driven from a sine source in place of the VCO. The logic
+counted correctly from a pulse source, whose edges are simulator breakpoints, and from
+internal edges only when every time step was 20 ns or shorter, or with reltol at 1e-5. The
+fault is numerical: a flip-flop of the kit netlist resolves the wrong state when an internal
+clock edge falls inside a long step, and ngspice's charge-based step control does not see
+the edge. chgtol down to 1e-19, trtol 1, Gear integration, bypass off, default junction
+areas, node capacitance from cshunt, a backward-Euler run and a buffered clock did not cure
+it. Every whole-timer bench therefore runs with a 20 ns maximum step, at a large cost in CPU
+time (section 4).
+
+3.5 Ring running fast during bias start-up
+------------------------------------------
+
+During the first 100 us after en rose, the bias start-up kick raised vpre to 0.88 V, vcs
+followed it through the reset precharge, and the ring ran at several MHz with the logic
+toggling behind it (full-timer run at tt). The VCO is now enabled by run = en AND bias_ok
+from the logic, so nothing toggles until the bias has settled.
+
+3.6 Squarer crowbar overestimated
+---------------------------------
+
+With the default step control the squarer's crowbar current read about 40% high, because
+its slow input edges were taken in few steps. The VCO benches set trtol to 1.

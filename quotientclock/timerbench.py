@@ -28,7 +28,10 @@ LEVELS = ("spice/qc_refgen.spice", "spice/qc_core.spice", "spice/qc_top.spice")
 TARGET_HZ = 8000.0
 DRIFT_TEMPERATURES = (0.0, 17.5, 35.0, 52.5, 70.0)
 TRAN_STEP = "0.5u"
-TRAN_STOP = "4m"
+TRAN_STOP = "3m"
+
+# the kit flip-flops need the tight tolerance at VCO edges inside long steps
+RUN_OPTIONS = ".option reltol=1e-5"
 
 
 class BenchError(RuntimeError):
@@ -56,6 +59,7 @@ def timer_deck(name: str, temperature: float, supply: float, ftrim: int) -> str:
            f".param tctrim = {trim.NOMINAL_TC_CODE}",
            "V_supply supply 0 {vsup}",
            "R_supply supply vdd 1",
+           RUN_OPTIONS,
            ".control",
            "set num_threads=1",
            f"tran {TRAN_STEP} {TRAN_STOP}",

@@ -15,7 +15,8 @@ module qc_logic (
     output logic phi2,
     output logic rst,
     output logic clk_out,
-    output logic lock
+    output logic lock,
+    output logic run
 );
 
     localparam int LOCK_PERIODS = 72;
@@ -74,7 +75,7 @@ module qc_logic (
     assign phi_s = count_7 | rst;
 
     // Reset synchroniser on clk_out
-    logic       run;
+    // run also starts the VCO, so that nothing toggles while the bias settles.
     logic [1:0] release_sync;
 
     assign run = en & bias_ok;

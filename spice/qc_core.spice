@@ -21,7 +21,7 @@ Xota2  vn b gate_c ib_ota2 chop vdd_ota VSS                        qc_ota
 Xint   gate_c b vn vc vcs vpre phi_s rst ib_integ vdd_integ VSS    qc_integ
 
 * oscillator and phases
-Xvco   vcs ib_vco en clk vpre vdd_vco VSS                          qc_vco
-Xlogic clk en bias_ok phi_r phi_c phi_z phi_s chop phi1 phi2 rst clk_out lock
+Xvco   vcs ib_vco run clk vpre vdd_vco VSS                         qc_vco
+Xlogic clk en bias_ok phi_r phi_c phi_z phi_s chop phi1 phi2 rst clk_out lock run
 +      vdd_logic VSS                                               qc_logic
 .ends qc_core

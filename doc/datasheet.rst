@@ -1,0 +1,103 @@
+..
+   ------------------------------------------------------------------------------
+   datasheet.rst   quotientclock timer macro datasheet
+   ------------------------------------------------------------------------------
+
+==============================
+quotientclock datasheet
+==============================
+
+1 Description
+=============
+
+quotientclock is an always-on 8 kHz wake-up timer macro for sky130A at 1.8 V. A five-stage
+current-starved ring VCO is frequency-locked to a switched resistor R_SW and a switched
+capacitor C_SW that carry one current in series, so that
+
+    f_out = 1 / (M R_SW C_SW),   M = 8
+
+with no outside reference. The scheme follows "A 4.7nW 13.8ppm/°C Self-Biased Wakeup Timer
+Using a Switched-Resistor Scheme" (ISSCC 2016, paper 5.8), sections on the switched-resistor
+scheme and the self-biased loop. The references V_P = VDD/8 and V_N = VDD/16 come from four
+switched-capacitor 2-to-1 stages, so the lock point is a ratio of passives.
+
+In every output period the logic connects R_hp from node A to the summing node B and R_gp
+from B to VSS for exactly one VCO period (phi_R), while C_SW, discharged beforehand, hangs
+on B (phi_C). OTA1 and follower M1 hold the period average of A at V_P. OTA2 and follower M2
+hold B at V_N, and M2's drain is the integrating node V_C. Any charge that the resistors
+deliver beyond what C_SW takes moves V_C, which is sampled once per output period onto the
+VCO control V_CS. At lock
+
+    (V_P - V_N) G_hp T_on - V_N G_gp T_on = V_N C_SW,   T_on = T_out / M
+
+so f_out = (G_hp - G_gp) / (M C_SW). Both poly resistors of the kit rise with temperature,
+and the first-order TC of G_hp - G_gp vanishes near G_gp/G_hp = 0.58.
+
+2 Changes from the 0.18 um design
+=================================
+
+The design carries the published 0.18 um timer to sky130A at 1.8 V. The table lists what
+changed and why.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Published design
+     - quotientclock
+     - Reason
+   * - Leakage-based delay cell as the oscillator
+     - Five-stage current-starved ring VCO with a floor current and a squarer
+     - The control must set 64 kHz over the process corners of sky130A with a known gain,
+       and a leakage delay cell has neither a defined gain nor a defined floor here.
+   * - Self-biasing of the loop
+     - Subthreshold beta-multiplier bias with start-up circuit and bias_ok
+     - The two OTAs, the standing bias and the VCO floor need defined currents from the
+       first microseconds, and bias_ok releases the reset.
+   * - Supply of the published test chip
+     - 1.62 to 1.98 V
+     - The macro serves a 1.8 V radio SoC, so the references are VDD/8 and VDD/16 and the
+       branches sit near ground.
+   * - One resistor type with a small TC
+     - R_hp (res_high_po) feeds B and R_gp (res_generic_po) drains it
+     - Both poly resistors of sky130A rise with temperature, so the TC is cancelled by a
+       difference of conductances.
+
+3 Ports
+=======
+
+The macro qc_top has the ports below. Trim inputs are static.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Function
+   * - VDD, VSS
+     - supply
+     - 1.62 to 1.98 V
+   * - en
+     - input
+     - high enables, low powers the loop down, opens every branch switch and clears lock
+   * - f0 to f7
+     - input
+     - frequency trim, C_SW = 3.50 pF + code x 20 fF
+   * - tc0 to tc3
+     - input
+     - TC trim, G_gp/G_hp from 0.50 (code 0) to 0.65 (code 15), nominal code 10
+   * - clk_out
+     - output
+     - about 8 kHz, rail to rail, 50% duty
+   * - lock
+     - output
+     - high 72 output periods after the reset is released, low while en is low
+
+4 Results
+=========
+
+RESULTS
+
+5 Verification
+==============
+
+VERIFICATION
