@@ -63,7 +63,9 @@ pytest:
 signoff: build
 	@for config in $(CONFIGS); do \
 	    echo "== signoff run $$config"; \
+	    started=$$(date +%s); \
 	    $(SIGNOFF) run $$config || exit 1; \
+	    echo "== signoff run $$config: wall time $$(( $$(date +%s) - started )) s"; \
 	done
 
 pending:

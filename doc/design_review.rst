@@ -111,15 +111,19 @@ entered here as they held for the plan, with the state of each in this build.
      - major
      - Every whole-timer frequency is accepted only if a straight line through the last
        twelve output periods leaves less than 0.02% to settle at the slowest plan ratio
-       (0.85 a period). Otherwise the bench fails.
+       (0.85 a period). Otherwise the bench fails rather than continuing the run.
      - measurement tests of remaining_error, and every loop, line, ripple, trim and drift run
    * - S2
      - OTA2's gain is held near 50 by the B-loop crossover, so a systematic input error of
        about 2 mV, which falls as 1/T with the gain, drifts the frequency by about 2% over
        0 to 70 C.
      - major
-     - See section 3.
-     - drift bench; OTA DC gain from ota_dc
+     - Still open. The built OTA has a DC gain of 165 (ota_dc at tt) with its output at the
+       mirror level plus 0.3 V, and OTA2's loop crosses over at 646 Hz with 65.5 degrees
+       (stab_c at tt). Its systematic input error of about 1.75 mV at that output level and
+       the drift of that error with temperature have not been measured in the whole timer,
+       because the drift bench has no figure yet. It is listed with drift_box.
+     - drift bench; ota_dc; stab_c
    * - S3
      - The drawn blocks have no configuration of kind analog, so a DRC error or an LVS
        mismatch in them would not fail CI.
@@ -128,3 +132,54 @@ entered here as they held for the plan, with the state of each in this build.
        match and the extracted netlist simulated, comes with the layout. Until then it is
        listed as pending.
      - not built yet
+
+3 Runs that cover the findings
+==============================
+
+The table gives what was run for each finding in the first build, at which corner, and the
+figure. Every figure is from the schematic, before trim. Runs that were not made are said so.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 42 50
+
+   * - Item
+     - Run
+     - Result
+   * - R1
+     - loop bench at tt, nominal code, whole timer; planted fault late_csw_connect on
+       function_tt
+     - RUN_R1
+   * - R2
+     - stab_r at tt, ss_cold and ff_hot with the average R_hp load (10.5 MOhm from a to b)
+     - phase margin 68.9, 68.4 and 69.0 degrees, crossover 282, 255 and 309 Hz (sign-off
+       simulation of the stab_r bench). A settles 1.1 mV below V_P at tt (stab_r operating
+       point), which the trim absorbs. The mean of V(A) over phi_R was not extracted.
+   * - R3
+     - rbranch_tc at tt (codes 9 and 10), ss with high resistors and ff with low resistors
+       (code 10)
+     - G_net TC -11.7 and +11.2 ppm/K at tt for codes 9 and 10, -42.9 ppm/K at ss and
+       +19.9 ppm/K at ff with code 10. Nominal code 10. Resistor box 0.31 to 0.42% over
+       0 to 70 C.
+   * - R4
+     - ota_offset at tt, seeds 1 to 10, chop held at 0, at 1, and the mean of the two
+     - sigma 1.30 mV in each chop state, chopped mean 126 uV with 13 uV spread. The mean is
+       the systematic offset of an output 20 mV above the mirror level, which chopping does
+       not remove. mc_line_sens has no figure yet.
+   * - R5
+     - integ_dc at tt and ff with low resistors, 0 and 70 C, 1.62 and 1.98 V
+     - I_source - I_sink from -0.14 to -2.09 pA at tt and to -2.93 pA at ff over 0 to 70 C,
+       about 0.04% and 0.06% of frequency against the 4.5 nA net current.
+   * - R6
+     - stab_c at tt, ss_cold and ff_hot; the ftrim step bench was not run
+     - phase margin 65.5, 68.6 and 48.2 degrees, crossover 646, 593 and 1104 Hz (sign-off
+       simulation of the stab_c bench).
+   * - R7
+     - start-up bench at ss_cold and ff_hot with ftrim 0 and 255
+     - not run: 14 ms of the whole timer costs about 2 hours of CPU per run.
+   * - R8
+     - per-block supply currents of the loop bench at tt
+     - RUN_R8
+   * - R9
+     - one whole-timer deck timed at tt
+     - RUN_R9

@@ -52,7 +52,26 @@ The macro qc_top has the ports below. Trim inputs are static.
 
 ## 3 Results
 
-RESULTS
+The table gives the state of every row of the specification in this build. Every figure
+is from a simulation of the schematic (no layout is drawn yet) and is taken before trim. The
+run that made each figure is named beside it. Rows without a figure are listed, with their
+reasons, in signoff/pending, which CI prints.
+
+| Row | Limit | Figure | Run |
+|---|---|---|---|
+| function_tt, function (output frequency, nominal codes) | 7200 to 8800 Hz at tt, 5600 to 12000 Hz at every corner | LOOP_FREQ | LOOP_RUN |
+| clock_swing | 95% or more | LOOP_SWING | LOOP_RUN |
+| power | 160 nW or less at tt | LOOP_POWER | LOOP_RUN |
+| bias_startup | 1000 us or less | 140.5, 149.5 and 134.5 us at tt, ss_cold and ff_hot | `signoff sim` of the bias bench at each corner |
+| stability_r | 45 degrees or more | 68.9, 68.4 and 69.0 degrees at tt, ss_cold and ff_hot | `signoff sim` of the stab_r bench |
+| stability_c | 45 degrees or more | 65.5, 68.6 and 48.2 degrees at tt, ss_cold and ff_hot | `signoff sim` of the stab_c bench |
+| freq_trimmed, drift_box, line_sens, ripple_shift, startup, lock_flag, mc_trimmed, mc_line_sens | as specified | no figure yet | each needs two or more whole-timer runs, which exceed CI's time (signoff/pending) |
+| model_agreement, logic_bench, logic_checks, flow_setup, flow_hold, flow_drc | as specified | not built yet | signoff/pending |
+| drift_box_stretch, jitter, mc_spread (stretch) | as specified | no figure yet | the jitter estimate's .noise operating point does not converge yet |
+
+A whole-timer transient costs about 500 s of CPU per simulated millisecond on this machine,
+because the kit's flip-flops need reltol 1e-5 to count correctly on the VCO's own edges
+(doc/design_notes.rst, section 3.4).
 
 ## 4 Set-up and use
 
