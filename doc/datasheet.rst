@@ -95,9 +95,57 @@ The macro qc_top has the ports below. Trim inputs are static.
 4 Results
 =========
 
-RESULTS
+The figures below come from simulations of the schematic at the corners tt (1.8 V, 27 C),
+ss_cold (ss, resistors and capacitors high, 1.62 V, 0 C) and ff_hot (ff, resistors and
+capacitors low, 1.98 V, 70 C), before trim. No layout is drawn yet.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ff_hot
+     - Run
+   * - Bias start-up to within 10% (limit 1000 us)
+     - 140.5 us
+     - 149.5 us
+     - 134.5 us
+     - bias bench, sign-off simulation
+   * - Phase margin of the A loop (limit 45 degrees)
+     - 68.9
+     - 68.4
+     - 69.0
+     - stab_r bench, sign-off simulation
+   * - Phase margin of the B loop (limit 45 degrees)
+     - 65.5
+     - 68.6
+     - 48.2
+     - stab_c bench, sign-off simulation
+   * - ib_ota1 bias current
+     - 4.99 nA
+     - 4.27 nA
+     - 6.16 nA
+     - bias bench, sign-off simulation
+   * - VCO frequency at vcs = 0 (floor)
+     - 12.5 kHz
+     - 16.4 kHz
+     - 9.8 kHz
+     - vco bench
+   * - vcs for 64 kHz
+     - 0.420 V
+     - 0.458 V
+     - 0.357 V
+     - vco bench
+
+The loop does not lock in simulation yet, so the output frequency, trimmed frequency, drift,
+line sensitivity, ripple shift, power and start-up rows have no figure. The reason is given
+in the design notes (section 3.4).
 
 5 Verification
 ==============
 
-VERIFICATION
+Every row of the specification is held by the sign-off configuration
+signoff/quotientclock.toml, which includes the locked limits unchanged. Rows without a
+figure, and parts not built yet, stand in signoff/pending with their reasons, and CI prints
+that list. The measurement code in quotientclock/ has its own tests in tests/.

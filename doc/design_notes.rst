@@ -57,7 +57,8 @@ every chop edge. This is still open.
 
 integ_dc first read -5 pA of net standing current with a dependence on vc of about 9 pA/V.
 The default gmin of 1e-12 S across every junction in ngspice produced it. The bench sets
-gmin to 1e-15 and says why. Whole-timer benches must do the same at vc, b and vcs.
+gmin to 1e-15 and says why. The whole-timer benches do not lower gmin yet, so their
+leakage at vc, b and vcs reads high by up to about 1 pA/V.
 
 2.2 Phase margin of the summing-node loop
 -----------------------------------------
@@ -123,21 +124,35 @@ At ff_hot the ring did not oscillate for vcs at or below 0.32 V and the floor wa
 overcame the 0.25 nA reference branch. Every hold device is now 1 um long, which gives a
 9.8 kHz floor at ff_hot.
 
-3.4 Flip-flops mis-stepped at large time steps
+3.4 Flip-flops mis-step on the VCO's own edges
 ----------------------------------------------
 
 The Gray counter stepped on falling clock edges and lost counts in vco_logic, and the same
 happened with the kit inverters driven from a sine source in place of the VCO. The logic
-counted correctly from a pulse source, whose edges are simulator breakpoints, and from
-internal edges only when every time step was 20 ns or shorter, or with reltol at 1e-5. The
+counted correctly from a pulse source, whose edges are simulator breakpoints, and, with the
+logic alone, from internal edges when every time step was 20 ns or shorter. Within a step of
+0.5 us the internal stack nodes of the flip-flops were seen to jump by up to 11 V, so the
 fault is numerical: a flip-flop of the kit netlist resolves the wrong state when an internal
 clock edge falls inside a long step, and ngspice's charge-based step control does not see
-the edge. chgtol down to 1e-19, trtol 1, Gear integration, bypass off, default junction
-areas, node capacitance from cshunt, a backward-Euler run and a buffered clock did not cure
-it. Every whole-timer bench therefore runs with a 20 ns maximum step, at a large cost in CPU
-time (section 4).
+the edge. chgtol down to 1e-19, trtol 1, Gear and backward-Euler integration, bypass on and
+off, default junction areas, node capacitance from cshunt, a buffered clock and the
+extracted kit flip-flop did not cure it. reltol 1e-5 cured it in a 130 us run of the VCO
+and logic, but not in the whole timer: a 3 ms run at tt gave 27 clk_out periods for 78 VCO
+periods, and the reset synchroniser fell back into reset twice. A 20 ns maximum step works
+for the logic alone and costs about 1000 s of CPU per simulated millisecond of the whole
+timer, so it was not finished in this build. This is open, and it blocks every whole-timer
+figure.
 
-3.5 Ring running fast during bias start-up
+3.5 CPU time of a whole-timer run
+---------------------------------
+
+A whole-timer transient at tt costs 500 to 700 s of CPU per simulated millisecond at reltol
+1e-5 and about 1000 s at a 20 ns maximum step (ngspice 45, one thread). At the default
+tolerance it costs about 80 s per millisecond but counts wrongly. Device evaluation takes
+70% of the time and the 48 logic cells hold about 680 of the 930 transistors. The plan's
+target was 90 s per 2 ms.
+
+3.6 Ring running fast during bias start-up
 ------------------------------------------
 
 During the first 100 us after en rose, the bias start-up kick raised vpre to 0.88 V, vcs
@@ -145,8 +160,21 @@ followed it through the reset precharge, and the ring ran at several MHz with th
 toggling behind it (full-timer run at tt). The VCO is now enabled by run = en AND bias_ok
 from the logic, so nothing toggles until the bias has settled.
 
-3.6 Squarer crowbar overestimated
+3.7 Squarer crowbar overestimated
 ---------------------------------
 
 With the default step control the squarer's crowbar current read about 40% high, because
 its slow input edges were taken in few steps. The VCO benches set trtol to 1.
+
+4 Whole timer
+=============
+
+4.1 A sags after reset while OTA1 slews
+---------------------------------------
+
+In the 3 ms whole-timer run at tt, A fell from 225 mV to about 160 mV once the resistor
+windows began and recovered only near the end of the run, while OTA1's output (gate_r)
+climbed from 0.35 V to 0.62 V at about 0.1 V/ms. OTA1's 5 nA tail slews the 16.4 pF
+compensation capacitor at 0.3 V/ms at best, and its output starts near the reset level, far
+below the 0.67 V that M1 needs. The fix is to precharge gate_r during reset or to boost
+OTA1's tail while rst is high. This is open.

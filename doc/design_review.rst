@@ -149,7 +149,10 @@ figure. Every figure is from the schematic, before trim. Runs that were not made
    * - R1
      - loop bench at tt, nominal code, whole timer; planted fault late_csw_connect on
        function_tt
-     - RUN_R1
+     - loop bench at tt (3 ms, reltol 1e-5): no lock, because the Gray divider mis-counts
+       on the VCO edges (design notes, section 3.4). V(B) through phi_R and the window charge
+       were not extracted, and ftrim 0 and 255 were not run. The planted fault is written but
+       not entered, since function_tt is not met.
    * - R2
      - stab_r at tt, ss_cold and ff_hot with the average R_hp load (10.5 MOhm from a to b)
      - phase margin 68.9, 68.4 and 69.0 degrees, crossover 282, 255 and 309 Hz (sign-off
@@ -179,7 +182,9 @@ figure. Every figure is from the schematic, before trim. Runs that were not made
      - not run: 14 ms of the whole timer costs about 2 hours of CPU per run.
    * - R8
      - per-block supply currents of the loop bench at tt
-     - RUN_R8
+     - not measured: the loop did not lock, so the per-block currents of the loop bench
+       describe no locked state.
    * - R9
      - one whole-timer deck timed at tt
-     - RUN_R9
+     - 1268 s of CPU for 3 ms of the whole timer at tt at reltol 1e-5 (39526 time points),
+       against the plan's 90 s for 2 ms. The sign-off wall time is printed in the CI log.

@@ -59,9 +59,9 @@ reasons, in signoff/pending, which CI prints.
 
 | Row | Limit | Figure | Run |
 |---|---|---|---|
-| function_tt, function (output frequency, nominal codes) | 7200 to 8800 Hz at tt, 5600 to 12000 Hz at every corner | LOOP_FREQ | LOOP_RUN |
-| clock_swing | 95% or more | LOOP_SWING | LOOP_RUN |
-| power | 160 nW or less at tt | LOOP_POWER | LOOP_RUN |
+| function_tt, function (output frequency, nominal codes) | 7200 to 8800 Hz at tt, 5600 to 12000 Hz at every corner | no figure yet: the loop does not lock | whole-timer run at tt, 3 ms; the Gray divider mis-counts on the VCO edges (doc/design_notes.rst, section 3.4) |
+| clock_swing | 95% or more | no figure yet | as above |
+| power | 160 nW or less at tt | no figure yet | as above |
 | bias_startup | 1000 us or less | 140.5, 149.5 and 134.5 us at tt, ss_cold and ff_hot | `signoff sim` of the bias bench at each corner |
 | stability_r | 45 degrees or more | 68.9, 68.4 and 69.0 degrees at tt, ss_cold and ff_hot | `signoff sim` of the stab_r bench |
 | stability_c | 45 degrees or more | 65.5, 68.6 and 48.2 degrees at tt, ss_cold and ff_hot | `signoff sim` of the stab_c bench |
@@ -69,9 +69,10 @@ reasons, in signoff/pending, which CI prints.
 | model_agreement, logic_bench, logic_checks, flow_setup, flow_hold, flow_drc | as specified | not built yet | signoff/pending |
 | drift_box_stretch, jitter, mc_spread (stretch) | as specified | no figure yet | the jitter estimate's .noise operating point does not converge yet |
 
-A whole-timer transient costs about 500 s of CPU per simulated millisecond on this machine,
-because the kit's flip-flops need reltol 1e-5 to count correctly on the VCO's own edges
-(doc/design_notes.rst, section 3.4).
+A whole-timer transient costs 500 to 1000 s of CPU per simulated millisecond on this
+machine, and the kit's flip-flops still mis-count on the VCO's own edges at the tolerances
+tried (doc/design_notes.rst, sections 3.4 and 3.5), so CI stops every whole-timer bench
+after two minutes.
 
 ## 4 Set-up and use
 
