@@ -2,10 +2,12 @@ quotientclock line sensitivity bench
 * ------------------------------------------------------------------------------
 * line.sp   locked frequency at both ends of the supply range
 * ------------------------------------------------------------------------------
-* f(1.8 V) is taken as the mean of the two ends.
+* The ends are 0.9 and 1.1 times the nominal supply. f(1.8 V) is taken as the
+* mean of the two ends.
 
 .param vdd=1.8
-.param vsup=1.62
+.param scale=0.9
+.param vsup={vdd*scale}
 .param ftrim=97
 .param tctrim=10
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
@@ -38,7 +40,7 @@ set wr_vecnames
 save v(clk_out) v(vdd)
 tran 0.5u 3m
 wrdata line_low.dat v(clk_out) v(vdd)
-alterparam vsup=1.98
+alterparam scale=1.1
 reset
 tran 0.5u 3m
 wrdata line_high.dat v(clk_out) v(vdd)
