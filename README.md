@@ -59,7 +59,7 @@ reasons, in signoff/pending, which CI prints.
 
 | Row | Limit | Figure | Run |
 |---|---|---|---|
-| function_tt, function (output frequency, nominal codes) | 7200 to 8800 Hz at tt, 5600 to 12000 Hz at every corner | no figure yet: the loop does not lock | whole-timer run at tt, 3 ms; the Gray divider mis-counts on the VCO edges (doc/design_notes.rst, section 3.4) |
+| function_tt, function (output frequency, nominal codes) | 7200 to 8800 Hz at tt, 5600 to 12000 Hz at every corner | no figure yet: the loop does not lock | whole-timer run at tt, 3 ms; the Gray divider mis-counts on the VCO edges (design notes, section 3.4) |
 | clock_swing | 95% or more | no figure yet | as above |
 | power | 160 nW or less at tt | no figure yet | as above |
 | bias_startup | 1000 us or less | 140.5, 149.5 and 134.5 us at tt, ss_cold and ff_hot | `signoff sim` of the bias bench at each corner |
@@ -71,7 +71,7 @@ reasons, in signoff/pending, which CI prints.
 
 A whole-timer transient costs 500 to 1000 s of CPU per simulated millisecond on this
 machine, and the kit's flip-flops still mis-count on the VCO's own edges at the tolerances
-tried (doc/design_notes.rst, sections 3.4 and 3.5), so CI stops every whole-timer bench
+tried (design notes, sections 3.4 and 3.5), so CI stops every whole-timer bench
 after two minutes.
 
 ## 4 Set-up and use
@@ -84,7 +84,7 @@ Python 3, numpy, scipy and pytest.
 | Command | What it does |
 |---|---|
 | `make build` | netlists every xschem leaf cell and synthesises the logic onto sky130_fd_sc_hd |
-| `make sim` | builds, then runs the whole timer at tt and prints its frequency, power and lock time |
+| `make sim` | builds, then runs the loop and start-up decks of the whole timer at tt with ngspice and prints their frequency, power and lock time (hours of CPU; while the loop does not lock, the measurement refuses the run) |
 | `make test` | builds, runs the measurement tests and `signoff run` on each configuration in signoff/, and prints signoff/pending |
 
 `make test` is the test command that CI runs (`.ci/run`). Every row of the specification
