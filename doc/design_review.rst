@@ -188,3 +188,83 @@ figure. Every figure is from the schematic, before trim. Runs that were not made
      - one whole-timer deck timed at tt
      - 1268 s of CPU for 3 ms of the whole timer at tt at reltol 1e-5 (39526 time points),
        against the plan's 90 s for 2 ms. The sign-off wall time is printed in the CI log.
+
+4 Review of the first build's changes
+=====================================
+
+The changes that the first build made to the plan (I_b at 0.15 nA, the VCO enabled by
+en AND bias_ok, the reset precharge and acquisition circuit, the OTA, VCO, capacitor and TC
+trim sizes) were given, with the specification and the plan, to a reviewer who had no part
+in them. The reviewer worked the cases by hand from the plan's sensitivities and the kit's
+model files, and ran nothing. No fix was made in this build, so every item except T9 is
+open. The rows named in the last column have no figure yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 9 27 18
+
+   * - Item
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Run
+   * - T1
+     - The OTA's systematic offset, (V_out - 0.48 V)/165, is not removed by chopping.
+       OTA2's output follows M2's gate from 0.415 to 0.445 V over the supply range, which
+       moves B by 0.2 to 0.4 mV against V_N and gives about 2.8 %/V of line sensitivity
+       (limit 1.5 %/V). OTA1 adds about -1.1 %/V.
+     - blocking
+     - open: make each mirror diode level track its follower, for example with a
+       diode-connected replica of M1 or M2 in the diode leg
+     - line_sens, mc_line_sens
+   * - T2
+     - A refills through subthreshold M1 with a time constant of about 240 us after each
+       12 mV window dip, so the period average that OTA1 holds sits about 0.34 mV above
+       A's level during phi_R (-0.7% at tt). The term scales with G_hp squared and VDD and
+       gives about 0.33% of box and -0.6 %/V at ff_hot, against 0.05% budgeted.
+     - major
+     - open: regulate A's level during phi_R, feed A from a current source, or raise C_A
+     - drift_box, line_sens
+   * - T3
+     - With the measured TC slopes (-42.9 ppm/K at ss, +19.9 ppm/K at ff with code 10) the
+       resistor box reaches 0.44 to 0.61% at ss against 0.42% budgeted, and with T2 the
+       ff total is about 1.12% against the 1.0% limit.
+     - major
+     - open: choose the tt code that minimises the worst corner box rather than the tt slope
+     - drift_box
+   * - T4
+     - At 2 pA a node, the leakage at B, V_C, V_CS and V_N sums to about 0.15% against
+       0.05% budgeted.
+     - minor
+     - open: budget 0.3 pA a node at ff_hot and sweep leakage in the drift bench
+     - drift_box
+   * - T5
+     - With the measured VCO gain the loop gain per period is about 0.13 at ss_cold, below
+       the plan's floor of 0.15.
+     - minor
+     - open: C1 near 45 pF
+     - startup
+   * - T6
+     - vpre gives 66.3 kHz at ss_cold, above lock, and the 0.05 nA detector threshold lies
+       below I_b, so acquisition ends early and pushes V_C the wrong way there.
+     - minor
+     - open: vpre 10 to 15% below lock at ss_cold, detector threshold near 0.5 I_b
+     - startup
+   * - T7
+     - The reference-chain data do not separate process, temperature and supply, so its
+       budget rows (0.05% box, 0.2 %/V) are not shown.
+     - minor
+     - open: refgen runs at ff with 27 C and 1.8 V, at 70 C, and at 1.98 V apart
+     - refgen bench
+   * - T8
+     - About 290 pF of MIM is about 0.15 mm², against 0.06 mm² budgeted.
+     - minor
+     - open: stack cap_mim_m3_2 over cap_mim_m3_1 in the layout
+     - layout (not drawn)
+   * - T9
+     - If the divider flip-flops took the synchronised reset, clk_out would never toggle
+       and the reset would never be released.
+     - minor
+     - already handled: the Gray counter is reset by en alone, and only the lock counter
+       takes the synchronised reset
+     - logic testbench
