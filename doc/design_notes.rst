@@ -139,15 +139,17 @@ off, default junction areas, node capacitance from cshunt, a buffered clock and 
 extracted kit flip-flop did not cure it. reltol 1e-5 cured it in a 130 us run of the VCO
 and logic, but not in the whole timer: a 3 ms run at tt gave 27 clk_out periods for 78 VCO
 periods, and the reset synchroniser fell back into reset twice. A 20 ns maximum step works
-for the logic alone and costs about 1000 s of CPU per simulated millisecond of the whole
-timer, so it was not finished in this build. This is open, and it blocks every whole-timer
-figure.
+for the logic alone, but not in the whole timer: a 3 ms run at tt with that step and the
+default tolerance took 3369 s of CPU and gave 20 clk_out periods for 113 VCO periods, with
+one fall back into reset. The fault is therefore not cured by the step alone, and it may not
+be purely numerical in the whole timer. The VCO clock there has not yet been examined for
+glitches or runt pulses. This is open, and it blocks every whole-timer figure.
 
 3.5 CPU time of a whole-timer run
 ---------------------------------
 
 A whole-timer transient at tt costs 500 to 700 s of CPU per simulated millisecond at reltol
-1e-5 and about 1000 s at a 20 ns maximum step (ngspice 45, one thread). At the default
+1e-5 and about 1100 s at a 20 ns maximum step (ngspice 45, one thread). At the default
 tolerance it costs about 80 s per millisecond but counts wrongly. Device evaluation takes
 70% of the time and the 48 logic cells hold about 680 of the 930 transistors. The plan's
 target was 90 s per 2 ms.
