@@ -25,6 +25,8 @@ CODES    = 256
 DIVIDE_M = 8
 
 # nominal codes of the typical corner
+# Code 97 is C_SW = 5.44 pF, the 5 pF of the lock equation raised by the 8.6% that the
+# dip of B adds at C_B = 100 pF. It is to be set from a locked run at tt.
 NOMINAL_CODE     = 97
 NOMINAL_TC_CODE  = 10
 NOMINAL_TC_RATIO = 0.576
