@@ -137,8 +137,8 @@ def jitter(folder: Path) -> None:
     frequencies = []
     for name in ("jitter_low", "jitter_high"):
         table = read_table(folder / f"{name}.dat")
-        time = scale(table, "time")
-        edges = measure.crossings(time, column(table, "v(clk)"), 0.5 * float(column(table, "v(clk)").max()))
+        clock = column(table, "v(clk)")
+        edges = measure.crossings(scale(table, "time"), clock, 0.5 * float(clock.max()))
         frequencies.append(measure.frequency(edges, VCO_PERIODS))
     gain = measure.relative_gain(frequencies[0], frequencies[1], JITTER_STEP_V)
     noise = read_table(folder / "jitter_noise.dat")
