@@ -29,7 +29,7 @@ DIVIDE_M = 8
 # dip of B adds at C_B = 100 pF. It is to be set from a locked run at tt.
 NOMINAL_CODE     = 97
 NOMINAL_TC_CODE  = 10
-NOMINAL_TC_RATIO = 0.576
+NOMINAL_TC_RATIO = 0.589   # G_gp/G_hp at tc code 10 (rbranch_tc bench at tt)
 
 
 class TrimError(ValueError):
