@@ -9,47 +9,37 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 XSCHEM_CELLS := qc_bias qc_ota qc_sc2to1 qc_rbranch qc_cbranch qc_integ qc_vco
 NETLISTS     := $(XSCHEM_CELLS:%=build/netlists/%.spice) build/netlists/qc_logic.spice
+CELL_MODELS  := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/verilog
 
 export PYTHONPATH := $(CURDIR)$(if $(PYTHONPATH),:$(PYTHONPATH))
 
-.PHONY: build schematics sim test pytest signoff pending clean
+.PHONY: build sim test pytest signoff pending clean
 
 # ------------------------------------------------------------------------------
 # Netlists
 # ------------------------------------------------------------------------------
 
-build: $(NETLISTS)
+build: $(NETLISTS) build/logic/qc_logic.vvp
 
 build/netlists/%.spice: xschem/%.sch scripts/netlist_xschem.sh
 	bash scripts/netlist_xschem.sh $< $@
 
-build/netlists/qc_logic.spice: rtl/qc_logic.sv scripts/synth_logic.sh scripts/verilog_to_spice.py
+build/netlists/qc_logic.spice build/logic/qc_logic.v &: rtl/qc_logic.sv scripts/synth_logic.sh scripts/synth_logic.tcl scripts/verilog_to_spice.py
 	bash scripts/synth_logic.sh
 
-# ------------------------------------------------------------------------------
-# Schematics from their generators
-# ------------------------------------------------------------------------------
-
-schematics:
-	@for cell in $(XSCHEM_CELLS); do \
-	    $(PYTHON) scripts/schematics/$$cell.py || exit 1; \
-	done
+# gate netlist on the kit's functional models, for the whole-timer benches
+build/logic/qc_logic.vvp: build/logic/qc_logic.v
+	iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY=#1 -s qc_logic -o $@ \
+	    $(CELL_MODELS)/primitives.v $(CELL_MODELS)/sky130_fd_sc_hd.v $<
 
 # ------------------------------------------------------------------------------
 # Whole timer at the typical corner
 # ------------------------------------------------------------------------------
 
-# The decks run as they are, with the kit's typical models; the start-up run is long
-# (about two hours of CPU), so both run side by side.
-SIM_DIR := build/sim
-
+# The loop bench through the sign-off tool: whole timer with co-simulated logic, then
+# the logic's transistors alone. It prints frequency, power and the settling time.
 sim: build
-	@mkdir -p $(SIM_DIR)/loop $(SIM_DIR)/startup
-	@cd $(SIM_DIR)/loop && ngspice -b $(CURDIR)/benches/loop.sp > ngspice.log 2>&1 & \
-	 cd $(SIM_DIR)/startup && ngspice -b $(CURDIR)/benches/startup.sp > ngspice.log 2>&1 & \
-	 wait
-	$(PYTHON) -m quotientclock.post loop --dir $(SIM_DIR)/loop
-	$(PYTHON) -m quotientclock.post startup --dir $(SIM_DIR)/startup
+	$(SIGNOFF) sim signoff/quotientclock.toml loop --corner tt
 
 # ------------------------------------------------------------------------------
 # Tests and sign-off

@@ -1,65 +1,188 @@
 quotientclock period jitter estimate
 * ------------------------------------------------------------------------------
-* jitter.sp   VCO gain and sampled control noise
+* jitter.sp   VCO gain, loop bandwidth and sampled control noise
 * ------------------------------------------------------------------------------
-* ngspice devices are silent in transient, so the period jitter is an estimate:
-* the rms noise that the sampler leaves on the hold capacitor, from .noise, times
-* the VCO's relative gain, from two transients. The control voltage is held for a
-* whole output period, so its error moves that period by the same share. The ring's
-* own device noise and the integrator's noise on C1 are not in the estimate.
+* ngspice devices are silent in transient, so the period jitter is an estimate: the rms
+* noise that the sampler leaves on the hold capacitor above the FLL bandwidth, from
+* .noise, times the VCO's relative gain at 64 kHz, from two transients. The control
+* voltage is held for a whole output period, so its error moves that period by the same
+* share. The ring's own device noise and the integrator's noise on C1 are not in it.
 
 .param vdd=1.8
-.param offset=0
+.param vcs_set=0.41
 .param enable=0
+.csparam supply={vdd}
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+.include ../build/netlists/qc_bias.spice
 .include ../build/netlists/qc_vco.spice
 .include ../build/netlists/qc_integ.spice
+.include ../build/netlists/qc_cbranch.spice
 
 * KLU breaks .noise
 .option sparse
 
-V_supply vdd 0 {vdd}
+V_supply   vdd      0         {vdd}
 
 * ------------------------------------------------------------------------------
-* VCO driven from its own replica level plus an offset, stopped for .noise
+* Bias
 * ------------------------------------------------------------------------------
-I_ib_vco   ib_vco 0 1n
-V_en       en_drive 0 {enable}
-R_en       en_drive en 10k
-V_offset   control_drive vpre {offset}
-R_control  control_drive vcs 1meg
-C_hold     vcs 0 2p
+Xbias      ib_ota1 ib_ota2 ib_integ ib_vco bias_ok vdd vdd 0 qc_bias
+Xdiode1    ib_ota1 ib_ota1 vdd vdd sky130_fd_pr__pfet_01v8_hvt L=8 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* ------------------------------------------------------------------------------
+* VCO on a held control voltage, stopped for .noise
+* ------------------------------------------------------------------------------
+V_en       en_drive 0         {enable}
+R_en       en_drive en        10k
+V_control  control_drive 0    {vcs_set}
+R_control  control_drive vcs  1meg
+X_hold     vcs 0 sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5 m=1
 Xvco       vcs ib_vco en clk vpre vdd 0 qc_vco
-C_clk      clk 0 10f
+Xff0       clk 0 en 0 0 vdd vdd q0 sky130_fd_sc_hd__dfrtp_1
+Xff1       clk 0 en 0 0 vdd vdd q1 sky130_fd_sc_hd__dfrtp_1
+Xff2       clk 0 en 0 0 vdd vdd q2 sky130_fd_sc_hd__dfrtp_1
+
+* o1 starts low so that the ring runs from the operating point with its bias settled
+.ic v(xvco.o1)=0
 
 * ------------------------------------------------------------------------------
-* sampler closed onto the hold capacitor, vc held at a lock level
+* Sampler closed onto the hold capacitor, vc held at a lock level
 * ------------------------------------------------------------------------------
-I_ib_integ ib_integ 0 1n
-V_vc       vc 0 0.4
-V_gate     gate 0 0.43
-V_b        b 0 {vdd/16}
-V_vn       vn 0 {vdd/16}
-V_vpre     vpre_integ 0 0.4
-Xinteg     gate b vn vc vcs_sampled vpre_integ vdd 0 ib_integ vdd 0 qc_integ
+V_vc       vc       0         0.4 ac 1
+V_gate     gate     0         0.43
+V_b        b        0         {vdd/16}
+V_vn       vn       0         {vdd/16}
+Xinteg     gate b vn vc vcs_sampled vpre vdd 0 vdd ib_integ vdd 0 qc_integ
+
+* ------------------------------------------------------------------------------
+* C1 and C_SW for the loop gain
+* ------------------------------------------------------------------------------
+* C1 as vc sees it with the sampler open; C_SW at the nominal code 97 as the
+* difference between C_SW connected to b and parked on VSS.
+V_c1       vc_c1    0         0.4 ac 1
+Xinteg_c1  gate b vn vc_c1 vcs_c1 vpre 0 0 vdd ib_ota2 vdd 0 qc_integ
+
+V_csw_on   b_on     0         {vdd/16} ac 1
+Xcsw_on    b_on vdd 0 vdd 0 0 0 0 vdd vdd 0 vdd 0 qc_cbranch
+V_csw_off  b_off    0         {vdd/16} ac 1
+Xcsw_off   b_off 0 vdd vdd 0 0 0 0 vdd vdd 0 vdd 0 qc_cbranch
 
 .control
 set num_threads=1
+option numdgt=15
 set wr_singlescale
 set wr_vecnames
+
+* values carried between analyses live in the const plot
+let vcs_try = vector(2)
+compose vcs_try values 0.40 0.43
+let freq_try = vector(2)
+let vcs_lock = -1
+let vcs_now = 0
+let freq_low = 0
+let freq_high = 0
+let c1 = 0
+let csw = 0
+let loop_bw = 0
+let valid = 1
+let t_start = -1
+let t_stop = -1
+let k = 0
+
+* ------------------------------------------------------------------------------
+* Capacitances at 1 kHz
+* ------------------------------------------------------------------------------
+ac lin 1 1k 1k
+let c1 = abs(imag(i(V_c1)))/(2*pi*1e3)
+let csw = abs(imag(i(V_csw_on)) - imag(i(V_csw_off)))/(2*pi*1e3)
+
+* ------------------------------------------------------------------------------
+* Control noise at the hold capacitor
+* ------------------------------------------------------------------------------
 noise v(vcs_sampled) V_vc dec 20 1 1g
-setplot noise1
-wrdata jitter_noise.dat onoise_spectrum
-setplot const
-alterparam enable=1.8
-reset
+
+* ------------------------------------------------------------------------------
+* VCO gain at 64 kHz
+* ------------------------------------------------------------------------------
+* two runs place 64 kHz on the log slope, and the two runs 5 mV either side of it
+* give the gain and the tables for the post-processing
+alterparam enable = $&supply
 save v(clk)
-tran 0.2u 400u
-wrdata jitter_low.dat v(clk)
-alterparam offset=0.01
-reset
-tran 0.2u 400u
-wrdata jitter_high.dat v(clk)
+let k = 0
+while k < 2
+  let vcs_now = vcs_try[k]
+  alterparam vcs_set = $&vcs_now
+  reset
+  tran 0.2u 320u
+  let t_start = -1
+  let t_stop = -1
+  meas tran t_start when v(clk)=0.9 rise=4
+  meas tran t_stop when v(clk)=0.9 rise=14
+  if t_start > 0 and t_stop > t_start
+    let freq_try[k] = 10/(t_stop - t_start)
+  else
+    let valid = 0
+  end
+  let k = k + 1
+end
+if valid = 1 and freq_try[1] > freq_try[0] and freq_try[0] > 0
+  let vcs_lock = vcs_try[0] + ln(64e3/freq_try[0])*(vcs_try[1] - vcs_try[0])/ln(freq_try[1]/freq_try[0])
+else
+  let valid = 0
+  echo "FAIL no VCO slope between $&vcs_try"
+end
+
+if valid = 1
+  let vcs_now = vcs_lock - 5e-3
+  alterparam vcs_set = $&vcs_now
+  reset
+  tran 0.2u 320u
+  wrdata jitter_low.dat v(clk)
+  let t_start = -1
+  let t_stop = -1
+  meas tran t_start when v(clk)=0.9 rise=4
+  meas tran t_stop when v(clk)=0.9 rise=14
+  if t_start > 0 and t_stop > t_start
+    let freq_low = 10/(t_stop - t_start)
+  end
+
+  let vcs_now = vcs_lock + 5e-3
+  alterparam vcs_set = $&vcs_now
+  reset
+  tran 0.2u 320u
+  wrdata jitter_high.dat v(clk)
+  let t_start = -1
+  let t_stop = -1
+  meas tran t_start when v(clk)=0.9 rise=4
+  meas tran t_stop when v(clk)=0.9 rise=14
+  if t_start > 0 and t_stop > t_start
+    let freq_high = 10/(t_stop - t_start)
+  end
+end
+
+* ------------------------------------------------------------------------------
+* Loop gain per output period and FLL bandwidth
+* ------------------------------------------------------------------------------
+* G = C_SW V_N K_out / (f_out C1), with K_out and f_out the VCO's divided by 8, and
+* the first-order sampled loop's bandwidth is G f_out / (2 pi).
+if valid = 1 and freq_low > 0 and freq_high > freq_low and c1 > 0 and csw > 0
+  let freq_center = sqrt(freq_low*freq_high)
+  let gain_out = (freq_high - freq_low)/10e-3/8
+  let freq_out = freq_center/8
+  let loop_gain = csw*(supply/16)*gain_out/(freq_out*c1)
+  let loop_bw = loop_gain*freq_out/(2*pi)
+  let c1_pf = c1*1e12
+  let csw_pf = csw*1e12
+  print vcs_lock freq_center gain_out c1_pf csw_pf loop_gain loop_bw
+  echo "loop_gain = $&loop_gain"
+  echo "loop_bw_hz = $&loop_bw"
+
+  setplot noise1
+  let loop_bw_hz = 0*onoise_spectrum + loop_bw
+  wrdata jitter_noise.dat onoise_spectrum loop_bw_hz
+else
+  echo "FAIL no loop bandwidth"
+end
 .endc
 .end

@@ -21,7 +21,8 @@ vtc0  tc0   0  0
 vtc1  tc1   0  0
 vtc2  tc2   0  0
 vtc3  tc3   0  0
-xdut  gate a b phi_r tc0 tc1 tc2 tc3 vdd 0 qc_rbranch
+vrst  rst   0  0
+xdut  gate a b phi_r tc0 tc1 tc2 tc3 rst vdd 0 qc_rbranch
 
 .control
 set num_threads=1

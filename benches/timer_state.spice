@@ -1,22 +1,33 @@
 * ------------------------------------------------------------------------------
 * timer_state.spice   locked levels of the references and reservoirs
 * ------------------------------------------------------------------------------
-* Needs the parameter vsup and the macro core at xdut.xcore. Each flying capacitor
-* starts with the output level across it, as it is once the chain has settled.
+* Needs the macro core at xcore and the parameters vsup, lock_vp, lock_vn,
+* lock_vc, lock_gate_r and lock_gate_c, the levels of a locked run at the
+* corner. Each flying capacitor starts with the output level across it, as it
+* is once the chain has settled. The bias starts running with bias_ok high,
+* from its typical levels.
 
 * chain outputs
-.ic v(xdut.xcore.xref.half)={vsup/2} v(xdut.xcore.xref.quarter)={vsup/4}
-.ic v(xdut.xcore.vp)={vsup/8} v(xdut.xcore.vn)={vsup/16}
+.ic v(xcore.xref.half)={vsup/2} v(xcore.xref.quarter)={vsup/4}
+.ic v(xcore.vp)={lock_vp} v(xcore.vn)={lock_vn}
 
 * flying capacitors
-.ic v(xdut.xcore.xref.xhalf.top_a)={vsup*1} v(xdut.xcore.xref.xhalf.bot_a)={vsup*1/2}
-.ic v(xdut.xcore.xref.xhalf.top_b)={vsup*1/2} v(xdut.xcore.xref.xhalf.bot_b)={vsup*1}
-.ic v(xdut.xcore.xref.xquarter.top_a)={vsup*1/2} v(xdut.xcore.xref.xquarter.bot_a)={vsup*1/4}
-.ic v(xdut.xcore.xref.xquarter.top_b)={vsup*1/4} v(xdut.xcore.xref.xquarter.bot_b)={vsup*1/2}
-.ic v(xdut.xcore.xref.xeighth.top_a)={vsup*1/4} v(xdut.xcore.xref.xeighth.bot_a)={vsup*1/8}
-.ic v(xdut.xcore.xref.xeighth.top_b)={vsup*1/8} v(xdut.xcore.xref.xeighth.bot_b)={vsup*1/4}
-.ic v(xdut.xcore.xref.xsixteen.top_a)={vsup*1/8} v(xdut.xcore.xref.xsixteen.bot_a)={vsup*1/16}
-.ic v(xdut.xcore.xref.xsixteen.top_b)={vsup*1/16} v(xdut.xcore.xref.xsixteen.bot_b)={vsup*1/8}
+.ic v(xcore.xref.xhalf.top_a)={vsup*1} v(xcore.xref.xhalf.bot_a)={vsup*1/2}
+.ic v(xcore.xref.xhalf.top_b)={vsup*1/2} v(xcore.xref.xhalf.bot_b)={vsup*1}
+.ic v(xcore.xref.xquarter.top_a)={vsup*1/2} v(xcore.xref.xquarter.bot_a)={vsup*1/4}
+.ic v(xcore.xref.xquarter.top_b)={vsup*1/4} v(xcore.xref.xquarter.bot_b)={vsup*1/2}
+.ic v(xcore.xref.xeighth.top_a)={vsup*1/4} v(xcore.xref.xeighth.bot_a)={lock_vp}
+.ic v(xcore.xref.xeighth.top_b)={lock_vp} v(xcore.xref.xeighth.bot_b)={vsup*1/4}
+.ic v(xcore.xref.xsixteen.top_a)={lock_vp} v(xcore.xref.xsixteen.bot_a)={lock_vn}
+.ic v(xcore.xref.xsixteen.top_b)={lock_vn} v(xcore.xref.xsixteen.bot_b)={lock_vp}
 
 * reservoirs
-.ic v(xdut.xcore.a)={vsup/8} v(xdut.xcore.b)={vsup/16}
+.ic v(xcore.a)={lock_vp} v(xcore.b)={lock_vn}
+
+* follower gates, integrator and VCO control
+.ic v(xcore.gate_r)={lock_gate_r} v(xcore.gate_c)={lock_gate_c}
+.ic v(xcore.vc)={lock_vc} v(xcore.vcs)={lock_vc}
+
+* bias core and its start-up and bias_ok timers
+.ic v(xcore.xbias.core_n)=0.40 v(xcore.xbias.core_p)={vsup-0.925}
+.ic v(xcore.xbias.start)={vsup} v(xcore.xbias.timer)={vsup}

@@ -52,6 +52,24 @@ def period_frequencies(edges: np.ndarray) -> np.ndarray:
     return 1.0 / np.diff(edges)
 
 
+def transition_times(time: np.ndarray, values: np.ndarray, supply: float, edge: str = "rise",
+                     low: float = 0.1, high: float = 0.9) -> np.ndarray:
+    """Duration of every whole edge between the low and high shares of the supply."""
+    if supply <= 0 or not 0 < low < high < 1:
+        raise MeasurementError("edge levels must lie inside a positive supply")
+    first, last = (low, high) if edge == "rise" else (high, low)
+    starts = crossings(time, values, first * supply, edge)
+    stops = crossings(time, values, last * supply, edge)
+    durations = []
+    previous = -np.inf
+    for stop in stops:
+        begun = starts[(starts <= stop) & (starts > previous)]
+        if len(begun):
+            durations.append(stop - begun[-1])
+        previous = stop
+    return np.array(durations)
+
+
 def remaining_error(frequencies: np.ndarray, slowest_ratio: float = 0.85) -> float:
     """Relative error still to settle after the last period.
 

@@ -25,7 +25,7 @@ OUTPUT_PERIODS  = 8       # output periods in each frequency measurement
 SETTLE_PERIODS  = 12      # output periods judged for settling
 SETTLED_ERROR   = 2e-4    # remaining relative error accepted as settled
 START_TOLERANCE = 0.01    # start-up: within 1% of the final frequency
-BLOCKS = ("bias", "ref", "ota", "rbranch", "cbranch", "integ", "vco", "logic")
+BLOCKS = ("bias", "ref", "ota", "rbranch", "cbranch", "integ", "vco")
 
 
 def emit(name: str, value: float) -> None:
@@ -53,59 +53,6 @@ def locked_frequency(table: dict) -> tuple[float, np.ndarray, float]:
     if remaining > SETTLED_ERROR:
         raise MeasurementError(f"not settled: {remaining:.3%} of the frequency still to come")
     return frequency, edges, remaining
-
-
-def loop(folder: Path) -> None:
-    table = read_table(folder / "loop.dat")
-    time = scale(table, "time")
-    frequency, edges, remaining = locked_frequency(table)
-    start, stop = edges[-(OUTPUT_PERIODS + 1)], edges[-1]
-    supply = column(table, "v(vdd)")
-
-    emit("freq_hz", frequency)
-    emit("remaining_pct", 100 * remaining)
-    emit("swing_pct", measure.swing_pct(time, column(table, "v(clk_out)"), float(np.median(supply)), start, stop))
-
-    total = 0.0
-    for block in BLOCKS:
-        current = measure.mean_value(time, column(table, f"i(v_{block})"), start, stop)
-        emit(f"i_{block}_na", 1e9 * current)
-        total += measure.mean_value(time, supply * column(table, f"i(v_{block})"), start, stop)
-    if total <= 0:
-        raise MeasurementError("total supply power is not positive")
-    emit("power_nw", 1e9 * total)
-
-
-def line(folder: Path) -> None:
-    supplies, frequencies = [], []
-    for name in ("line_low", "line_high"):
-        table = read_table(folder / f"{name}.dat")
-        frequency, _, _ = locked_frequency(table)
-        supplies.append(float(np.median(column(table, "v(vdd)"))))
-        frequencies.append(frequency)
-        emit(f"freq_{name.split('_')[1]}_hz", frequency)
-    emit("sens_pct_per_v", measure.line_sensitivity(supplies, frequencies))
-
-
-def ripple(folder: Path) -> None:
-    clean, _, _ = locked_frequency(read_table(folder / "ripple_off.dat"))
-    rippled, _, _ = locked_frequency(read_table(folder / "ripple_on.dat"))
-    emit("freq_clean_hz", clean)
-    emit("freq_ripple_hz", rippled)
-    emit("shift_pct", measure.shift_pct(rippled, clean))
-
-
-def startup(folder: Path) -> None:
-    table = read_table(folder / "startup.dat")
-    time, edges, supply = clock_edges(table)
-    settle, final = measure.settle_time(edges, START_TOLERANCE, OUTPUT_PERIODS, OUTPUT_PERIODS)
-    lock_edges = measure.crossings(time, column(table, "v(lock)"), 0.5 * supply, "rise")
-    if len(lock_edges) == 0:
-        raise MeasurementError("lock never rose")
-    emit("freq_hz", final)
-    emit("settle_ms", 1e3 * settle)
-    emit("lock_ms", 1e3 * lock_edges[0])
-    emit("lock_margin_ms", 1e3 * (lock_edges[0] - settle))
 
 
 # ------------------------------------------------------------------------------
@@ -148,10 +95,7 @@ def jitter(folder: Path) -> None:
     emit("period_rms_pct", 100 * gain * sigma)
 
 
-BENCHES = {
-    "loop": loop, "line": line, "ripple": ripple, "startup": startup,
-    "bias": bias, "stab_r": stability, "stab_c": stability, "jitter": jitter,
-}
+BENCHES = {"bias": bias, "stab_r": stability, "stab_c": stability, "jitter": jitter}
 
 
 def main(argv: list[str] | None = None) -> int:

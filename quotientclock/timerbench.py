@@ -1,12 +1,13 @@
 # ------------------------------------------------------------------------------
-# timerbench.py   trim and drift benches of the whole timer
+# timerbench.py   whole-timer benches with co-simulated logic
 # ------------------------------------------------------------------------------
-"""Command benches: ``python3 -m quotientclock.timerbench trim|drift``.
+"""Command benches: ``python3 -m quotientclock.timerbench loop|trim|drift|line|ripple|startup``.
 
-Each run is a transient of the whole macro on transistors, written from the netlists that the
-sign-off tool hands over ($SIGNOFF_HEADER, $SIGNOFF_NETLIST) and the project's SPICE levels,
-and simulated by ngspice in $SIGNOFF_DIR.  A run whose simulation fails, or whose clock has not
-settled, ends the bench with exit status 1.
+Each run is a transient of the whole timer: the analog blocks as transistors from the netlists
+that the sign-off tool hands over ($SIGNOFF_HEADER, $SIGNOFF_NETLIST) and the project's SPICE
+levels, with the gate netlist of qc_logic co-simulated in Icarus.  Every run must pass the phase
+check of quotientclock.phases before any of its figures is used, and a run whose simulation
+fails, whose phases are wrong or whose clock has not settled ends the bench with exit status 1.
 """
 
 from __future__ import annotations
@@ -15,23 +16,48 @@ import argparse
 import os
 import subprocess
 import sys
+from dataclasses import dataclass, field
 from pathlib import Path
 
-from . import measure, trim
+import numpy as np
+
+from . import logicbench, measure, phases, trim
 from .measure import MeasurementError
-from .post import emit, locked_frequency
+from .post import BLOCKS, START_TOLERANCE, OUTPUT_PERIODS, emit, locked_frequency
 from .trim import TrimError
-from .waveform import WaveformError, read_table
+from .waveform import WaveformError, column, read_table, scale
 
 ROOT = Path(__file__).resolve().parent.parent
-LEVELS = ("spice/qc_refgen.spice", "spice/qc_core.spice", "spice/qc_top.spice")
+LEVELS = ("spice/qc_refgen.spice", "spice/qc_core.spice")
+PARTS = ("benches/timer_inputs.spice", "benches/timer_logic.spice", "benches/timer_dut.spice",
+         "benches/timer_state.spice")
+LOGIC_MODEL = ROOT / "build" / "logic" / "qc_logic.vvp"
+
 TARGET_HZ = 8000.0
 DRIFT_TEMPERATURES = (0.0, 17.5, 35.0, 52.5, 70.0)
-TRAN_STEP = "0.5u"
-TRAN_STOP = "3m"
+LINE_ENDS = (0.9, 1.1)
 
-# the kit flip-flops need the tight tolerance at VCO edges inside long steps
-RUN_OPTIONS = ".option reltol=1e-5"
+# An adc_bridge takes a clock edge at the first accepted time point after it, so the
+# step is capped at 100 ns to keep phi_r within 0.02% of its VCO period on average.
+TRAN_MAX_STEP = "0.1u"
+RUN_STOP_MS = 3.0
+STARTUP_LIMIT_MS = 20.0
+STARTUP_AFTER_LOCK_MS = 1.0
+
+RIPPLE_AMPLITUDE = 0.02
+RIPPLE_FREQUENCY = 100e3
+RIPPLE_EDGE = 5e-9
+
+# Levels of a locked run at each corner, which the runs start from: the chain's
+# outputs as shares of the supply, V_C and the follower gates in volts.
+LOCK_STATE = {
+    "tt":      {"vp": 0.12402, "vn": 0.061928, "vc": 0.4169, "gate_r": 0.4794, "gate_c": 0.4735},
+    "ss_cold": {"vp": 0.12402, "vn": 0.061928, "vc": 0.445,  "gate_r": 0.519,  "gate_c": 0.513},
+    "ff_hot":  {"vp": 0.12402, "vn": 0.061928, "vc": 0.37,   "gate_r": 0.415,  "gate_c": 0.41},
+}
+
+PHASE_NODES = ("clk", "phi_r", "phi_c", "phi_z", "phi_s", "chop", "phi1", "phi2", "clk_out", "rst")
+RESERVOIR_NODES = ("xcore.a", "xcore.b", "xcore.vp", "xcore.vn")
 
 
 class BenchError(RuntimeError):
@@ -45,51 +71,215 @@ def setting(name: str) -> str:
     return value
 
 
-def timer_deck(name: str, temperature: float, supply: float, ftrim: int) -> str:
-    """Deck of one whole-timer run around the shared circuit of the deck benches."""
+# ------------------------------------------------------------------------------
+# Decks
+# ------------------------------------------------------------------------------
+
+@dataclass
+class Run:
+    name: str
+    temperature: float
+    supply: float
+    ftrim: int = trim.NOMINAL_CODE
+    tctrim: int = trim.NOMINAL_TC_CODE
+    stop_ms: float = RUN_STOP_MS
+    ripple: bool = False
+    startup: bool = False
+    currents: bool = False
+    nodes: tuple[str, ...] = field(default=())
+
+    def saved(self) -> list[str]:
+        vectors = [f"v({node})" for node in PHASE_NODES + self.nodes] + ["v(vdd)"]
+        if self.startup:
+            vectors.append("v(lock)")
+        if self.currents:
+            vectors += [f"i(v_{block})" for block in BLOCKS]
+        return vectors
+
+
+def supply_lines(run: Run) -> list[str]:
+    if run.startup:
+        return ["V_supply supply 0 PWL(0 0 100u {vsup})", "R_supply supply vdd 1"]
+    if run.ripple:
+        half_period = 0.5 / RIPPLE_FREQUENCY
+        pulse = (f"PULSE({-RIPPLE_AMPLITUDE / 2} {RIPPLE_AMPLITUDE / 2} 0 {RIPPLE_EDGE} {RIPPLE_EDGE} "
+                 f"{half_period - RIPPLE_EDGE} {2 * half_period})")
+        return ["V_supply supply_dc 0 {vsup}", f"V_ripple supply supply_dc {pulse}", "R_supply supply vdd 1"]
+    return ["V_supply supply 0 {vsup}", "R_supply supply vdd 1"]
+
+
+def part_text(path: Path, folder: Path) -> str:
+    """A bench part as the run folder needs it, with the logic model reached by a link."""
+    text = path.read_text()
+    if "$ROOT/build/logic/qc_logic.vvp" in text:
+        link = folder / "qc_logic.vvp"
+        if not LOGIC_MODEL.is_file():
+            raise BenchError(f"{LOGIC_MODEL} is missing; run make build")
+        if link.is_symlink() or link.exists():
+            link.unlink()
+        link.symlink_to(LOGIC_MODEL)
+        # ngspice lowers the case of this path, so it names the link in the run folder
+        text = text.replace("$ROOT/build/logic/qc_logic.vvp", "qc_logic.vvp")
+    return text
+
+
+def control_lines(run: Run) -> list[str]:
+    saved = " ".join(run.saved())
+    lines = [".control", "set num_threads=1", f"save {saved}"]
+    if run.startup:
+        # stop once lock rises, then run on for the settling margin
+        lines += [
+            "stop when v(lock) > {0.5*vsup}",
+            f"tran {TRAN_MAX_STEP} {STARTUP_LIMIT_MS}m",
+            "let lock_time = time[length(time) - 1]",
+            f"let end_time = lock_time + {STARTUP_AFTER_LOCK_MS}m",
+            "delete all",
+            "stop when time > $&end_time",
+            "resume",
+        ]
+    else:
+        lines.append(f"tran {TRAN_MAX_STEP} {run.stop_ms}m")
+    # wrdata writes 9 digits by default, which repeats time stamps 0.1 us apart at ms
+    lines += ["rusage all", "option numdgt=15", "set wr_singlescale", "set wr_vecnames",
+              f"wrdata {run.name}.dat {saved}",
+              ".endc", ".end", ""]
+    return lines
+
+
+def timer_deck(run: Run, folder: Path) -> str:
     includes = [setting("SIGNOFF_HEADER"), setting("SIGNOFF_NETLIST")]
     includes += [str(ROOT / level) for level in LEVELS]
-    includes += [str(ROOT / "benches" / part) for part in ("timer_inputs.spice", "timer_dut.spice")]
-    return "\n".join(
-        [f"* {name}"]
-        + [f".include {path}" for path in includes]
-        + [f".temp {temperature}",
-           f".param vsup = {supply}",
-           f".param ftrim = {ftrim}",
-           f".param tctrim = {trim.NOMINAL_TC_CODE}",
-           "V_supply supply 0 {vsup}",
-           "R_supply supply vdd 1",
-           RUN_OPTIONS,
-           ".control",
-           "set num_threads=1",
-           f"tran {TRAN_STEP} {TRAN_STOP}",
-           "set wr_singlescale",
-           "set wr_vecnames",
-           f"wrdata {name}.dat v(clk_out) v(vdd)",
-           ".endc",
-           ".end",
-           ""]
-    )
+    lines = [f"* {run.name}"] + [f".include {path}" for path in includes]
+    state = LOCK_STATE.get(os.environ.get("SIGNOFF_CORNER", ""), LOCK_STATE["tt"])
+    lines += [f".temp {run.temperature}",
+              f".param vsup = {run.supply}",
+              f".param lock_vp = {{vsup*{state['vp']}}} lock_vn = {{vsup*{state['vn']}}}",
+              f".param lock_vc = {state['vc']} lock_gate_r = {state['gate_r']} lock_gate_c = {state['gate_c']}",
+              f".param ftrim = {run.ftrim}",
+              f".param tctrim = {run.tctrim}"]
+    lines += supply_lines(run)
+    for part in PARTS:
+        if run.startup and part.endswith("timer_state.spice"):
+            continue
+        lines.append(part_text(ROOT / part, folder))
+    if run.startup:
+        # en is tied to VDD, as a system with no enable control wires it
+        ties = {"V_en        en_drive       0 {vsup}": "V_en        en_drive       vdd 0",
+                "V_en_logic  en_logic_drive 0 PWL(0 0 100n 0 110n {vsup})": "V_en_logic  en_logic_drive vdd 0"}
+        for old, new in ties.items():
+            if not any(old in line for line in lines):
+                raise BenchError(f"the enable line {old!r} is missing from the bench parts")
+            lines = [line.replace(old, new) for line in lines]
+    return "\n".join(lines + control_lines(run))
 
 
-def locked_run(name: str, temperature: float, supply: float, ftrim: int) -> float:
+# ------------------------------------------------------------------------------
+# Runs
+# ------------------------------------------------------------------------------
+
+@dataclass
+class Result:
+    table: dict
+    supply: float
+    release: float
+    check: phases.PhaseSummary
+    time_reversals: int
+
+
+def simulate(run: Run) -> Result:
     folder = Path(setting("SIGNOFF_DIR"))
-    deck = folder / f"{name}.sp"
-    deck.write_text(timer_deck(name, temperature, supply, ftrim))
-    log = folder / f"{name}.log"
+    deck = folder / f"{run.name}.sp"
+    deck.write_text(timer_deck(run, folder))
+    log = folder / f"{run.name}.log"
     with log.open("w") as output:
         result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=output,
                                 stderr=subprocess.STDOUT)
     if result.returncode != 0:
         raise BenchError(f"ngspice failed on {deck.name}; see {log.name}")
-    frequency, _, _ = locked_frequency(read_table(folder / f"{name}.dat"))
-    return frequency
+    text = log.read_text(errors="replace")
+    if "Unable to open" in text:
+        raise BenchError(f"{log.name}: the co-simulated logic did not load")
+
+    table = read_table(folder / f"{run.name}.dat")
+    time = scale(table, "time")
+    supply = float(np.median(column(table, "v(vdd)")[time > 0.5 * time[-1]]))
+    releases = measure.crossings(time, column(table, "v(rst)"), 0.5 * supply, "fall")
+    if len(releases) == 0:
+        raise MeasurementError(f"{run.name}: reset was never released")
+    # the first release, so that a later fall back into reset fails the check
+    summary = phases.check(table, supply, float(releases[0]))
+    reversals = phases.time_reversals(log)
+    for name, value in summary.figures().items():
+        emit(f"{run.name}_{name}", value)
+    emit(f"{run.name}_time_reversals", reversals)
+    return Result(table, supply, float(releases[0]), summary, reversals)
+
+
+def locked_run(run: Run) -> tuple[float, Result]:
+    result = simulate(run)
+    frequency, _, _ = locked_frequency(result.table)
+    emit(f"{run.name}_freq_hz", frequency)
+    return frequency, result
+
+
+def corner() -> tuple[float, float]:
+    return float(setting("SIGNOFF_TEMP")), float(setting("SIGNOFF_VDD"))
+
+
+# ------------------------------------------------------------------------------
+# Benches
+# ------------------------------------------------------------------------------
+
+def reservoir_errors(result: Result, settle_s: float = 0.5e-3) -> dict[str, float]:
+    """Worst distance of A from V_P and of B from V_N, from settle_s after release."""
+    time = scale(result.table, "time")
+    selected = time >= result.release + settle_s
+    if np.count_nonzero(selected) < 2:
+        raise MeasurementError("the run ends too soon after release to judge A and B")
+    errors = {}
+    for node, reference in (("a", "vp"), ("b", "vn")):
+        difference = column(result.table, f"v(xcore.{node})") - column(result.table, f"v(xcore.{reference})")
+        errors[node] = float(np.max(np.abs(difference[selected])))
+    return errors
+
+
+def loop_bench() -> None:
+    temperature, supply = corner()
+    run = Run("loop", temperature, supply, currents=True, nodes=RESERVOIR_NODES)
+    frequency, result = locked_run(run)
+    table, time = result.table, scale(result.table, "time")
+    edges = measure.crossings(time, column(table, "v(clk_out)"), 0.5 * result.supply, "rise")
+    start, stop = edges[-(OUTPUT_PERIODS + 1)], edges[-1]
+
+    emit("freq_hz", frequency)
+    emit("swing_pct", measure.swing_pct(time, column(table, "v(clk_out)"), result.supply, start, stop))
+    errors = reservoir_errors(result)
+    emit("a_error_mv", 1e3 * errors["a"])
+    emit("b_error_mv", 1e3 * errors["b"])
+
+    supply_wave = column(table, "v(vdd)")
+    analog = 0.0
+    for block in BLOCKS:
+        current = measure.mean_value(time, column(table, f"i(v_{block})"), start, stop)
+        emit(f"i_{block}_na", 1e9 * current)
+        analog += measure.mean_value(time, supply_wave * column(table, f"i(v_{block})"), start, stop)
+
+    # the co-simulated logic draws nothing, so its transistors run alone at the same clock
+    vco_hz = 8 * frequency
+    logic = logicbench.run(Path(setting("SIGNOFF_DIR")) / "logic", setting("SIGNOFF_HEADER"),
+                           setting("SIGNOFF_NETLIST"), vco_hz, result.supply)
+    for name, value in logic.figures().items():
+        emit(f"logic_{name}", value)
+    emit("i_logic_na", 1e9 * logic.supply_current)
+    power = analog + result.supply * logic.supply_current
+    if power <= 0:
+        raise MeasurementError("total supply power is not positive")
+    emit("power_nw", 1e9 * power)
 
 
 def trimmed_code(temperature: float, supply: float) -> tuple[float, int]:
-    nominal = trim.NOMINAL_CODE
-    untrimmed = locked_run("untrimmed", temperature, supply, nominal)
-    code, clamped = trim.code_for(untrimmed, nominal, TARGET_HZ, trim.NOMINAL_TC_RATIO)
+    untrimmed, _ = locked_run(Run("untrimmed", temperature, supply))
+    code, clamped = trim.code_for(untrimmed, trim.NOMINAL_CODE, TARGET_HZ, trim.NOMINAL_TC_RATIO)
     emit("freq_untrimmed_hz", untrimmed)
     emit("code", code)
     emit("code_clamped", int(clamped))
@@ -97,29 +287,71 @@ def trimmed_code(temperature: float, supply: float) -> tuple[float, int]:
 
 
 def trim_bench() -> None:
-    temperature, supply = float(setting("SIGNOFF_TEMP")), float(setting("SIGNOFF_VDD"))
+    temperature, supply = corner()
     _, code = trimmed_code(temperature, supply)
-    emit("freq_hz", locked_run("trimmed", temperature, supply, code))
+    frequency, _ = locked_run(Run("trimmed", temperature, supply, ftrim=code))
+    emit("freq_hz", frequency)
 
 
 def drift_bench() -> None:
-    supply = float(setting("SIGNOFF_VDD"))
+    _, supply = corner()
     _, code = trimmed_code(27.0, supply)
     frequencies = []
     for temperature in DRIFT_TEMPERATURES:
-        frequency = locked_run(f"drift_{temperature:g}C", temperature, supply, code)
-        emit(f"freq_{temperature:g}c_hz".replace(".", "p"), frequency)
+        name = f"drift_{temperature:g}c".replace(".", "p")
+        frequency, _ = locked_run(Run(name, temperature, supply, ftrim=code))
         frequencies.append(frequency)
     emit("box_pct", measure.box_pct(frequencies))
 
 
+def line_bench() -> None:
+    temperature, supply = corner()
+    supplies, frequencies = [], []
+    for name, scale_factor in zip(("line_low", "line_high"), LINE_ENDS):
+        frequency, result = locked_run(Run(name, temperature, supply * scale_factor))
+        supplies.append(result.supply)
+        frequencies.append(frequency)
+    emit("sens_pct_per_v", measure.line_sensitivity(supplies, frequencies))
+
+
+def ripple_bench() -> None:
+    temperature, supply = corner()
+    clean, _ = locked_run(Run("ripple_off", temperature, supply))
+    rippled, _ = locked_run(Run("ripple_on", temperature, supply, ripple=True))
+    emit("shift_pct", measure.shift_pct(rippled, clean))
+
+
+def startup_figures(table: dict, supply: float) -> dict[str, float]:
+    time = scale(table, "time")
+    edges = measure.crossings(time, column(table, "v(clk_out)"), 0.5 * supply, "rise")
+    settle, final = measure.settle_time(edges, START_TOLERANCE, OUTPUT_PERIODS, OUTPUT_PERIODS)
+    lock_edges = measure.crossings(time, column(table, "v(lock)"), 0.5 * supply, "rise")
+    if len(lock_edges) == 0:
+        raise MeasurementError("lock never rose")
+    return {"freq_hz": final, "settle_ms": 1e3 * settle, "lock_ms": 1e3 * lock_edges[0],
+            "lock_margin_ms": 1e3 * (lock_edges[0] - settle)}
+
+
+def startup_bench() -> None:
+    temperature, supply = corner()
+    result = simulate(Run("startup", temperature, supply, startup=True))
+    for name, value in startup_figures(result.table, result.supply).items():
+        emit(name, value)
+
+
+BENCHES = {
+    "loop": loop_bench, "trim": trim_bench, "drift": drift_bench,
+    "line": line_bench, "ripple": ripple_bench, "startup": startup_bench,
+}
+
+
 def main(argv: list[str] | None = None) -> int:
     parser = argparse.ArgumentParser(prog="quotientclock.timerbench")
-    parser.add_argument("bench", choices=("trim", "drift"))
+    parser.add_argument("bench", choices=sorted(BENCHES))
     arguments = parser.parse_args(argv)
     try:
-        {"trim": trim_bench, "drift": drift_bench}[arguments.bench]()
-    except (BenchError, WaveformError, MeasurementError, TrimError) as error:
+        BENCHES[arguments.bench]()
+    except (BenchError, WaveformError, MeasurementError, TrimError, logicbench.BenchError) as error:
         print(f"{arguments.bench}: {error}", file=sys.stderr)
         return 1
     return 0

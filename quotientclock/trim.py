@@ -20,7 +20,7 @@ from scipy.optimize import brentq
 
 C_BASE   = 3.50e-12
 C_STEP   = 20e-15
-C_B      = 100e-12
+C_B      = 120e-12
 CODES    = 256
 DIVIDE_M = 8
 

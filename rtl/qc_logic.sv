@@ -21,10 +21,20 @@ module qc_logic (
 
     localparam int LOCK_PERIODS = 72;
 
+    // The squarer's edges are slower than the 1.5 ns that the flip-flops' clock pins
+    // allow, so the VCO clock is sharpened by a buffer of its own.
+    logic vco_clock;
+
+`ifdef SYNTHESIS
+    sky130_fd_sc_hd__clkbuf_1 clk_buffer (.A(clk), .X(vco_clock));
+`else
+    assign vco_clock = clk;
+`endif
+
     // Gray-code divide by 8, the only flip-flops on the VCO clock
     logic [2:0] gray;
 
-    always_ff @(posedge clk or negedge en) begin
+    always_ff @(posedge vco_clock or negedge en) begin
         if (!en) begin
             gray <= 3'b000;
         end else begin

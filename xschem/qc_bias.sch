@@ -5,7 +5,7 @@ V {}
 S {}
 E {}
 T {* ------------------------------------------------------------------------------
-* qc_bias.sch   beta-multiplier nanoamp bias with start-up, written by scripts/schematics/qc_bias.py
+* qc_bias.sch   beta-multiplier nanoamp bias with start-up
 * ------------------------------------------------------------------------------} -200 -1400 0 0 0.4 0.4 {}
 C {devices/opin.sym} -200 -1200 0 0 {name=p1 lab=ib_ota1}
 C {devices/opin.sym} -200 -1160 0 0 {name=p2 lab=ib_ota2}

@@ -5,7 +5,7 @@ V {}
 S {}
 E {}
 T {* ------------------------------------------------------------------------------
-* qc_cbranch.sch   switched capacitor branch with frequency trim, written by scripts/schematics/qc_cbranch.py
+* qc_cbranch.sch   switched capacitor branch with frequency trim
 * ------------------------------------------------------------------------------} -1700 -1500 0 0 0.4 0.4 {}
 C {devices/iopin.sym} -1700 -1300 0 0 {name=p1 lab=b}
 C {devices/ipin.sym} -1700 -1260 0 0 {name=p2 lab=phi_c}
@@ -21,10 +21,11 @@ C {devices/ipin.sym} -1700 -900 0 0 {name=p11 lab=f7}
 C {devices/iopin.sym} -1700 -860 0 0 {name=p12 lab=VDD}
 C {devices/iopin.sym} -1700 -820 0 0 {name=p13 lab=VSS}
 T {Reservoir and base capacitor} -1200 -900 0 0 0.4 0.4 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} -1200 -800 0 0 {name=C_B model=cap_mim_m3_1 W=30 L=30 MF=55 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} -1200 -800 0 0 {name=C_B model=cap_mim_m3_1 W=30 L=30 MF=66 spiceprefix=X}
 C {devices/lab_pin.sym} -1200 -830 0 1 {name=l1 sig_type=std_logic lab=b}
 C {devices/lab_pin.sym} -1200 -770 0 1 {name=l2 sig_type=std_logic lab=VSS}
-T {55 x 1.82 pF = 100 pF, holds b through phi_c} -1140 -775 0 0 0.2 0.2 {}
+T {66 x 1.82 pF = 120 pF, holds b through phi_c and
+sets the B-loop crossover with OTA2 and M2} -1140 -775 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} -780 -800 0 0 {name=C_base model=cap_mim_m3_1 W=29.43 L=29.43 MF=2 spiceprefix=X}
 C {devices/lab_pin.sym} -780 -830 0 1 {name=l3 sig_type=std_logic lab=top}
 C {devices/lab_pin.sym} -780 -770 0 1 {name=l4 sig_type=std_logic lab=VSS}

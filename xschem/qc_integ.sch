@@ -5,7 +5,7 @@ V {}
 S {}
 E {}
 T {* ------------------------------------------------------------------------------
-* qc_integ.sch   charge integrator with sampler and precharge, written by scripts/schematics/qc_integ.py
+* qc_integ.sch   charge integrator with sampler and precharge
 * ------------------------------------------------------------------------------} -1700 -1500 0 0 0.4 0.4 {}
 C {devices/ipin.sym} -1700 -1300 0 0 {name=p1 lab=gate}
 C {devices/iopin.sym} -1700 -1260 0 0 {name=p2 lab=b}
@@ -15,16 +15,18 @@ C {devices/opin.sym} -1700 -1140 0 0 {name=p5 lab=vcs}
 C {devices/ipin.sym} -1700 -1100 0 0 {name=p6 lab=vpre}
 C {devices/ipin.sym} -1700 -1060 0 0 {name=p7 lab=phi_s}
 C {devices/ipin.sym} -1700 -1020 0 0 {name=p8 lab=rst}
+C {devices/ipin.sym} -1700 -1000 0 0 {name=p12 lab=run}
 C {devices/iopin.sym} -1700 -980 0 0 {name=p9 lab=ib}
 C {devices/iopin.sym} -1700 -940 0 0 {name=p10 lab=VDD}
 C {devices/iopin.sym} -1700 -900 0 0 {name=p11 lab=VSS}
 T {Bias mirror} -1200 -1000 0 0 0.4 0.4 {}
-C {sky130_fd_pr/pfet_01v8.sym} -1200 -900 0 0 {name=Mp_in L=5 W=0.5 nf=1 mult=10 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} -1200 -900 0 0 {name=Mp_in L=10 W=0.5 nf=1 mult=20 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} -1180 -870 0 1 {name=l1 sig_type=std_logic lab=pin}
 C {devices/lab_pin.sym} -1220 -900 0 0 {name=l2 sig_type=std_logic lab=ib}
 C {devices/lab_pin.sym} -1180 -930 0 1 {name=l3 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} -1180 -900 0 1 {name=l4 sig_type=std_logic lab=VDD}
-T {input diode, 0.1 nA a unit, small gate area for fast settling} -1140 -875 0 0 0.2 0.2 {}
+T {input diode, 0.05 nA a unit; L=10 as in every copy, so
+that I_b keeps its ratio to the OTA bias over temperature} -1140 -875 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} -780 -900 0 0 {name=Mpc_in L=0.5 W=2 nf=1 mult=10 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} -760 -870 0 1 {name=l5 sig_type=std_logic lab=ib}
 C {devices/lab_pin.sym} -800 -900 0 0 {name=l6 sig_type=std_logic lab=ib}
@@ -67,12 +69,12 @@ C {devices/lab_pin.sym} -380 -660 0 0 {name=l30 sig_type=std_logic lab=ib}
 C {devices/lab_pin.sym} -340 -690 0 1 {name=l31 sig_type=std_logic lab=pdet}
 C {devices/lab_pin.sym} -340 -660 0 1 {name=l32 sig_type=std_logic lab=VDD}
 T {wide cascode keeps the short top device saturated (self-cascode)} -300 -635 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 60 -660 0 0 {name=Mp_acq L=5 W=0.5 nf=1 mult=20 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 60 -660 0 0 {name=Mp_acq L=10 W=0.5 nf=1 mult=20 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 80 -630 0 1 {name=l33 sig_type=std_logic lab=acq}
 C {devices/lab_pin.sym} 40 -660 0 0 {name=l34 sig_type=std_logic lab=ib}
 C {devices/lab_pin.sym} 80 -690 0 1 {name=l35 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 80 -660 0 1 {name=l36 sig_type=std_logic lab=VDD}
-T {2 nA acquisition, about 13 x I_b, input unit geometry} 120 -635 0 0 0.2 0.2 {}
+T {1 nA acquisition, about 7 x I_b, input unit geometry} 120 -635 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 480 -660 0 0 {name=Mp_pre L=0.25 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 500 -630 0 1 {name=l37 sig_type=std_logic lab=pre_s}
 C {devices/lab_pin.sym} 460 -660 0 0 {name=l38 sig_type=std_logic lab=ib}
@@ -80,13 +82,14 @@ C {devices/lab_pin.sym} 500 -690 0 1 {name=l39 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 500 -660 0 1 {name=l40 sig_type=std_logic lab=VDD}
 T {about 30 nA, limits the slew of b during rst} 540 -635 0 0 0.2 0.2 {}
 T {Follower and replica-biased sink} -1200 -500 0 0 0.4 0.4 {}
-C {sky130_fd_pr/nfet_01v8.sym} -1200 -400 0 0 {name=M2 L=1 W=0.5 nf=1 mult=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} -1200 -400 0 0 {name=M2 L=3.8 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} -1180 -430 0 1 {name=l41 sig_type=std_logic lab=m2d}
 C {devices/lab_pin.sym} -1220 -400 0 0 {name=l42 sig_type=std_logic lab=gate}
 C {devices/lab_pin.sym} -1180 -370 0 1 {name=l43 sig_type=std_logic lab=b}
 C {devices/lab_pin.sym} -1180 -400 0 1 {name=l44 sig_type=std_logic lab=VSS}
-T {weak inversion at I_b, small gate keeps the OTA2 pole high} -1140 -375 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} -780 -400 0 0 {name=M_cas L=1 W=0.5 nf=1 mult=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {weak inversion at I_b, L=3.8 puts gate at the OTA mirror
+diode level, as M1 does; least area for that W/L} -1140 -375 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} -780 -400 0 0 {name=M_cas L=3.8 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} -760 -430 0 1 {name=l45 sig_type=std_logic lab=ng}
 C {devices/lab_pin.sym} -800 -400 0 0 {name=l46 sig_type=std_logic lab=gate}
 C {devices/lab_pin.sym} -760 -370 0 1 {name=l47 sig_type=std_logic lab=x}
@@ -98,22 +101,24 @@ C {devices/lab_pin.sym} -380 -400 0 0 {name=l50 sig_type=std_logic lab=ng}
 C {devices/lab_pin.sym} -340 -370 0 1 {name=l51 sig_type=std_logic lab=x}
 C {devices/lab_pin.sym} -340 -400 0 1 {name=l52 sig_type=std_logic lab=VSS}
 T {weak diode, keeps ng bounded when gate falls and M_cas is off} -300 -375 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 60 -400 0 0 {name=M_ref L=8 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 60 -400 0 0 {name=M_ref L=8 W=1 nf=1 mult=3 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 80 -430 0 1 {name=l53 sig_type=std_logic lab=x}
 C {devices/lab_pin.sym} 40 -400 0 0 {name=l54 sig_type=std_logic lab=ng}
 C {devices/lab_pin.sym} 80 -370 0 1 {name=l55 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 80 -400 0 1 {name=l56 sig_type=std_logic lab=VSS}
-T {sink reference, matched to M_sink} 120 -375 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 480 -400 0 0 {name=M_sink L=8 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {sink reference, three units at I_b} 120 -375 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 480 -400 0 0 {name=M_sink L=8 W=1 nf=1 mult=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 500 -430 0 1 {name=l57 sig_type=std_logic lab=b}
 C {devices/lab_pin.sym} 460 -400 0 0 {name=l58 sig_type=std_logic lab=ng}
 C {devices/lab_pin.sym} 500 -370 0 1 {name=l59 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 500 -400 0 1 {name=l60 sig_type=std_logic lab=VSS}
-T {I_b sink at b, long for matching} 540 -375 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} -1200 -160 0 0 {name=C1 model=cap_mim_m3_1 W=30 L=30 MF=29 spiceprefix=X}
+T {four units: I_b for M2 and I_b/3 that M_det
+feeds into b whenever M2 conducts} 540 -375 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} -1200 -160 0 0 {name=C1 model=cap_mim_m3_1 W=30 L=30 MF=16 spiceprefix=X}
 C {devices/lab_pin.sym} -1200 -190 0 1 {name=l61 sig_type=std_logic lab=vc}
 C {devices/lab_pin.sym} -1200 -130 0 1 {name=l62 sig_type=std_logic lab=VSS}
-T {29 x 1.82 pF = 52.7 pF integrator} -1140 -135 0 0 0.2 0.2 {}
+T {16 x 1.82 pF = 29.1 pF integrator, loop gain
+near 0.37 a period at tt and under 0.6 at every corner} -1140 -135 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} -780 -160 0 0 {name=C_hold model=cap_mim_m3_1 W=22.2 L=22.2 MF=2 spiceprefix=X}
 C {devices/lab_pin.sym} -780 -190 0 1 {name=l63 sig_type=std_logic lab=vcs}
 C {devices/lab_pin.sym} -780 -130 0 1 {name=l64 sig_type=std_logic lab=VSS}
@@ -145,10 +150,10 @@ C {devices/lab_pin.sym} -1180 100 0 1 {name=l78 sig_type=std_logic lab=VDD}
 T {about 90 nA, short L, slews C1 to vpre in 0.3 ms} -1140 125 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} -780 100 0 0 {name=Mb_en L=0.5 W=4 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} -760 130 0 1 {name=l79 sig_type=std_logic lab=btail}
-C {devices/lab_pin.sym} -800 100 0 0 {name=l80 sig_type=std_logic lab=rst_n}
+C {devices/lab_pin.sym} -800 100 0 0 {name=l80 sig_type=std_logic lab=run}
 C {devices/lab_pin.sym} -760 70 0 1 {name=l81 sig_type=std_logic lab=btail0}
 C {devices/lab_pin.sym} -760 100 0 1 {name=l82 sig_type=std_logic lab=VDD}
-T {buffer tail on only during rst} -720 125 0 0 0.2 0.2 {}
+T {buffer tail on only while the VCO is held off} -720 125 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} -360 100 0 0 {name=Mb_inp L=1 W=4 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} -340 130 0 1 {name=l83 sig_type=std_logic lab=bm}
 C {devices/lab_pin.sym} -380 100 0 0 {name=l84 sig_type=std_logic lab=vpre}
@@ -175,65 +180,55 @@ C {devices/lab_pin.sym} -1180 340 0 1 {name=l98 sig_type=std_logic lab=VSS}
 T {buffer mirror} -1140 365 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} -780 340 0 0 {name=Msw_vc L=2 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} -760 310 0 1 {name=l99 sig_type=std_logic lab=bout}
-C {devices/lab_pin.sym} -800 340 0 0 {name=l100 sig_type=std_logic lab=rst}
+C {devices/lab_pin.sym} -800 340 0 0 {name=l100 sig_type=std_logic lab=pre}
 C {devices/lab_pin.sym} -760 370 0 1 {name=l101 sig_type=std_logic lab=vc}
 C {devices/lab_pin.sym} -760 340 0 1 {name=l102 sig_type=std_logic lab=VSS}
 T {buffer onto vc, L=2 for low leakage at vc} -720 365 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} -360 340 0 0 {name=Msw_vcs L=2 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} -340 310 0 1 {name=l103 sig_type=std_logic lab=bout}
-C {devices/lab_pin.sym} -380 340 0 0 {name=l104 sig_type=std_logic lab=rst}
+C {devices/lab_pin.sym} -380 340 0 0 {name=l104 sig_type=std_logic lab=pre}
 C {devices/lab_pin.sym} -340 370 0 1 {name=l105 sig_type=std_logic lab=vcs}
 C {devices/lab_pin.sym} -340 340 0 1 {name=l106 sig_type=std_logic lab=VSS}
 T {buffer onto vcs, L=2 for low leakage} -300 365 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 60 340 0 0 {name=M_pre L=0.5 W=0.5 nf=1 mult=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 60 340 0 0 {name=M_pre L=3.8 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 80 310 0 1 {name=l107 sig_type=std_logic lab=pre_d}
 C {devices/lab_pin.sym} 40 340 0 0 {name=l108 sig_type=std_logic lab=gate}
 C {devices/lab_pin.sym} 80 370 0 1 {name=l109 sig_type=std_logic lab=b}
 C {devices/lab_pin.sym} 80 340 0 1 {name=l110 sig_type=std_logic lab=VSS}
-T {second follower, lets OTA2 set b during rst} 120 365 0 0 0.2 0.2 {}
+T {an M2 unit: it carries the sink current in precharge,
+so OTA2 parks gate at its lock level} 120 365 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 480 340 0 0 {name=Msw_pre L=0.5 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 500 310 0 1 {name=l111 sig_type=std_logic lab=pre_s}
-C {devices/lab_pin.sym} 460 340 0 0 {name=l112 sig_type=std_logic lab=rst}
+C {devices/lab_pin.sym} 460 340 0 0 {name=l112 sig_type=std_logic lab=pre}
 C {devices/lab_pin.sym} 500 370 0 1 {name=l113 sig_type=std_logic lab=pre_d}
 C {devices/lab_pin.sym} 500 340 0 1 {name=l114 sig_type=std_logic lab=VSS}
 T {NMOS so pre_d floats up and the switch stays reverse biased} 540 365 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} -1200 580 0 0 {name=Msw_m2 L=0.5 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} -1180 550 0 1 {name=l115 sig_type=std_logic lab=m2d}
-C {devices/lab_pin.sym} -1220 580 0 0 {name=l116 sig_type=std_logic lab=rst_n}
+C {devices/lab_pin.sym} -1220 580 0 0 {name=l116 sig_type=std_logic lab=run}
 C {devices/lab_pin.sym} -1180 610 0 1 {name=l117 sig_type=std_logic lab=vc}
 C {devices/lab_pin.sym} -1180 580 0 1 {name=l118 sig_type=std_logic lab=VSS}
-T {keeps C1 from dumping into b during rst} -1140 605 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} -780 580 0 0 {name=M_rsink L=0.5 W=20 nf=1 mult=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} -760 550 0 1 {name=l119 sig_type=std_logic lab=rsink}
-C {devices/lab_pin.sym} -800 580 0 0 {name=l120 sig_type=std_logic lab=ng}
-C {devices/lab_pin.sym} -760 610 0 1 {name=l121 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} -760 580 0 1 {name=l122 sig_type=std_logic lab=VSS}
-T {about 10 nA pull-down of b during rst, against the 30 nA pull-up} -720 605 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} -360 580 0 0 {name=Msw_rsink L=2 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} -340 550 0 1 {name=l123 sig_type=std_logic lab=b}
-C {devices/lab_pin.sym} -380 580 0 0 {name=l124 sig_type=std_logic lab=rst}
-C {devices/lab_pin.sym} -340 610 0 1 {name=l125 sig_type=std_logic lab=rsink}
-C {devices/lab_pin.sym} -340 580 0 1 {name=l126 sig_type=std_logic lab=VSS}
-T {long for low leakage at b} -300 605 0 0 0.2 0.2 {}
+T {keeps C1 from dumping into b while vc is precharged} -1140 605 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 60 580 0 0 {name=Msw_acq L=0.5 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 80 550 0 1 {name=l127 sig_type=std_logic lab=acq}
 C {devices/lab_pin.sym} 40 580 0 0 {name=l128 sig_type=std_logic lab=acq_en}
 C {devices/lab_pin.sym} 80 610 0 1 {name=l129 sig_type=std_logic lab=vc}
 C {devices/lab_pin.sym} 80 580 0 1 {name=l130 sig_type=std_logic lab=VSS}
-T {acquisition current on from release until M2 conducts} 120 605 0 0 0.2 0.2 {}
+T {acquisition current whenever M2 carries under I_b/3} 120 605 0 0 0.2 0.2 {}
 T {Acquisition detector} -1200 500 0 0 0.4 0.4 {}
-C {sky130_fd_pr/nfet_01v8.sym} -1200 600 0 0 {name=M_det L=1 W=0.5 nf=1 mult=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} -1200 600 0 0 {name=M_det L=3.8 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} -1180 570 0 1 {name=l131 sig_type=std_logic lab=det_s}
 C {devices/lab_pin.sym} -1220 600 0 0 {name=l132 sig_type=std_logic lab=gate}
 C {devices/lab_pin.sym} -1180 630 0 1 {name=l133 sig_type=std_logic lab=b}
 C {devices/lab_pin.sym} -1180 600 0 1 {name=l134 sig_type=std_logic lab=VSS}
-T {replica of M2, conducts when M2 conducts} -1140 625 0 0 0.2 0.2 {}
+T {replica of M2; Mp_det pins it at I_b/3 while M2
+carries more, so det is high} -1140 625 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} -780 600 0 0 {name=Msw_det L=0.5 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} -760 570 0 1 {name=l135 sig_type=std_logic lab=det_d}
-C {devices/lab_pin.sym} -800 600 0 0 {name=l136 sig_type=std_logic lab=det_en}
+C {devices/lab_pin.sym} -800 600 0 0 {name=l136 sig_type=std_logic lab=run}
 C {devices/lab_pin.sym} -760 630 0 1 {name=l137 sig_type=std_logic lab=det_s}
 C {devices/lab_pin.sym} -760 600 0 1 {name=l138 sig_type=std_logic lab=VSS}
-T {disconnects M_det once acquisition ends} -720 625 0 0 0.2 0.2 {}
+T {M_det runs from the first phi_s after release} -720 625 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} -360 600 0 0 {name=Minv_detp L=2 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} -340 630 0 1 {name=l139 sig_type=std_logic lab=det}
 C {devices/lab_pin.sym} -380 600 0 0 {name=l140 sig_type=std_logic lab=det_d}
@@ -259,282 +254,30 @@ C {devices/lab_pin.sym} -800 1100 0 0 {name=l152 sig_type=std_logic lab=rst}
 C {devices/lab_pin.sym} -760 1130 0 1 {name=l153 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} -760 1100 0 1 {name=l154 sig_type=std_logic lab=VSS}
 T {static gate, long L for low leakage} -720 1125 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} -360 1100 0 0 {name=Minv_phisp L=0.5 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} -340 1130 0 1 {name=l155 sig_type=std_logic lab=phis_n}
-C {devices/lab_pin.sym} -380 1100 0 0 {name=l156 sig_type=std_logic lab=phi_s}
+C {sky130_fd_pr/pfet_01v8.sym} -360 1100 0 0 {name=Minv_runp L=0.5 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} -340 1130 0 1 {name=l155 sig_type=std_logic lab=pre}
+C {devices/lab_pin.sym} -380 1100 0 0 {name=l156 sig_type=std_logic lab=run}
 C {devices/lab_pin.sym} -340 1070 0 1 {name=l157 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} -340 1100 0 1 {name=l158 sig_type=std_logic lab=VDD}
 T {static gate, long L for low leakage} -300 1125 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 60 1100 0 0 {name=Minv_phisn L=0.5 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 80 1070 0 1 {name=l159 sig_type=std_logic lab=phis_n}
-C {devices/lab_pin.sym} 40 1100 0 0 {name=l160 sig_type=std_logic lab=phi_s}
+C {sky130_fd_pr/nfet_01v8.sym} 60 1100 0 0 {name=Minv_runn L=0.5 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 80 1070 0 1 {name=l159 sig_type=std_logic lab=pre}
+C {devices/lab_pin.sym} 40 1100 0 0 {name=l160 sig_type=std_logic lab=run}
 C {devices/lab_pin.sym} 80 1130 0 1 {name=l161 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 80 1100 0 1 {name=l162 sig_type=std_logic lab=VSS}
 T {static gate, long L for low leakage} 120 1125 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 480 1100 0 0 {name=Mnd_s1pa L=0.5 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 500 1130 0 1 {name=l163 sig_type=std_logic lab=set1_n}
-C {devices/lab_pin.sym} 460 1100 0 0 {name=l164 sig_type=std_logic lab=phi_s}
-C {devices/lab_pin.sym} 500 1070 0 1 {name=l165 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 500 1100 0 1 {name=l166 sig_type=std_logic lab=VDD}
-T {static gate, long L for low leakage} 540 1125 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} -1200 1340 0 0 {name=Mnd_s1pb L=0.5 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} -1180 1370 0 1 {name=l167 sig_type=std_logic lab=set1_n}
-C {devices/lab_pin.sym} -1220 1340 0 0 {name=l168 sig_type=std_logic lab=rst_n}
-C {devices/lab_pin.sym} -1180 1310 0 1 {name=l169 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} -1180 1340 0 1 {name=l170 sig_type=std_logic lab=VDD}
-T {static gate, long L for low leakage} -1140 1365 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} -780 1340 0 0 {name=Mnd_s1na L=0.5 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} -760 1310 0 1 {name=l171 sig_type=std_logic lab=set1_n}
-C {devices/lab_pin.sym} -800 1340 0 0 {name=l172 sig_type=std_logic lab=phi_s}
-C {devices/lab_pin.sym} -760 1370 0 1 {name=l173 sig_type=std_logic lab=nd_s1_mid}
-C {devices/lab_pin.sym} -760 1340 0 1 {name=l174 sig_type=std_logic lab=VSS}
-T {static gate, long L for low leakage} -720 1365 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} -360 1340 0 0 {name=Mnd_s1nb L=0.5 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} -340 1310 0 1 {name=l175 sig_type=std_logic lab=nd_s1_mid}
-C {devices/lab_pin.sym} -380 1340 0 0 {name=l176 sig_type=std_logic lab=rst_n}
-C {devices/lab_pin.sym} -340 1370 0 1 {name=l177 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} -340 1340 0 1 {name=l178 sig_type=std_logic lab=VSS}
-T {static gate, long L for low leakage} -300 1365 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 60 1340 0 0 {name=Mnd_mpa L=0.5 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 80 1370 0 1 {name=l179 sig_type=std_logic lab=m}
-C {devices/lab_pin.sym} 40 1340 0 0 {name=l180 sig_type=std_logic lab=set1_n}
-C {devices/lab_pin.sym} 80 1310 0 1 {name=l181 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 80 1340 0 1 {name=l182 sig_type=std_logic lab=VDD}
-T {static gate, long L for low leakage} 120 1365 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 480 1340 0 0 {name=Mnd_mpb L=0.5 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 500 1370 0 1 {name=l183 sig_type=std_logic lab=m}
-C {devices/lab_pin.sym} 460 1340 0 0 {name=l184 sig_type=std_logic lab=mb}
-C {devices/lab_pin.sym} 500 1310 0 1 {name=l185 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 500 1340 0 1 {name=l186 sig_type=std_logic lab=VDD}
-T {static gate, long L for low leakage} 540 1365 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} -1200 1580 0 0 {name=Mnd_mna L=0.5 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} -1180 1550 0 1 {name=l187 sig_type=std_logic lab=m}
-C {devices/lab_pin.sym} -1220 1580 0 0 {name=l188 sig_type=std_logic lab=set1_n}
-C {devices/lab_pin.sym} -1180 1610 0 1 {name=l189 sig_type=std_logic lab=nd_m_mid}
-C {devices/lab_pin.sym} -1180 1580 0 1 {name=l190 sig_type=std_logic lab=VSS}
-T {static gate, long L for low leakage} -1140 1605 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} -780 1580 0 0 {name=Mnd_mnb L=0.5 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} -760 1550 0 1 {name=l191 sig_type=std_logic lab=nd_m_mid}
-C {devices/lab_pin.sym} -800 1580 0 0 {name=l192 sig_type=std_logic lab=mb}
-C {devices/lab_pin.sym} -760 1610 0 1 {name=l193 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} -760 1580 0 1 {name=l194 sig_type=std_logic lab=VSS}
-T {static gate, long L for low leakage} -720 1605 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} -360 1580 0 0 {name=Mnd_mbpa L=0.5 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} -340 1610 0 1 {name=l195 sig_type=std_logic lab=mb}
-C {devices/lab_pin.sym} -380 1580 0 0 {name=l196 sig_type=std_logic lab=rst_n}
-C {devices/lab_pin.sym} -340 1550 0 1 {name=l197 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} -340 1580 0 1 {name=l198 sig_type=std_logic lab=VDD}
-T {static gate, long L for low leakage} -300 1605 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 60 1580 0 0 {name=Mnd_mbpb L=0.5 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 80 1610 0 1 {name=l199 sig_type=std_logic lab=mb}
-C {devices/lab_pin.sym} 40 1580 0 0 {name=l200 sig_type=std_logic lab=m}
-C {devices/lab_pin.sym} 80 1550 0 1 {name=l201 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 80 1580 0 1 {name=l202 sig_type=std_logic lab=VDD}
-T {static gate, long L for low leakage} 120 1605 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 480 1580 0 0 {name=Mnd_mbna L=0.5 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 500 1550 0 1 {name=l203 sig_type=std_logic lab=mb}
-C {devices/lab_pin.sym} 460 1580 0 0 {name=l204 sig_type=std_logic lab=rst_n}
-C {devices/lab_pin.sym} 500 1610 0 1 {name=l205 sig_type=std_logic lab=nd_mb_mid}
-C {devices/lab_pin.sym} 500 1580 0 1 {name=l206 sig_type=std_logic lab=VSS}
-T {static gate, long L for low leakage} 540 1605 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} -1200 1820 0 0 {name=Mnd_mbnb L=0.5 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} -1180 1790 0 1 {name=l207 sig_type=std_logic lab=nd_mb_mid}
-C {devices/lab_pin.sym} -1220 1820 0 0 {name=l208 sig_type=std_logic lab=m}
-C {devices/lab_pin.sym} -1180 1850 0 1 {name=l209 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} -1180 1820 0 1 {name=l210 sig_type=std_logic lab=VSS}
-T {static gate, long L for low leakage} -1140 1845 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} -780 1820 0 0 {name=Mnd_s2pa L=0.5 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} -760 1850 0 1 {name=l211 sig_type=std_logic lab=set2_n}
-C {devices/lab_pin.sym} -800 1820 0 0 {name=l212 sig_type=std_logic lab=m}
-C {devices/lab_pin.sym} -760 1790 0 1 {name=l213 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} -760 1820 0 1 {name=l214 sig_type=std_logic lab=VDD}
-T {static gate, long L for low leakage} -720 1845 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} -360 1820 0 0 {name=Mnd_s2pb L=0.5 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} -340 1850 0 1 {name=l215 sig_type=std_logic lab=set2_n}
-C {devices/lab_pin.sym} -380 1820 0 0 {name=l216 sig_type=std_logic lab=phis_n}
-C {devices/lab_pin.sym} -340 1790 0 1 {name=l217 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} -340 1820 0 1 {name=l218 sig_type=std_logic lab=VDD}
-T {static gate, long L for low leakage} -300 1845 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 60 1820 0 0 {name=Mnd_s2na L=0.5 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 80 1790 0 1 {name=l219 sig_type=std_logic lab=set2_n}
-C {devices/lab_pin.sym} 40 1820 0 0 {name=l220 sig_type=std_logic lab=m}
-C {devices/lab_pin.sym} 80 1850 0 1 {name=l221 sig_type=std_logic lab=nd_s2_mid}
-C {devices/lab_pin.sym} 80 1820 0 1 {name=l222 sig_type=std_logic lab=VSS}
-T {static gate, long L for low leakage} 120 1845 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 480 1820 0 0 {name=Mnd_s2nb L=0.5 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 500 1790 0 1 {name=l223 sig_type=std_logic lab=nd_s2_mid}
-C {devices/lab_pin.sym} 460 1820 0 0 {name=l224 sig_type=std_logic lab=phis_n}
-C {devices/lab_pin.sym} 500 1850 0 1 {name=l225 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 500 1820 0 1 {name=l226 sig_type=std_logic lab=VSS}
-T {static gate, long L for low leakage} 540 1845 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} -1200 2060 0 0 {name=Mnd_qpa L=0.5 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} -1180 2090 0 1 {name=l227 sig_type=std_logic lab=q}
-C {devices/lab_pin.sym} -1220 2060 0 0 {name=l228 sig_type=std_logic lab=set2_n}
-C {devices/lab_pin.sym} -1180 2030 0 1 {name=l229 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} -1180 2060 0 1 {name=l230 sig_type=std_logic lab=VDD}
-T {static gate, long L for low leakage} -1140 2085 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} -780 2060 0 0 {name=Mnd_qpb L=0.5 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} -760 2090 0 1 {name=l231 sig_type=std_logic lab=q}
-C {devices/lab_pin.sym} -800 2060 0 0 {name=l232 sig_type=std_logic lab=qb}
-C {devices/lab_pin.sym} -760 2030 0 1 {name=l233 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} -760 2060 0 1 {name=l234 sig_type=std_logic lab=VDD}
-T {static gate, long L for low leakage} -720 2085 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} -360 2060 0 0 {name=Mnd_qna L=0.5 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} -340 2030 0 1 {name=l235 sig_type=std_logic lab=q}
-C {devices/lab_pin.sym} -380 2060 0 0 {name=l236 sig_type=std_logic lab=set2_n}
-C {devices/lab_pin.sym} -340 2090 0 1 {name=l237 sig_type=std_logic lab=nd_q_mid}
-C {devices/lab_pin.sym} -340 2060 0 1 {name=l238 sig_type=std_logic lab=VSS}
-T {static gate, long L for low leakage} -300 2085 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 60 2060 0 0 {name=Mnd_qnb L=0.5 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 80 2030 0 1 {name=l239 sig_type=std_logic lab=nd_q_mid}
-C {devices/lab_pin.sym} 40 2060 0 0 {name=l240 sig_type=std_logic lab=qb}
-C {devices/lab_pin.sym} 80 2090 0 1 {name=l241 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 80 2060 0 1 {name=l242 sig_type=std_logic lab=VSS}
-T {static gate, long L for low leakage} 120 2085 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 480 2060 0 0 {name=Mnd_qbpa L=0.5 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 500 2090 0 1 {name=l243 sig_type=std_logic lab=qb}
-C {devices/lab_pin.sym} 460 2060 0 0 {name=l244 sig_type=std_logic lab=rst_n}
-C {devices/lab_pin.sym} 500 2030 0 1 {name=l245 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 500 2060 0 1 {name=l246 sig_type=std_logic lab=VDD}
-T {static gate, long L for low leakage} 540 2085 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} -1200 2300 0 0 {name=Mnd_qbpb L=0.5 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} -1180 2330 0 1 {name=l247 sig_type=std_logic lab=qb}
-C {devices/lab_pin.sym} -1220 2300 0 0 {name=l248 sig_type=std_logic lab=q}
-C {devices/lab_pin.sym} -1180 2270 0 1 {name=l249 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} -1180 2300 0 1 {name=l250 sig_type=std_logic lab=VDD}
-T {static gate, long L for low leakage} -1140 2325 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} -780 2300 0 0 {name=Mnd_qbna L=0.5 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} -760 2270 0 1 {name=l251 sig_type=std_logic lab=qb}
-C {devices/lab_pin.sym} -800 2300 0 0 {name=l252 sig_type=std_logic lab=rst_n}
-C {devices/lab_pin.sym} -760 2330 0 1 {name=l253 sig_type=std_logic lab=nd_qb_mid}
-C {devices/lab_pin.sym} -760 2300 0 1 {name=l254 sig_type=std_logic lab=VSS}
-T {static gate, long L for low leakage} -720 2325 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} -360 2300 0 0 {name=Mnd_qbnb L=0.5 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} -340 2270 0 1 {name=l255 sig_type=std_logic lab=nd_qb_mid}
-C {devices/lab_pin.sym} -380 2300 0 0 {name=l256 sig_type=std_logic lab=q}
-C {devices/lab_pin.sym} -340 2330 0 1 {name=l257 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} -340 2300 0 1 {name=l258 sig_type=std_logic lab=VSS}
-T {static gate, long L for low leakage} -300 2325 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 60 2300 0 0 {name=Mnd_clrpa L=0.5 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 80 2330 0 1 {name=l259 sig_type=std_logic lab=clr_n}
-C {devices/lab_pin.sym} 40 2300 0 0 {name=l260 sig_type=std_logic lab=q}
-C {devices/lab_pin.sym} 80 2270 0 1 {name=l261 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 80 2300 0 1 {name=l262 sig_type=std_logic lab=VDD}
-T {static gate, long L for low leakage} 120 2325 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 480 2300 0 0 {name=Mnd_clrpb L=0.5 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 500 2330 0 1 {name=l263 sig_type=std_logic lab=clr_n}
-C {devices/lab_pin.sym} 460 2300 0 0 {name=l264 sig_type=std_logic lab=phi_s}
-C {devices/lab_pin.sym} 500 2270 0 1 {name=l265 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 500 2300 0 1 {name=l266 sig_type=std_logic lab=VDD}
-T {static gate, long L for low leakage} 540 2325 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} -1200 2540 0 0 {name=Mnd_clrpc L=0.5 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} -1180 2570 0 1 {name=l267 sig_type=std_logic lab=clr_n}
-C {devices/lab_pin.sym} -1220 2540 0 0 {name=l268 sig_type=std_logic lab=det}
-C {devices/lab_pin.sym} -1180 2510 0 1 {name=l269 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} -1180 2540 0 1 {name=l270 sig_type=std_logic lab=VDD}
-T {static gate, long L for low leakage} -1140 2565 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} -780 2540 0 0 {name=Mnd_clrna L=0.5 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} -760 2510 0 1 {name=l271 sig_type=std_logic lab=clr_n}
-C {devices/lab_pin.sym} -800 2540 0 0 {name=l272 sig_type=std_logic lab=q}
-C {devices/lab_pin.sym} -760 2570 0 1 {name=l273 sig_type=std_logic lab=nd_clr_m1}
-C {devices/lab_pin.sym} -760 2540 0 1 {name=l274 sig_type=std_logic lab=VSS}
-T {static gate, long L for low leakage} -720 2565 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} -360 2540 0 0 {name=Mnd_clrnb L=0.5 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} -340 2510 0 1 {name=l275 sig_type=std_logic lab=nd_clr_m1}
-C {devices/lab_pin.sym} -380 2540 0 0 {name=l276 sig_type=std_logic lab=phi_s}
-C {devices/lab_pin.sym} -340 2570 0 1 {name=l277 sig_type=std_logic lab=nd_clr_m2}
-C {devices/lab_pin.sym} -340 2540 0 1 {name=l278 sig_type=std_logic lab=VSS}
-T {static gate, long L for low leakage} -300 2565 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 60 2540 0 0 {name=Mnd_clrnc L=0.5 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 80 2510 0 1 {name=l279 sig_type=std_logic lab=nd_clr_m2}
-C {devices/lab_pin.sym} 40 2540 0 0 {name=l280 sig_type=std_logic lab=det}
-C {devices/lab_pin.sym} 80 2570 0 1 {name=l281 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 80 2540 0 1 {name=l282 sig_type=std_logic lab=VSS}
-T {static gate, long L for low leakage} 120 2565 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 480 2540 0 0 {name=Mnd_armpa L=0.5 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 500 2570 0 1 {name=l283 sig_type=std_logic lab=arm}
-C {devices/lab_pin.sym} 460 2540 0 0 {name=l284 sig_type=std_logic lab=rst_n}
-C {devices/lab_pin.sym} 500 2510 0 1 {name=l285 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 500 2540 0 1 {name=l286 sig_type=std_logic lab=VDD}
-T {static gate, long L for low leakage} 540 2565 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} -1200 2780 0 0 {name=Mnd_armpb L=0.5 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} -1180 2810 0 1 {name=l287 sig_type=std_logic lab=arm}
-C {devices/lab_pin.sym} -1220 2780 0 0 {name=l288 sig_type=std_logic lab=armb}
-C {devices/lab_pin.sym} -1180 2750 0 1 {name=l289 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} -1180 2780 0 1 {name=l290 sig_type=std_logic lab=VDD}
-T {static gate, long L for low leakage} -1140 2805 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} -780 2780 0 0 {name=Mnd_armna L=0.5 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} -760 2750 0 1 {name=l291 sig_type=std_logic lab=arm}
-C {devices/lab_pin.sym} -800 2780 0 0 {name=l292 sig_type=std_logic lab=rst_n}
-C {devices/lab_pin.sym} -760 2810 0 1 {name=l293 sig_type=std_logic lab=nd_arm_mid}
-C {devices/lab_pin.sym} -760 2780 0 1 {name=l294 sig_type=std_logic lab=VSS}
-T {static gate, long L for low leakage} -720 2805 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} -360 2780 0 0 {name=Mnd_armnb L=0.5 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} -340 2750 0 1 {name=l295 sig_type=std_logic lab=nd_arm_mid}
-C {devices/lab_pin.sym} -380 2780 0 0 {name=l296 sig_type=std_logic lab=armb}
-C {devices/lab_pin.sym} -340 2810 0 1 {name=l297 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} -340 2780 0 1 {name=l298 sig_type=std_logic lab=VSS}
-T {static gate, long L for low leakage} -300 2805 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 60 2780 0 0 {name=Mnd_armbpa L=0.5 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 80 2810 0 1 {name=l299 sig_type=std_logic lab=armb}
-C {devices/lab_pin.sym} 40 2780 0 0 {name=l300 sig_type=std_logic lab=clr_n}
-C {devices/lab_pin.sym} 80 2750 0 1 {name=l301 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 80 2780 0 1 {name=l302 sig_type=std_logic lab=VDD}
-T {static gate, long L for low leakage} 120 2805 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 480 2780 0 0 {name=Mnd_armbpb L=0.5 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 500 2810 0 1 {name=l303 sig_type=std_logic lab=armb}
-C {devices/lab_pin.sym} 460 2780 0 0 {name=l304 sig_type=std_logic lab=arm}
-C {devices/lab_pin.sym} 500 2750 0 1 {name=l305 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 500 2780 0 1 {name=l306 sig_type=std_logic lab=VDD}
-T {static gate, long L for low leakage} 540 2805 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} -1200 3020 0 0 {name=Mnd_armbna L=0.5 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} -1180 2990 0 1 {name=l307 sig_type=std_logic lab=armb}
-C {devices/lab_pin.sym} -1220 3020 0 0 {name=l308 sig_type=std_logic lab=clr_n}
-C {devices/lab_pin.sym} -1180 3050 0 1 {name=l309 sig_type=std_logic lab=nd_armb_mid}
-C {devices/lab_pin.sym} -1180 3020 0 1 {name=l310 sig_type=std_logic lab=VSS}
-T {static gate, long L for low leakage} -1140 3045 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} -780 3020 0 0 {name=Mnd_armbnb L=0.5 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} -760 2990 0 1 {name=l311 sig_type=std_logic lab=nd_armb_mid}
-C {devices/lab_pin.sym} -800 3020 0 0 {name=l312 sig_type=std_logic lab=arm}
-C {devices/lab_pin.sym} -760 3050 0 1 {name=l313 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} -760 3020 0 1 {name=l314 sig_type=std_logic lab=VSS}
-T {static gate, long L for low leakage} -720 3045 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} -360 3020 0 0 {name=Mnd_denpa L=0.5 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} -340 3050 0 1 {name=l315 sig_type=std_logic lab=det_en_n}
-C {devices/lab_pin.sym} -380 3020 0 0 {name=l316 sig_type=std_logic lab=q}
-C {devices/lab_pin.sym} -340 2990 0 1 {name=l317 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} -340 3020 0 1 {name=l318 sig_type=std_logic lab=VDD}
-T {static gate, long L for low leakage} -300 3045 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 60 3020 0 0 {name=Mnd_denpb L=0.5 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 80 3050 0 1 {name=l319 sig_type=std_logic lab=det_en_n}
-C {devices/lab_pin.sym} 40 3020 0 0 {name=l320 sig_type=std_logic lab=arm}
+C {sky130_fd_pr/pfet_01v8.sym} 60 3020 0 0 {name=Minv_armp L=0.5 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 80 3050 0 1 {name=l319 sig_type=std_logic lab=arm}
+C {devices/lab_pin.sym} 40 3020 0 0 {name=l320 sig_type=std_logic lab=det}
 C {devices/lab_pin.sym} 80 2990 0 1 {name=l321 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 80 3020 0 1 {name=l322 sig_type=std_logic lab=VDD}
 T {static gate, long L for low leakage} 120 3045 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 480 3020 0 0 {name=Mnd_denna L=0.5 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 500 2990 0 1 {name=l323 sig_type=std_logic lab=det_en_n}
-C {devices/lab_pin.sym} 460 3020 0 0 {name=l324 sig_type=std_logic lab=q}
-C {devices/lab_pin.sym} 500 3050 0 1 {name=l325 sig_type=std_logic lab=nd_den_mid}
-C {devices/lab_pin.sym} 500 3020 0 1 {name=l326 sig_type=std_logic lab=VSS}
-T {static gate, long L for low leakage} 540 3045 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} -1200 3260 0 0 {name=Mnd_dennb L=0.5 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} -1180 3230 0 1 {name=l327 sig_type=std_logic lab=nd_den_mid}
-C {devices/lab_pin.sym} -1220 3260 0 0 {name=l328 sig_type=std_logic lab=arm}
+C {sky130_fd_pr/nfet_01v8.sym} -1200 3260 0 0 {name=Minv_armn L=0.5 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} -1180 3230 0 1 {name=l327 sig_type=std_logic lab=arm}
+C {devices/lab_pin.sym} -1220 3260 0 0 {name=l328 sig_type=std_logic lab=det}
 C {devices/lab_pin.sym} -1180 3290 0 1 {name=l329 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} -1180 3260 0 1 {name=l330 sig_type=std_logic lab=VSS}
 T {static gate, long L for low leakage} -1140 3285 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} -780 3260 0 0 {name=Minv_denp L=0.5 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} -760 3290 0 1 {name=l331 sig_type=std_logic lab=det_en}
-C {devices/lab_pin.sym} -800 3260 0 0 {name=l332 sig_type=std_logic lab=det_en_n}
-C {devices/lab_pin.sym} -760 3230 0 1 {name=l333 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} -760 3260 0 1 {name=l334 sig_type=std_logic lab=VDD}
-T {static gate, long L for low leakage} -720 3285 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} -360 3260 0 0 {name=Minv_denn L=0.5 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} -340 3230 0 1 {name=l335 sig_type=std_logic lab=det_en}
-C {devices/lab_pin.sym} -380 3260 0 0 {name=l336 sig_type=std_logic lab=det_en_n}
-C {devices/lab_pin.sym} -340 3290 0 1 {name=l337 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} -340 3260 0 1 {name=l338 sig_type=std_logic lab=VSS}
-T {static gate, long L for low leakage} -300 3285 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 60 3260 0 0 {name=Mnd_acqpa L=0.5 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 80 3290 0 1 {name=l339 sig_type=std_logic lab=acq_en_n}
 C {devices/lab_pin.sym} 40 3260 0 0 {name=l340 sig_type=std_logic lab=arm}

@@ -5,7 +5,7 @@ V {}
 S {}
 E {}
 T {* ------------------------------------------------------------------------------
-* qc_rbranch.sch   switched resistor branch with TC trim, written by scripts/schematics/qc_rbranch.py
+* qc_rbranch.sch   switched resistor branch with TC trim and reset park
 * ------------------------------------------------------------------------------} -1700 -1500 0 0 0.4 0.4 {}
 C {devices/ipin.sym} -1700 -1300 0 0 {name=p1 lab=gate}
 C {devices/iopin.sym} -1700 -1260 0 0 {name=p2 lab=a}
@@ -15,15 +15,17 @@ C {devices/ipin.sym} -1700 -1140 0 0 {name=p5 lab=tc0}
 C {devices/ipin.sym} -1700 -1100 0 0 {name=p6 lab=tc1}
 C {devices/ipin.sym} -1700 -1060 0 0 {name=p7 lab=tc2}
 C {devices/ipin.sym} -1700 -1020 0 0 {name=p8 lab=tc3}
+C {devices/ipin.sym} -1700 -1000 0 0 {name=p11 lab=rst}
 C {devices/iopin.sym} -1700 -980 0 0 {name=p9 lab=VDD}
 C {devices/iopin.sym} -1700 -940 0 0 {name=p10 lab=VSS}
 T {Follower and reservoir} -1200 -900 0 0 0.4 0.4 {}
-C {sky130_fd_pr/nfet_01v8.sym} -1200 -800 0 0 {name=M1 L=1 W=4 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} -1200 -800 0 0 {name=M1 L=1 W=7 nf=1 mult=100 ad=2.03 as=2.03 pd=14.58 ps=14.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} -1180 -830 0 1 {name=l1 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} -1220 -800 0 0 {name=l2 sig_type=std_logic lab=gate}
 C {devices/lab_pin.sym} -1180 -770 0 1 {name=l3 sig_type=std_logic lab=a}
 C {devices/lab_pin.sym} -1180 -800 0 1 {name=l4 sig_type=std_logic lab=VSS}
-T {weak inversion at 10.7 nA, L=1 for low DIBL} -1140 -775 0 0 0.2 0.2 {}
+T {same type as M2 and the OTA mirror, wide so that
+gate sits at the mirror diode level at 10.7 nA} -1140 -775 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} -780 -800 0 0 {name=C_A model=cap_mim_m3_1 W=30 L=30 MF=55 spiceprefix=X}
 C {devices/lab_pin.sym} -780 -830 0 1 {name=l5 sig_type=std_logic lab=a}
 C {devices/lab_pin.sym} -780 -770 0 1 {name=l6 sig_type=std_logic lab=VSS}
@@ -31,7 +33,8 @@ T {55 x 1.82 pF = 100 pF, supplies the phi_r pulse} -720 -775 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} -360 -800 0 0 {name=C_comp model=cap_mim_m3_1 W=30 L=30 MF=9 spiceprefix=X}
 C {devices/lab_pin.sym} -360 -830 0 1 {name=l7 sig_type=std_logic lab=gate}
 C {devices/lab_pin.sym} -360 -770 0 1 {name=l8 sig_type=std_logic lab=VSS}
-T {9 x 1.82 pF, OTA1 dominant pole, M1 pole above twice crossover} -300 -775 0 0 0.2 0.2 {}
+T {9 x 1.82 pF; with about 1.8 pF of M1 gate it sets
+the OTA1 dominant pole, M1 pole above twice crossover} -300 -775 0 0 0.2 0.2 {}
 C {devices/capa.sym} 60 -800 0 0 {name=C_wire_a value=50f m=1}
 C {devices/lab_pin.sym} 60 -830 0 1 {name=l9 sig_type=std_logic lab=a}
 C {devices/lab_pin.sym} 60 -770 0 1 {name=l10 sig_type=std_logic lab=VSS}
@@ -137,3 +140,23 @@ C {devices/lab_pin.sym} 40 800 0 0 {name=l66 sig_type=std_logic lab=phi_r}
 C {devices/lab_pin.sym} 80 830 0 1 {name=l67 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 80 800 0 1 {name=l68 sig_type=std_logic lab=VSS}
 T {Ron 0.02 percent of R_gp} 120 825 0 0 0.2 0.2 {}
+T {Reset park} -1200 1000 0 0 0.4 0.4 {}
+C {sky130_fd_pr/nfet_01v8.sym} -1200 1100 0 0 {name=Msw_park1 L=1 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} -1180 1070 0 1 {name=l69 sig_type=std_logic lab=a}
+C {devices/lab_pin.sym} -1220 1100 0 0 {name=l70 sig_type=std_logic lab=rst}
+C {devices/lab_pin.sym} -1180 1130 0 1 {name=l71 sig_type=std_logic lab=park_mid}
+C {devices/lab_pin.sym} -1180 1100 0 1 {name=l72 sig_type=std_logic lab=VSS}
+T {two in series, so that their off leakage
+from a stays far below 1 pA at ff_hot} -1140 1125 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} -780 1100 0 0 {name=Msw_park2 L=1 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} -760 1070 0 1 {name=l73 sig_type=std_logic lab=park_mid}
+C {devices/lab_pin.sym} -800 1100 0 0 {name=l74 sig_type=std_logic lab=rst}
+C {devices/lab_pin.sym} -760 1130 0 1 {name=l75 sig_type=std_logic lab=park}
+C {devices/lab_pin.sym} -760 1100 0 1 {name=l76 sig_type=std_logic lab=VSS}
+T {Ron under 0.1 percent of R_park} -720 1125 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} -360 1100 0 0 {name=R_park[7:0] W=0.35 L=2621 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} -360 1070 0 1 {name=l77 sig_type=std_logic lab=park,pk[7:1]}
+C {devices/lab_pin.sym} -360 1130 0 1 {name=l78 sig_type=std_logic lab=pk[7:1],VSS}
+C {devices/lab_pin.sym} -380 1100 0 0 {name=l79 sig_type=std_logic lab=VSS}
+T {8 x 2.62 MOhm = 16 R_hp: V_P/16 R_hp is the mean
+R_hp current, so gate_r and a hold their lock levels in rst} -300 1125 0 0 0.2 0.2 {}

@@ -5,7 +5,7 @@ V {}
 S {}
 E {}
 T {* ------------------------------------------------------------------------------
-* qc_sc2to1.sch   switched-capacitor 2-to-1 divider stage, written by scripts/schematics/qc_sc2to1.py
+* qc_sc2to1.sch   switched-capacitor 2-to-1 divider stage
 * ------------------------------------------------------------------------------} -200 -1400 0 0 0.4 0.4 {}
 C {devices/iopin.sym} -200 -1200 0 0 {name=p1 lab=in}
 C {devices/iopin.sym} -200 -1160 0 0 {name=p2 lab=out}
@@ -138,3 +138,46 @@ C {devices/lab_pin.sym} 0 -30 0 1 {name=l81 sig_type=std_logic lab=out}
 C {devices/lab_pin.sym} 0 30 0 1 {name=l82 sig_type=std_logic lab=VSS}
 T {2 pF, bottom plate on VSS
 where it does no harm} 60 25 0 0 0.2 0.2 {}
+T {charge-cancelling dummies (drain and source on the plate, gate on the inverse phase)} 0 140 0 0 0.4 0.4 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 240 0 0 {name=M_a_ind L=0.25 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 20 210 0 1 {name=l83 sig_type=std_logic lab=top_a}
+C {devices/lab_pin.sym} -20 240 0 0 {name=l84 sig_type=std_logic lab=phi1_b}
+C {devices/lab_pin.sym} 20 270 0 1 {name=l85 sig_type=std_logic lab=top_a}
+C {devices/lab_pin.sym} 20 240 0 1 {name=l86 sig_type=std_logic lab=VSS}
+T {half the channel area of an L=0.5
+switch, since W cannot go below 0.42} 60 265 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 300 240 0 0 {name=M_a_topd L=0.25 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 320 210 0 1 {name=l87 sig_type=std_logic lab=top_a}
+C {devices/lab_pin.sym} 280 240 0 0 {name=l88 sig_type=std_logic lab=phi2_b}
+C {devices/lab_pin.sym} 320 270 0 1 {name=l89 sig_type=std_logic lab=top_a}
+C {devices/lab_pin.sym} 320 240 0 1 {name=l90 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 700 240 0 0 {name=M_a_outd L=0.25 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 720 210 0 1 {name=l91 sig_type=std_logic lab=bot_a}
+C {devices/lab_pin.sym} 680 240 0 0 {name=l92 sig_type=std_logic lab=phi1_b}
+C {devices/lab_pin.sym} 720 270 0 1 {name=l93 sig_type=std_logic lab=bot_a}
+C {devices/lab_pin.sym} 720 240 0 1 {name=l94 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 240 0 0 {name=M_a_gndd L=0.25 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1020 210 0 1 {name=l95 sig_type=std_logic lab=bot_a}
+C {devices/lab_pin.sym} 980 240 0 0 {name=l96 sig_type=std_logic lab=phi2_b}
+C {devices/lab_pin.sym} 1020 270 0 1 {name=l97 sig_type=std_logic lab=bot_a}
+C {devices/lab_pin.sym} 1020 240 0 1 {name=l98 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 0 360 0 0 {name=M_b_ind L=0.25 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 20 330 0 1 {name=l99 sig_type=std_logic lab=bot_b}
+C {devices/lab_pin.sym} -20 360 0 0 {name=l100 sig_type=std_logic lab=phi2_b}
+C {devices/lab_pin.sym} 20 390 0 1 {name=l101 sig_type=std_logic lab=bot_b}
+C {devices/lab_pin.sym} 20 360 0 1 {name=l102 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 300 360 0 0 {name=M_b_botd L=0.25 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 320 330 0 1 {name=l103 sig_type=std_logic lab=bot_b}
+C {devices/lab_pin.sym} 280 360 0 0 {name=l104 sig_type=std_logic lab=phi1_b}
+C {devices/lab_pin.sym} 320 390 0 1 {name=l105 sig_type=std_logic lab=bot_b}
+C {devices/lab_pin.sym} 320 360 0 1 {name=l106 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 700 360 0 0 {name=M_b_outd L=0.25 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 720 330 0 1 {name=l107 sig_type=std_logic lab=top_b}
+C {devices/lab_pin.sym} 680 360 0 0 {name=l108 sig_type=std_logic lab=phi2_b}
+C {devices/lab_pin.sym} 720 390 0 1 {name=l109 sig_type=std_logic lab=top_b}
+C {devices/lab_pin.sym} 720 360 0 1 {name=l110 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 360 0 0 {name=M_b_gndd L=0.25 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1020 330 0 1 {name=l111 sig_type=std_logic lab=top_b}
+C {devices/lab_pin.sym} 980 360 0 0 {name=l112 sig_type=std_logic lab=phi1_b}
+C {devices/lab_pin.sym} 1020 390 0 1 {name=l113 sig_type=std_logic lab=top_b}
+C {devices/lab_pin.sym} 1020 360 0 1 {name=l114 sig_type=std_logic lab=VSS}

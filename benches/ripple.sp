@@ -1,48 +1,0 @@
-quotientclock supply ripple bench
-* ------------------------------------------------------------------------------
-* ripple.sp   locked frequency with and without supply ripple
-* ------------------------------------------------------------------------------
-* The ripple is a 20 mV peak-to-peak, 100 kHz square wave with 5 ns edges on the
-* supply source, which reaches the macro through the source's 1 Ohm.
-
-.param vdd=1.8
-.param vsup={vdd}
-.param ripple=0
-.param ftrim=97
-.param tctrim=10
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
-.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
-.include ../build/netlists/qc_bias.spice
-.include ../build/netlists/qc_ota.spice
-.include ../build/netlists/qc_sc2to1.spice
-.include ../build/netlists/qc_rbranch.spice
-.include ../build/netlists/qc_cbranch.spice
-.include ../build/netlists/qc_integ.spice
-.include ../build/netlists/qc_vco.spice
-.include ../build/netlists/qc_logic.spice
-.include ../spice/qc_refgen.spice
-.include ../spice/qc_core.spice
-.include ../spice/qc_top.spice
-.include timer_inputs.spice
-.include timer_dut.spice
-
-V_supply supply 0 PULSE({vsup - ripple/2} {vsup + ripple/2} 0 5n 5n 4.995u 10u)
-R_supply supply vdd 1
-
-* The kit flip-flops resolve the wrong state when a VCO edge falls inside a long
-* time step at the default tolerance, so the whole timer runs at reltol 1e-5.
-.option reltol=1e-5
-
-.control
-set num_threads=1
-set wr_singlescale
-set wr_vecnames
-save v(clk_out) v(vdd)
-tran 0.5u 3m
-wrdata ripple_off.dat v(clk_out) v(vdd)
-alterparam ripple=0.02
-reset
-tran 0.5u 3m
-wrdata ripple_on.dat v(clk_out) v(vdd)
-.endc
-.end

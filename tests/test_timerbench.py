@@ -1,0 +1,139 @@
+# ------------------------------------------------------------------------------
+# test_timerbench.py   whole-timer decks and their figures
+# ------------------------------------------------------------------------------
+import re
+
+import numpy as np
+import pytest
+
+from quotientclock import timerbench
+from quotientclock.measure import MeasurementError
+
+
+@pytest.fixture
+def signoff_env(tmp_path, monkeypatch):
+    header = tmp_path / "header.spice"
+    netlist = tmp_path / "netlist.spice"
+    model = tmp_path / "qc_logic.vvp"
+    for path in (header, netlist, model):
+        path.write_text("* stand-in\n")
+    run_folder = tmp_path / "run"
+    run_folder.mkdir()
+    monkeypatch.setenv("SIGNOFF_HEADER", str(header))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(netlist))
+    monkeypatch.setenv("SIGNOFF_DIR", str(run_folder))
+    monkeypatch.setattr(timerbench, "LOGIC_MODEL", model)
+    return run_folder
+
+
+def deck_of(run, folder):
+    return timerbench.timer_deck(run, folder)
+
+
+# ------------------------------------------------------------------------------
+# Decks
+# ------------------------------------------------------------------------------
+
+def test_loop_deck(signoff_env):
+    run = timerbench.Run("loop", 70.0, 1.98, currents=True, nodes=timerbench.RESERVOIR_NODES)
+    deck = deck_of(run, signoff_env)
+    assert deck.splitlines()[0] == "* loop"
+    assert f".include {signoff_env.parent / 'header.spice'}" in deck
+    assert ".temp 70.0" in deck and ".param vsup = 1.98" in deck
+    assert f".param ftrim = {timerbench.trim.NOMINAL_CODE}" in deck
+    assert re.search(r"^tran 0\.1u 3\.0m$", deck, re.M)
+    assert "i(v_vco)" in deck and "v(xcore.a)" in deck and "v(phi_r)" in deck
+    assert 'sim_args=["qc_logic.vvp"]' in deck and "$ROOT" not in deck
+    assert (signoff_env / "qc_logic.vvp").resolve() == timerbench.LOGIC_MODEL.resolve()
+    assert ".ic v(xcore.vc)" in deck
+    assert "V_ripple" not in deck
+
+
+def test_ripple_deck_square_wave(signoff_env):
+    deck = deck_of(timerbench.Run("ripple_on", 27.0, 1.8, ripple=True), signoff_env)
+    pulse = re.search(r"^V_ripple supply supply_dc PULSE\((.*)\)$", deck, re.M)
+    low, high, delay, rise, fall, width, period = (float(value) for value in pulse.group(1).split())
+    assert high - low == pytest.approx(0.02)
+    assert low == pytest.approx(-high)
+    assert period == pytest.approx(10e-6)
+    assert rise == pytest.approx(5e-9) and fall == pytest.approx(5e-9)
+    assert width + rise == pytest.approx(period / 2)
+
+
+def test_startup_deck_ties_enable_and_ramps(signoff_env):
+    deck = deck_of(timerbench.Run("startup", 0.0, 1.62, startup=True), signoff_env)
+    assert "V_en        en_drive       vdd 0" in deck
+    assert "V_en_logic  en_logic_drive vdd 0" in deck
+    assert "PWL(0 0 100u {vsup})" in deck
+    assert not re.search(r"^\.ic ", deck, re.M)
+    assert "stop when v(lock)" in deck and "resume" in deck
+
+
+def test_missing_logic_model_fails(signoff_env, monkeypatch):
+    monkeypatch.setattr(timerbench, "LOGIC_MODEL", signoff_env / "absent.vvp")
+    with pytest.raises(timerbench.BenchError, match="make build"):
+        deck_of(timerbench.Run("loop", 27.0, 1.8), signoff_env)
+
+
+def test_unset_environment_fails(monkeypatch, tmp_path):
+    monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
+    with pytest.raises(timerbench.BenchError, match="SIGNOFF_HEADER"):
+        deck_of(timerbench.Run("loop", 27.0, 1.8), tmp_path)
+
+
+# ------------------------------------------------------------------------------
+# Figures
+# ------------------------------------------------------------------------------
+
+def startup_table(lock_at=3e-3, step=2e-7):
+    time = np.arange(0.0, 6e-3, step)
+    frequency = np.where(time < 2e-3, 4000.0, 8000.0)
+    phase = np.cumsum(frequency) * step
+    return {"time": time,
+            "v(clk_out)": np.where(phase % 1.0 < 0.5, 1.8, 0.0),
+            "v(lock)": np.where(time > lock_at, 1.8, 0.0)}
+
+
+def test_startup_settling_and_lock():
+    figures = timerbench.startup_figures(startup_table(), 1.8)
+    assert figures["freq_hz"] == pytest.approx(8000.0, rel=1e-3)
+    assert figures["settle_ms"] == pytest.approx(2.0, abs=0.13)
+    assert figures["lock_ms"] == pytest.approx(3.0, abs=1e-3)
+    assert figures["lock_margin_ms"] == pytest.approx(figures["lock_ms"] - figures["settle_ms"])
+
+
+def test_startup_lock_before_settling_gives_a_negative_margin():
+    figures = timerbench.startup_figures(startup_table(lock_at=1e-3), 1.8)
+    assert figures["lock_margin_ms"] == pytest.approx(-1.0, abs=0.13)
+
+
+def test_startup_without_lock_fails():
+    table = startup_table()
+    table["v(lock)"] = np.zeros_like(table["time"])
+    with pytest.raises(MeasurementError, match="lock never rose"):
+        timerbench.startup_figures(table, 1.8)
+
+
+def reservoir_result(a_offset, b_offset, release=0.2e-3):
+    time = np.linspace(0.0, 2e-3, 2001)
+    late = time > 1.5e-3
+    table = {"time": time,
+             "v(xcore.vp)": np.full_like(time, 0.225), "v(xcore.vn)": np.full_like(time, 0.1125),
+             "v(xcore.a)": 0.225 + np.where(late, a_offset, 0.05),
+             "v(xcore.b)": 0.1125 + np.where(late, b_offset, 0.0)}
+    return timerbench.Result(table, 1.8, release, None, 0)
+
+
+def test_reservoir_errors_from_half_a_millisecond_after_release():
+    # A is 50 mV off until 1.5 ms, which counts with release at 1.2 ms and not at 0.2 ms
+    early = timerbench.reservoir_errors(reservoir_result(-2e-3, 1e-3, release=0.2e-3))
+    assert early["a"] == pytest.approx(0.05)
+    late = timerbench.reservoir_errors(reservoir_result(-2e-3, 1e-3, release=1.2e-3))
+    assert late["a"] == pytest.approx(2e-3) and late["b"] == pytest.approx(1e-3)
+    swapped = timerbench.reservoir_errors(reservoir_result(1e-3, -2e-3, release=1.2e-3))
+    assert swapped["a"] == pytest.approx(1e-3) and swapped["b"] == pytest.approx(2e-3)
+
+
+def test_reservoir_errors_need_time_after_release():
+    with pytest.raises(MeasurementError, match="too soon"):
+        timerbench.reservoir_errors(reservoir_result(0.0, 0.0, release=1.9e-3))
