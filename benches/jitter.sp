@@ -11,6 +11,7 @@ quotientclock period jitter estimate
 .param vdd=1.8
 .param vcs_set=0.41
 .param enable=0
+.param vc_level=0.4
 .csparam supply={vdd}
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
@@ -47,9 +48,9 @@ Xff2       clk 0 en 0 0 vdd vdd q2 sky130_fd_sc_hd__dfrtp_1
 .ic v(xvco.o1)=0
 
 * ------------------------------------------------------------------------------
-* Sampler closed onto the hold capacitor, vc held at a lock level
+* Sampler closed onto the hold capacitor, vc held at the 64 kHz level
 * ------------------------------------------------------------------------------
-V_vc       vc       0         0.4 ac 1
+V_vc       vc       0         {vc_level} ac 1
 V_gate     gate     0         0.43
 V_b        b        0         {vdd/16}
 V_vn       vn       0         {vdd/16}
@@ -60,7 +61,7 @@ Xinteg     gate b vn vc vcs_sampled vpre vdd 0 vdd ib_integ vdd 0 qc_integ
 * ------------------------------------------------------------------------------
 * C1 as vc sees it with the sampler open; C_SW at the nominal code 97 as the
 * difference between C_SW connected to b and parked on VSS.
-V_c1       vc_c1    0         0.4 ac 1
+V_c1       vc_c1    0         {vc_level} ac 1
 Xinteg_c1  gate b vn vc_c1 vcs_c1 vpre 0 0 vdd ib_ota2 vdd 0 qc_integ
 
 V_csw_on   b_on     0         {vdd/16} ac 1
@@ -70,48 +71,43 @@ Xcsw_off   b_off 0 vdd vdd 0 0 0 0 vdd vdd 0 vdd 0 qc_cbranch
 
 .control
 set num_threads=1
-option numdgt=15
 set wr_singlescale
 set wr_vecnames
 
 * values carried between analyses live in the const plot
-let vcs_try = vector(2)
-compose vcs_try values 0.40 0.43
-let freq_try = vector(2)
+let vcs_old = 0.40
+let freq_old = 0
+let vcs_now = 0.43
+let freq_now = 0
+let vcs_next = 0
 let vcs_lock = -1
-let vcs_now = 0
 let freq_low = 0
 let freq_high = 0
 let c1 = 0
 let csw = 0
 let loop_bw = 0
 let valid = 1
+let steps = 0
 let t_start = -1
 let t_stop = -1
-let k = 0
-
-* ------------------------------------------------------------------------------
-* Capacitances at 1 kHz
-* ------------------------------------------------------------------------------
-ac lin 1 1k 1k
-let c1 = abs(imag(i(V_c1)))/(2*pi*1e3)
-let csw = abs(imag(i(V_csw_on)) - imag(i(V_csw_off)))/(2*pi*1e3)
-
-* ------------------------------------------------------------------------------
-* Control noise at the hold capacitor
-* ------------------------------------------------------------------------------
-noise v(vcs_sampled) V_vc dec 20 1 1g
 
 * ------------------------------------------------------------------------------
 * VCO gain at 64 kHz
 * ------------------------------------------------------------------------------
-* two runs place 64 kHz on the log slope, and the two runs 5 mV either side of it
-* give the gain and the tables for the post-processing
+* Secant steps on log frequency place vcs within 1% of 64 kHz, and two runs 5 mV
+* either side of it give the gain and the tables for the post-processing.
 alterparam enable = $&supply
 save v(clk)
-let k = 0
-while k < 2
-  let vcs_now = vcs_try[k]
+alterparam vcs_set = $&vcs_old
+reset
+tran 0.2u 320u
+meas tran t_start when v(clk)=0.9 rise=4
+meas tran t_stop when v(clk)=0.9 rise=14
+if t_start > 0 and t_stop > t_start
+  let freq_old = 10/(t_stop - t_start)
+end
+
+while valid = 1 and vcs_lock < 0 and steps < 6
   alterparam vcs_set = $&vcs_now
   reset
   tran 0.2u 320u
@@ -119,18 +115,24 @@ while k < 2
   let t_stop = -1
   meas tran t_start when v(clk)=0.9 rise=4
   meas tran t_stop when v(clk)=0.9 rise=14
-  if t_start > 0 and t_stop > t_start
-    let freq_try[k] = 10/(t_stop - t_start)
+  if t_start > 0 and t_stop > t_start and freq_old > 0
+    let freq_now = 10/(t_stop - t_start)
+    if abs(freq_now/64e3 - 1) < 0.01
+      let vcs_lock = vcs_now
+    else
+      let vcs_next = vcs_now + ln(64e3/freq_now)*(vcs_now - vcs_old)/ln(freq_now/freq_old)
+      let vcs_old = vcs_now
+      let freq_old = freq_now
+      let vcs_now = vcs_next
+    end
   else
     let valid = 0
   end
-  let k = k + 1
+  let steps = steps + 1
 end
-if valid = 1 and freq_try[1] > freq_try[0] and freq_try[0] > 0
-  let vcs_lock = vcs_try[0] + ln(64e3/freq_try[0])*(vcs_try[1] - vcs_try[0])/ln(freq_try[1]/freq_try[0])
-else
+if vcs_lock < 0
   let valid = 0
-  echo "FAIL no VCO slope between $&vcs_try"
+  echo "FAIL vcs for 64 kHz not found"
 end
 
 if valid = 1
@@ -162,6 +164,27 @@ if valid = 1
 end
 
 * ------------------------------------------------------------------------------
+* C1 and C_SW at 1 kHz, VCO stopped
+* ------------------------------------------------------------------------------
+alterparam enable = 0
+alterparam vc_level = $&vcs_lock
+reset
+ac lin 1 1k 1k
+let c1 = abs(imag(i(V_c1)))/(2*pi*1e3)
+let csw = abs(imag(i(V_csw_on)) - imag(i(V_csw_off)))/(2*pi*1e3)
+
+* ------------------------------------------------------------------------------
+* Control noise at the hold capacitor
+* ------------------------------------------------------------------------------
+* Newton fails at the operating point of .noise alone, on the detector comparator
+* and the idle precharge buffer of qc_integ, and ngspice then takes a transient
+* operating point. gmin is raised for this analysis only; the sampled node is held
+* through the closed sampler, so its noise does not depend on those nodes.
+option gmin=1e-10
+noise v(vcs_sampled) V_vc dec 20 1 1g
+option gmin=1e-12
+
+* ------------------------------------------------------------------------------
 * Loop gain per output period and FLL bandwidth
 * ------------------------------------------------------------------------------
 * G = C_SW V_N K_out / (f_out C1), with K_out and f_out the VCO's divided by 8, and
@@ -174,7 +197,11 @@ if valid = 1 and freq_low > 0 and freq_high > freq_low and c1 > 0 and csw > 0
   let loop_bw = loop_gain*freq_out/(2*pi)
   let c1_pf = c1*1e12
   let csw_pf = csw*1e12
-  print vcs_lock freq_center gain_out c1_pf csw_pf loop_gain loop_bw
+  echo "vcs_64k_v = $&vcs_lock"
+  echo "vco_freq_hz = $&freq_center"
+  echo "gain_out_hz_per_v = $&gain_out"
+  echo "c1_pf = $&c1_pf"
+  echo "csw_pf = $&csw_pf"
   echo "loop_gain = $&loop_gain"
   echo "loop_bw_hz = $&loop_bw"
 

@@ -68,7 +68,6 @@ Rout2     out2     gate_s   10meg
 
 .control
 set num_threads=1
-option numdgt=15
 save v(vp) v(vn)
 
 * ------------------------------------------------------------------------------

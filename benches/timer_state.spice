@@ -2,7 +2,7 @@
 * timer_state.spice   locked levels of the references and reservoirs
 * ------------------------------------------------------------------------------
 * Needs the macro core at xcore and the parameters vsup, lock_vp, lock_vn,
-* lock_vc, lock_gate_r and lock_gate_c, the levels of a locked run at the
+* lock_vc, lock_vcs, lock_gate_r and lock_gate_c, the levels of a locked run at the
 * corner. Each flying capacitor starts with the output level across it, as it
 * is once the chain has settled. The bias starts running with bias_ok high,
 * from its typical levels.
@@ -26,7 +26,7 @@
 
 * follower gates, integrator and VCO control
 .ic v(xcore.gate_r)={lock_gate_r} v(xcore.gate_c)={lock_gate_c}
-.ic v(xcore.vc)={lock_vc} v(xcore.vcs)={lock_vc}
+.ic v(xcore.vc)={lock_vc} v(xcore.vcs)={lock_vcs}
 
 * bias core and its start-up and bias_ok timers
 .ic v(xcore.xbias.core_n)=0.40 v(xcore.xbias.core_p)={vsup-0.925}

@@ -56,7 +56,6 @@ Cvpre     vpre      0         20f
 .option trtol=1 reltol=1e-4
 .control
 set num_threads=1
-option numdgt=15
 save v(clk) v(vpre) i(Vdd)
 
 * Values carried from one run to the next are made before the first analysis, so that
@@ -181,22 +180,18 @@ end
 if locked = 1
   meas tran idd_lock avg i(Vdd) from=$&t_start to=$&t_stop
   let idd_lock_na = -idd_lock*1e9
-  let t_rise10 = -1
-  let t_rise90 = -1
-  let t_fall90 = -1
-  let t_fall10 = -1
   let t_high = -1
-  let t_low = -1
-  meas tran t_rise10 when v(clk)=v_low rise=10
-  meas tran t_rise90 when v(clk)=v_high rise=10
+  let rise_time = -1
+  let fall_time = -1
+  let high_time = -1
   meas tran t_high when v(clk)=v_mid rise=10
-  meas tran t_low when v(clk)=v_mid fall=1 td=$&t_high
-  meas tran t_fall90 when v(clk)=v_high fall=1 td=$&t_high
-  meas tran t_fall10 when v(clk)=v_low fall=1 td=$&t_high
-  let rise_ns = (t_rise90 - t_rise10)*1e9
-  let fall_ns = (t_fall10 - t_fall90)*1e9
-  let duty = (t_low - t_high)*freq_lock*100
-  if t_rise10 > 0 and t_rise90 > t_rise10 and t_high > 0 and t_low > t_high and t_fall90 > t_high and t_fall10 > t_fall90
+  meas tran rise_time trig v(clk) val=$&v_low rise=10 targ v(clk) val=$&v_high rise=10
+  meas tran high_time trig v(clk) val=$&v_mid rise=10 targ v(clk) val=$&v_mid fall=1 td=$&t_high
+  meas tran fall_time trig v(clk) val=$&v_high fall=1 td=$&t_high targ v(clk) val=$&v_low fall=1 td=$&t_high
+  let rise_ns = rise_time*1e9
+  let fall_ns = fall_time*1e9
+  let duty = high_time*freq_lock*100
+  if t_high > 0 and rise_time > 0 and fall_time > 0 and high_time > 0
     echo "FIGURE vcs_64k_v         $&vcs_lock"
     echo "FIGURE freq_lock_hz      $&freq_lock"
     echo "FIGURE idd_64k_na        $&idd_lock_na"

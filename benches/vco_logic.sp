@@ -55,7 +55,6 @@ Cvpre     vpre      0         20f
 
 .control
 set num_threads=1
-option numdgt=15
 save v(clk) v(clk_out) v(rst) i(Vlogic)
 
 let v_mid = 0.5*supply

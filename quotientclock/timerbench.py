@@ -40,7 +40,6 @@ LINE_ENDS = (0.9, 1.1)
 # An adc_bridge takes a clock edge at the first accepted time point after it, so the
 # step is capped at 100 ns to keep phi_r within 0.02% of its VCO period on average.
 TRAN_MAX_STEP = "0.1u"
-RUN_STOP_MS = 3.0
 STARTUP_LIMIT_MS = 20.0
 STARTUP_AFTER_LOCK_MS = 1.0
 
@@ -48,13 +47,23 @@ RIPPLE_AMPLITUDE = 0.02
 RIPPLE_FREQUENCY = 100e3
 RIPPLE_EDGE = 5e-9
 
-# Levels of a locked run at each corner, which the runs start from: the chain's
-# outputs as shares of the supply, V_C and the follower gates in volts.
+# Levels of a locked run at each corner at the nominal codes, which the runs start
+# from: the chain's outputs as shares of the supply, V_C, V_CS and the follower
+# gates in volts, and the output frequency that sets each run's length. They are
+# taken from whole-timer runs of 5 to 6 ms (design notes, section 4).
 LOCK_STATE = {
-    "tt":      {"vp": 0.12402, "vn": 0.061928, "vc": 0.4169, "gate_r": 0.4794, "gate_c": 0.4735},
-    "ss_cold": {"vp": 0.12402, "vn": 0.061928, "vc": 0.445,  "gate_r": 0.519,  "gate_c": 0.513},
-    "ff_hot":  {"vp": 0.12402, "vn": 0.061928, "vc": 0.37,   "gate_r": 0.415,  "gate_c": 0.41},
+    "tt":      {"vp": 0.12403, "vn": 0.061928, "vc": 0.4168, "vcs": 0.4143,
+                "gate_r": 0.4794, "gate_c": 0.4728, "freq": 7645.0},
+    "ss_cold": {"vp": 0.12420, "vn": 0.062062, "vc": 0.4501, "vcs": 0.4489,
+                "gate_r": 0.5108, "gate_c": 0.5150, "freq": 6312.0},
+    "ff_hot":  {"vp": 0.12372, "vn": 0.061722, "vc": 0.3697, "vcs": 0.3657,
+                "gate_r": 0.4211, "gate_c": 0.4140, "freq": 10082.0},
 }
+
+# Each run covers the reset, the settling that follows it and the periods judged for
+# settling, counted in output periods at the frequency the run is expected to have.
+RUN_PERIODS = 52
+RESET_MS = 0.2
 
 PHASE_NODES = ("clk", "phi_r", "phi_c", "phi_z", "phi_s", "chop", "phi1", "phi2", "clk_out", "rst")
 RESERVOIR_NODES = ("xcore.a", "xcore.b", "xcore.vp", "xcore.vn")
@@ -82,7 +91,7 @@ class Run:
     supply: float
     ftrim: int = trim.NOMINAL_CODE
     tctrim: int = trim.NOMINAL_TC_CODE
-    stop_ms: float = RUN_STOP_MS
+    expected_hz: float | None = None
     ripple: bool = False
     startup: bool = False
     currents: bool = False
@@ -123,7 +132,7 @@ def part_text(path: Path, folder: Path) -> str:
     return text
 
 
-def control_lines(run: Run) -> list[str]:
+def control_lines(run: Run, stop_ms: float) -> list[str]:
     saved = " ".join(run.saved())
     lines = [".control", "set num_threads=1", f"save {saved}"]
     if run.startup:
@@ -138,7 +147,7 @@ def control_lines(run: Run) -> list[str]:
             "resume",
         ]
     else:
-        lines.append(f"tran {TRAN_MAX_STEP} {run.stop_ms}m")
+        lines.append(f"tran {TRAN_MAX_STEP} {stop_ms:.4g}m")
     # wrdata writes 9 digits by default, which repeats time stamps 0.1 us apart at ms
     lines += ["rusage all", "option numdgt=15", "set wr_singlescale", "set wr_vecnames",
               f"wrdata {run.name}.dat {saved}",
@@ -146,15 +155,29 @@ def control_lines(run: Run) -> list[str]:
     return lines
 
 
+def corner_state() -> dict[str, float]:
+    """Lock levels of the run's corner; temperature and supply points and mismatch
+    samples of a corner start from its own levels."""
+    name = setting("SIGNOFF_CORNER")
+    if name not in LOCK_STATE:
+        raise BenchError(f"no lock levels for corner {name!r}")
+    return LOCK_STATE[name]
+
+
+def run_stop_ms(expected_hz: float) -> float:
+    return RESET_MS + 1e3 * RUN_PERIODS / expected_hz
+
+
 def timer_deck(run: Run, folder: Path) -> str:
     includes = [setting("SIGNOFF_HEADER"), setting("SIGNOFF_NETLIST")]
     includes += [str(ROOT / level) for level in LEVELS]
     lines = [f"* {run.name}"] + [f".include {path}" for path in includes]
-    state = LOCK_STATE.get(os.environ.get("SIGNOFF_CORNER", ""), LOCK_STATE["tt"])
+    state = corner_state()
     lines += [f".temp {run.temperature}",
               f".param vsup = {run.supply}",
               f".param lock_vp = {{vsup*{state['vp']}}} lock_vn = {{vsup*{state['vn']}}}",
-              f".param lock_vc = {state['vc']} lock_gate_r = {state['gate_r']} lock_gate_c = {state['gate_c']}",
+              f".param lock_vc = {state['vc']} lock_vcs = {state['vcs']}",
+              f".param lock_gate_r = {state['gate_r']} lock_gate_c = {state['gate_c']}",
               f".param ftrim = {run.ftrim}",
               f".param tctrim = {run.tctrim}"]
     lines += supply_lines(run)
@@ -170,7 +193,8 @@ def timer_deck(run: Run, folder: Path) -> str:
             if not any(old in line for line in lines):
                 raise BenchError(f"the enable line {old!r} is missing from the bench parts")
             lines = [line.replace(old, new) for line in lines]
-    return "\n".join(lines + control_lines(run))
+    expected = run.expected_hz if run.expected_hz else state["freq"]
+    return "\n".join(lines + control_lines(run, run_stop_ms(expected)))
 
 
 # ------------------------------------------------------------------------------
@@ -289,7 +313,7 @@ def trimmed_code(temperature: float, supply: float) -> tuple[float, int]:
 def trim_bench() -> None:
     temperature, supply = corner()
     _, code = trimmed_code(temperature, supply)
-    frequency, _ = locked_run(Run("trimmed", temperature, supply, ftrim=code))
+    frequency, _ = locked_run(Run("trimmed", temperature, supply, ftrim=code, expected_hz=TARGET_HZ))
     emit("freq_hz", frequency)
 
 
@@ -299,7 +323,7 @@ def drift_bench() -> None:
     frequencies = []
     for temperature in DRIFT_TEMPERATURES:
         name = f"drift_{temperature:g}c".replace(".", "p")
-        frequency, _ = locked_run(Run(name, temperature, supply, ftrim=code))
+        frequency, _ = locked_run(Run(name, temperature, supply, ftrim=code, expected_hz=TARGET_HZ))
         frequencies.append(frequency)
     emit("box_pct", measure.box_pct(frequencies))
 

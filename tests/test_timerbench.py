@@ -22,6 +22,7 @@ def signoff_env(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_HEADER", str(header))
     monkeypatch.setenv("SIGNOFF_NETLIST", str(netlist))
     monkeypatch.setenv("SIGNOFF_DIR", str(run_folder))
+    monkeypatch.setenv("SIGNOFF_CORNER", "ff_hot")
     monkeypatch.setattr(timerbench, "LOGIC_MODEL", model)
     return run_folder
 
@@ -41,12 +42,27 @@ def test_loop_deck(signoff_env):
     assert f".include {signoff_env.parent / 'header.spice'}" in deck
     assert ".temp 70.0" in deck and ".param vsup = 1.98" in deck
     assert f".param ftrim = {timerbench.trim.NOMINAL_CODE}" in deck
-    assert re.search(r"^tran 0\.1u 3\.0m$", deck, re.M)
+    # 52 output periods at ff_hot's 10082 Hz after 0.2 ms of reset
+    stop = re.search(r"^tran 0\.1u ([0-9.]+)m$", deck, re.M)
+    assert float(stop.group(1)) == pytest.approx(0.2 + 52 / 10.082, rel=1e-3)
+    assert ".param lock_vc = 0.3697 lock_vcs = 0.3657" in deck
     assert "i(v_vco)" in deck and "v(xcore.a)" in deck and "v(phi_r)" in deck
     assert 'sim_args=["qc_logic.vvp"]' in deck and "$ROOT" not in deck
     assert (signoff_env / "qc_logic.vvp").resolve() == timerbench.LOGIC_MODEL.resolve()
     assert ".ic v(xcore.vc)" in deck
     assert "V_ripple" not in deck
+
+
+def test_trimmed_run_length_follows_the_target(signoff_env):
+    deck = deck_of(timerbench.Run("trimmed", 70.0, 1.98, expected_hz=8000.0), signoff_env)
+    stop = re.search(r"^tran 0\.1u ([0-9.]+)m$", deck, re.M)
+    assert float(stop.group(1)) == pytest.approx(0.2 + 52 / 8.0, rel=1e-3)
+
+
+def test_unknown_corner_fails(signoff_env, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_CORNER", "nokit_corner")
+    with pytest.raises(timerbench.BenchError, match="no lock levels"):
+        deck_of(timerbench.Run("loop", 27.0, 1.8), signoff_env)
 
 
 def test_ripple_deck_square_wave(signoff_env):
