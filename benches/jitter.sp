@@ -75,9 +75,11 @@ set wr_singlescale
 set wr_vecnames
 
 * values carried between analyses live in the const plot
-let vcs_old = 0.40
+let v_mid = 0.5*supply
+let vpre_level = -1
+let vcs_old = 0
 let freq_old = 0
-let vcs_now = 0.43
+let vcs_now = 0
 let freq_now = 0
 let vcs_next = 0
 let vcs_lock = -1
@@ -94,17 +96,26 @@ let t_stop = -1
 * ------------------------------------------------------------------------------
 * VCO gain at 64 kHz
 * ------------------------------------------------------------------------------
-* Secant steps on log frequency place vcs within 1% of 64 kHz, and two runs 5 mV
-* either side of it give the gain and the tables for the post-processing.
+* The search starts at the replica level vpre, which lies just below lock at every
+* corner. Secant steps on log frequency, timed over periods 3 to 9, place vcs within 1%
+* of 64 kHz, and two runs 5 mV either side of it give the gain and the tables for the
+* post-processing.
 alterparam enable = $&supply
+save v(clk) v(vpre)
+reset
+tran 0.2u 20u
+meas tran vpre_level find v(vpre) at=19u
+let vcs_old = vpre_level
+let vcs_now = vpre_level + 0.02
 save v(clk)
+
 alterparam vcs_set = $&vcs_old
 reset
 tran 0.2u 320u
-meas tran t_start when v(clk)=0.9 rise=4
-meas tran t_stop when v(clk)=0.9 rise=14
+meas tran t_start when v(clk)=v_mid rise=3
+meas tran t_stop when v(clk)=v_mid rise=9
 if t_start > 0 and t_stop > t_start
-  let freq_old = 10/(t_stop - t_start)
+  let freq_old = 6/(t_stop - t_start)
 end
 
 while valid = 1 and vcs_lock < 0 and steps < 6
@@ -113,10 +124,10 @@ while valid = 1 and vcs_lock < 0 and steps < 6
   tran 0.2u 320u
   let t_start = -1
   let t_stop = -1
-  meas tran t_start when v(clk)=0.9 rise=4
-  meas tran t_stop when v(clk)=0.9 rise=14
+  meas tran t_start when v(clk)=v_mid rise=3
+  meas tran t_stop when v(clk)=v_mid rise=9
   if t_start > 0 and t_stop > t_start and freq_old > 0
-    let freq_now = 10/(t_stop - t_start)
+    let freq_now = 6/(t_stop - t_start)
     if abs(freq_now/64e3 - 1) < 0.01
       let vcs_lock = vcs_now
     else
@@ -143,8 +154,8 @@ if valid = 1
   wrdata jitter_low.dat v(clk)
   let t_start = -1
   let t_stop = -1
-  meas tran t_start when v(clk)=0.9 rise=4
-  meas tran t_stop when v(clk)=0.9 rise=14
+  meas tran t_start when v(clk)=v_mid rise=4
+  meas tran t_stop when v(clk)=v_mid rise=14
   if t_start > 0 and t_stop > t_start
     let freq_low = 10/(t_stop - t_start)
   end
@@ -156,8 +167,8 @@ if valid = 1
   wrdata jitter_high.dat v(clk)
   let t_start = -1
   let t_stop = -1
-  meas tran t_start when v(clk)=0.9 rise=4
-  meas tran t_stop when v(clk)=0.9 rise=14
+  meas tran t_start when v(clk)=v_mid rise=4
+  meas tran t_stop when v(clk)=v_mid rise=14
   if t_start > 0 and t_stop > t_start
     let freq_high = 10/(t_stop - t_start)
   end
@@ -205,7 +216,8 @@ if valid = 1 and freq_low > 0 and freq_high > freq_low and c1 > 0 and csw > 0
   echo "loop_gain = $&loop_gain"
   echo "loop_bw_hz = $&loop_bw"
 
-  setplot noise1
+  * the spectrum is the plot made just before the integrated noise
+  setplot previous
   let loop_bw_hz = 0*onoise_spectrum + loop_bw
   wrdata jitter_noise.dat onoise_spectrum loop_bw_hz
 else

@@ -59,16 +59,28 @@ save v(clk) v(clk_out) v(rst) i(Vlogic)
 
 let v_mid = 0.5*supply
 let out_edges = vector(40)
-let count = vector(40)
 let n_out = 0
 let t_release = -1
 let wrong = 0
 let k = 1
 let j = 1
 let t_edge = -1
+let more = 1
+let n_clk = 0
+let t_from = 0
+let t_to = 0
+let clk_first = -1
+let clk_last = -1
 
 tran 0.5u 1.6m
 rusage all
+
+meas tran clk_first when v(clk)=v_mid rise=20
+meas tran clk_last when v(clk)=v_mid rise=90
+if clk_first > 0 and clk_last > clk_first
+  let vco_freq = 70/(clk_last - clk_first)
+  echo "FIGURE vco_freq_hz           $&vco_freq"
+end
 
 * ------------------------------------------------------------------------------
 * VCO periods in each output period after release
@@ -91,18 +103,19 @@ if t_release > 0
   while j < n_out
     let t_from = out_edges[j-1]
     let t_to = out_edges[j]
-    let t_edge = 1
     let n_clk = 0
     let k = 1
-    while t_edge > 0 and t_edge < t_to
+    let more = 1
+    while more = 1 and k < 100
       let t_edge = -1
       meas tran t_edge when v(clk)=v_mid rise=$&k td=$&t_from
       if t_edge > 0 and t_edge < t_to
         let n_clk = n_clk + 1
+        let k = k + 1
+      else
+        let more = 0
       end
-      let k = k + 1
     end
-    let count[j-1] = n_clk
     if n_clk <> 8
       let wrong = wrong + 1
     end

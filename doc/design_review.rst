@@ -268,3 +268,151 @@ open. The rows named in the last column have no figure yet.
      - already handled: the Gray counter is reset by en alone, and only the lock counter
        takes the synchronised reset
      - logic testbench
+
+5 Findings of the review of the first build
+===========================================
+
+The first build was read as netlists, benches and waveforms, and its plan was then revised
+and read again. The findings V1 to V6 and W1 to W6 are entered below with the fix that this
+build carries and the run that covers each one. Figures are from the schematic before trim.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 32 9 30 23
+
+   * - Item
+     - Failing case
+     - Severity
+     - Fix
+     - Run and result
+   * - V1
+     - The kit flip-flops mis-counted in whole-timer transients: 43 of 53 VCO edges stepped
+       the Gray counter wrongly in a 2 ms loop run at tt.
+     - blocking
+     - The whole-timer benches co-simulate the gate netlist of qc_logic in Icarus. The
+       transistor netlist runs alone in the loop bench at each corner, and its current is
+       added to the power figure. The deviation is listed in signoff/pending.
+     - loop bench at tt (sign-off simulation): 49 output periods after release, each of
+       exactly eight VCO periods, with the phase check passed
+   * - V2
+     - A sagged for milliseconds after reset release while OTA1 slewed.
+     - blocking
+     - In reset A is loaded by R_park (16 R_hp), so OTA1 holds gate_r and A at their lock
+       levels (design notes, section 4.1).
+     - loop bench at tt: period means of A and B within 0.22 and 0.28 mV of V_P and V_N
+       from 0.5 ms after release; rbranch_release at tt: A's mean within 0.25 mV of V_P from
+       0.2 ms after release
+   * - V3
+     - The reset pull-down on B parked gate_c 170 mV above lock.
+     - major
+     - The pull-down is gone and M_pre is an M2 unit carrying the sink current while V_C
+       is precharged, so gate_c parks near its lock level.
+     - stab_c and the loop bench; a release transient of qc_integ alone was not written
+   * - V4
+     - The reference chain's ratio moved with VDD.
+     - blocking for line
+     - Dummy switches on the flying plates.
+     - refgen at reltol 1e-5 (see the result of the chain change below)
+   * - V5, W4
+     - The OTA's systematic error followed the followers' V_GS and V_P.
+     - blocking
+     - M1 (nfet_01v8, 700 um wide) and M2 (W 0.42, L 3.8) put both gates at the OTA
+       mirror level (design notes, section 4.2).
+     - ota_systematic at tt, ss and ff: the two OTAs together move f_out by -0.016,
+       -0.072 and +0.028% over 0 to 70 C and by about -0.022% over 1.62 to 1.98 V
+   * - V6
+     - Block benches measured states that the timer never has.
+     - major
+     - stab_r and stab_c force the locked state and take their bias from qc_bias; the vco
+       bench loads the squarer with three kit flip-flops and prints its edges and duty;
+       the whole-timer runs start from the lock levels of their corner.
+     - stab_r 70.9, 71.0 and 70.2 degrees and stab_c 50.7, 55.8 and 46.8 degrees at tt,
+       ss_cold and ff_hot (sign-off simulation)
+   * - W1
+     - A lost phase edge keeps the count and reads f_out about 4% high.
+     - blocking
+     - Every whole-timer run checks that each output period holds eight VCO periods and
+       that every phase switches on its own VCO edge, phi_R one VCO period within 1% and
+       within 0.02% on average (quotientclock/phases.py, with its tests).
+     - every whole-timer run; loop bench at tt: worst phi_R -0.131%, mean +0.005%
+   * - W2
+     - The whole-timer decks were to run at a tolerance shown too loose for the chain.
+     - blocking for line
+     - The loosest reltol that holds a locked tt f_out within 0.02% of its 1e-5 value.
+     - not run yet; the decks run at the default reltol, and line_sens stays listed
+   * - W3
+     - At ss_cold lock cannot rise before about 12 ms.
+     - blocking for lock_flag
+     - The startup bench stops 1 ms after lock rises, at 20 ms at the latest.
+     - startup bench at every corner
+   * - W5
+     - The CPU per ms was timed on an unlocked run.
+     - blocking for CI
+     - Runs start from the lock levels of their corner; CPU recorded per locked run.
+     - design notes, section 3.5, and the CI wall time
+   * - W6
+     - The adc_bridge took clock edges up to one 0.5 us step late, so phi_R averaged
+       0.19% short.
+     - blocking for model agreement
+     - 100 ns maximum step, and the phase check holds the mean phi_R error to 0.02%.
+     - loop bench at tt: phases follow their VCO edges by 2.4 to 33 ns, mean phi_R
+       error +0.005%
+
+6 Review of the second build's changes
+======================================
+
+The changes of this build (the logic beside the core, the clock buffer, the follower
+levels, R_park, the reset pull-down and precharge follower, the continuous acquisition
+detector, C1 and C_B) were given with the specification and the plan to a reviewer who had
+no part in them. The reviewer worked cases by hand and with small runs on the kit's models.
+The table gives each fault, its severity and what was done.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 38 9 27 20
+
+   * - Item
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Run
+   * - F1
+     - Every whole-timer run passed a 12-period reset that precharged V_C to vpre, about
+       20% below lock at tt, so each run needed about 4.3 ms at tt and 5.3 ms at ss_cold,
+       about 10.6 h of CPU for one sign-off run.
+     - blocking
+     - The precharge of V_C and V_CS, M2's drain switch and the precharge follower follow
+       run (en AND bias_ok) instead of rst, so V_C holds through the synchronised reset.
+     - loop bench at tt
+   * - F2
+     - With the sixteen-fold M1 copy gone, gate_r carried about 3.6 pF and OTA1 crossed
+       over at about 1.1 kHz with 28 to 31 degrees of margin.
+     - major
+     - C_comp is nine units again (16.4 pF).
+     - stab_r: 37.8 degrees at tt before, 70.9 after
+   * - F3
+     - The reset pull-down on B (18 sink units, off at their gates) leaked 11 pA at
+       ff_hot, about 0.19% of box drift from this node alone.
+     - major
+     - The pull-down is gone (see V3).
+     - drift bench at ff_hot
+   * - F4
+     - With C1 at 13 units the loop gain per period reached 0.66 at ff after trim and
+       0.87 at the top code, outside the plan's 0.15 to 0.6.
+     - minor
+     - C1 is 16 units (29.1 pF).
+     - startup and loop benches
+   * - F5
+     - The B loop was checked only with M2 at I_b; in an acquisition overshoot M2 carries
+       up to 8.5 I_b, with an estimated 17 degrees of margin.
+     - minor
+     - open: the runs start near lock, so the overshoot is met only at start-up; stab_c at
+       3 and 8 I_b is not run yet
+     - startup bench
+
+The reviewer found sound: the I_b/3 pinning of M_det (det trips at -2.2% of frequency at tt,
+and a false trip at lock needs a 43 to 48 mV drop of V_GS), the acquisition as a bang-bang
+control (no limit cycle, because a first-order loop with gain below one comes back from above
+without crossing the detector again), R_park within about 2 mV of gate_r's lock level at the
+ss and ff width corners, M_pre's leakage (0.04 pA at ff_hot), the release at count 12, and
+the followers' headroom at every corner.

@@ -52,7 +52,7 @@ LOADS_FF = {
 # Stimulus
 # ------------------------------------------------------------------------------
 
-CLOCK_EDGE      = 10e-9    # squarer output, 0-100%
+CLOCK_EDGE      = 1.2e-9   # squarer output, 0-100% (0.86 and 1.08 ns 10-90% at tt, vco bench)
 CLOCK_SEGMENTS  = 10       # breakpoints across each clock edge
 CLOCK_OHMS      = 3e3      # about the squarer's output inverter
 ENABLE_OHMS     = 10e3
@@ -60,7 +60,6 @@ ENABLE_AT       = 1.75     # VCO periods of reset; en rises mid-way between cloc
 JUDGED_PERIODS  = 16       # whole output periods after release
 RELEASE_EDGES   = 12       # VCO edges from en to release: two clk_out edges
 TRAN_STEP       = 100e-9
-RELTOL          = 1e-5
 TABLE           = "logic.dat"
 
 # The kit cells switch within a few ns here, so the co-simulation allowance of the
@@ -149,10 +148,6 @@ def deck(header: str | Path, netlist: str | Path, frequency: float, supply: floa
     ]
     lines += [f"C_{name:8s} {name:8s} 0 {LOADS_FF[name]:g}f" for name in OUTPUTS]
     lines += [
-        "",
-        "* At the default tolerance the transistor Gray counter skipped a count at ff_hot",
-        "* (1.98 V, 70 C) on 10 ns clock edges; at 1e-5 it counts right.",
-        f".option reltol={RELTOL:g}",
         "",
         ".control",
         "set num_threads=1",

@@ -49,15 +49,16 @@ RIPPLE_EDGE = 5e-9
 
 # Levels of a locked run at each corner at the nominal codes, which the runs start
 # from: the chain's outputs as shares of the supply, V_C, V_CS and the follower
-# gates in volts, and the output frequency that sets each run's length. They are
-# taken from whole-timer runs of 5 to 6 ms (design notes, section 4).
+# gates in volts, and the output frequency that sets each run's length. They come
+# from whole-timer runs of 5 to 6 ms at ftrim 97, with V_C, V_CS and gate_r moved by
+# the VCO gain (vco bench) and M1's current to the 5.9% higher frequency of code 81.
 LOCK_STATE = {
-    "tt":      {"vp": 0.12403, "vn": 0.061928, "vc": 0.4168, "vcs": 0.4143,
-                "gate_r": 0.4794, "gate_c": 0.4728, "freq": 7645.0},
-    "ss_cold": {"vp": 0.12420, "vn": 0.062062, "vc": 0.4501, "vcs": 0.4489,
-                "gate_r": 0.5108, "gate_c": 0.5150, "freq": 6312.0},
-    "ff_hot":  {"vp": 0.12372, "vn": 0.061722, "vc": 0.3697, "vcs": 0.3657,
-                "gate_r": 0.4211, "gate_c": 0.4140, "freq": 10082.0},
+    "tt":      {"vp": 0.12403, "vn": 0.061928, "vc": 0.4197, "vcs": 0.4172,
+                "gate_r": 0.4809, "gate_c": 0.4728, "freq": 8000.0},
+    "ss_cold": {"vp": 0.12420, "vn": 0.062062, "vc": 0.4528, "vcs": 0.4516,
+                "gate_r": 0.5123, "gate_c": 0.5150, "freq": 6685.0},
+    "ff_hot":  {"vp": 0.12372, "vn": 0.061722, "vc": 0.3731, "vcs": 0.3691,
+                "gate_r": 0.4226, "gate_c": 0.4140, "freq": 10680.0},
 }
 
 # Each run covers the reset, the settling that follows it and the periods judged for
@@ -255,15 +256,22 @@ def corner() -> tuple[float, float]:
 # ------------------------------------------------------------------------------
 
 def reservoir_errors(result: Result, settle_s: float = 0.5e-3) -> dict[str, float]:
-    """Worst distance of A from V_P and of B from V_N, from settle_s after release."""
+    """Worst distance of A's period mean from V_P and of B's from V_N, over the whole
+    output periods that start settle_s or more after release.
+
+    A dips in every phi_R window while C_A supplies the pulse, and B in every phi_C window,
+    so the levels that the OTAs hold are the means over whole output periods.
+    """
     time = scale(result.table, "time")
-    selected = time >= result.release + settle_s
-    if np.count_nonzero(selected) < 2:
+    edges = measure.crossings(time, column(result.table, "v(clk_out)"), 0.5 * result.supply, "rise")
+    edges = edges[edges >= result.release + settle_s]
+    if len(edges) < 2:
         raise MeasurementError("the run ends too soon after release to judge A and B")
     errors = {}
     for node, reference in (("a", "vp"), ("b", "vn")):
         difference = column(result.table, f"v(xcore.{node})") - column(result.table, f"v(xcore.{reference})")
-        errors[node] = float(np.max(np.abs(difference[selected])))
+        means = [measure.mean_value(time, difference, start, stop) for start, stop in zip(edges[:-1], edges[1:])]
+        errors[node] = float(np.max(np.abs(means)))
     return errors
 
 

@@ -25,9 +25,9 @@ CODES    = 256
 DIVIDE_M = 8
 
 # nominal codes of the typical corner
-# Code 97 is C_SW = 5.44 pF, the 5 pF of the lock equation raised by the 8.6% that the
-# dip of B adds at C_B = 100 pF. It is to be set from a locked run at tt.
-NOMINAL_CODE     = 97
+# Code 81 gives 8 kHz at tt: the trim bench at tt read 7553.9 Hz at code 97 and computed
+# 81 from it (sign-off simulation of the drift bench's untrimmed run, schematic).
+NOMINAL_CODE     = 81
 NOMINAL_TC_CODE  = 10
 NOMINAL_TC_RATIO = 0.589   # G_gp/G_hp at tc code 10 (rbranch_tc bench at tt)
 

@@ -21,8 +21,8 @@ module qc_logic (
 
     localparam int LOCK_PERIODS = 72;
 
-    // The squarer's edges are slower than the 1.5 ns that the flip-flops' clock pins
-    // allow, so the VCO clock is sharpened by a buffer of its own.
+    // At ff_hot the squarer's falling edge takes about 4.8 ns, more than the 1.5 ns
+    // that the flip-flops' clock pins allow, so the VCO clock gets a buffer of its own.
     logic vco_clock;
 
 `ifdef SYNTHESIS
@@ -76,8 +76,8 @@ module qc_logic (
     assign clk_out = out_clock;
 `endif
 
-    // Reset forces the branch switches open and C_SW and vc to their
-    // precharge. Release comes just after a clk_out edge (count 4), where
+    // Reset holds the branch switches open and C_SW discharged, and the
+    // sampler closed. Release comes just after a clk_out edge (count 4), where
     // only phi_s changes.
     assign phi_r = count_0 & ~rst;
     assign phi_c = count_01 & ~rst;
@@ -85,7 +85,9 @@ module qc_logic (
     assign phi_s = count_7 | rst;
 
     // Reset synchroniser on clk_out
-    // run also starts the VCO, so that nothing toggles while the bias settles.
+    // run also starts the VCO, so that nothing toggles while the bias settles,
+    // and ends the precharge of vc, which therefore holds through the
+    // synchronised reset.
     logic [1:0] release_sync;
 
     assign run = en & bias_ok;

@@ -42,10 +42,10 @@ def test_loop_deck(signoff_env):
     assert f".include {signoff_env.parent / 'header.spice'}" in deck
     assert ".temp 70.0" in deck and ".param vsup = 1.98" in deck
     assert f".param ftrim = {timerbench.trim.NOMINAL_CODE}" in deck
-    # 52 output periods at ff_hot's 10082 Hz after 0.2 ms of reset
+    # 52 output periods at ff_hot's 10680 Hz after 0.2 ms of reset
     stop = re.search(r"^tran 0\.1u ([0-9.]+)m$", deck, re.M)
-    assert float(stop.group(1)) == pytest.approx(0.2 + 52 / 10.082, rel=1e-3)
-    assert ".param lock_vc = 0.3697 lock_vcs = 0.3657" in deck
+    assert float(stop.group(1)) == pytest.approx(0.2 + 52 / 10.68, rel=1e-3)
+    assert ".param lock_vc = 0.3731 lock_vcs = 0.3691" in deck
     assert "i(v_vco)" in deck and "v(xcore.a)" in deck and "v(phi_r)" in deck
     assert 'sim_args=["qc_logic.vvp"]' in deck and "$ROOT" not in deck
     assert (signoff_env / "qc_logic.vvp").resolve() == timerbench.LOGIC_MODEL.resolve()
@@ -130,26 +130,32 @@ def test_startup_without_lock_fails():
         timerbench.startup_figures(table, 1.8)
 
 
-def reservoir_result(a_offset, b_offset, release=0.2e-3):
-    time = np.linspace(0.0, 2e-3, 2001)
+def reservoir_result(a_offset, b_offset, release=0.2e-3, dip=0.012):
+    """8 kHz output; A dips by dip in the first eighth of each period, and the means
+    move by the offsets from 1.5 ms on."""
+    time = np.linspace(0.0, 3e-3, 30001)
+    phase = (time * 8000.0) % 1.0
     late = time > 1.5e-3
+    window = np.where(phase < 0.125, -dip, dip / 7)
     table = {"time": time,
+             "v(clk_out)": np.where(phase < 0.5, 1.8, 0.0),
              "v(xcore.vp)": np.full_like(time, 0.225), "v(xcore.vn)": np.full_like(time, 0.1125),
-             "v(xcore.a)": 0.225 + np.where(late, a_offset, 0.05),
+             "v(xcore.a)": 0.225 + window + np.where(late, a_offset, 0.05),
              "v(xcore.b)": 0.1125 + np.where(late, b_offset, 0.0)}
     return timerbench.Result(table, 1.8, release, None, 0)
 
 
-def test_reservoir_errors_from_half_a_millisecond_after_release():
-    # A is 50 mV off until 1.5 ms, which counts with release at 1.2 ms and not at 0.2 ms
+def test_reservoir_errors_are_period_means_after_release():
+    # A is 50 mV off until 1.5 ms, which counts with release at 0.2 ms and not at 1.0 ms,
+    # and its 12 mV window dip averages out over each period
     early = timerbench.reservoir_errors(reservoir_result(-2e-3, 1e-3, release=0.2e-3))
-    assert early["a"] == pytest.approx(0.05)
-    late = timerbench.reservoir_errors(reservoir_result(-2e-3, 1e-3, release=1.2e-3))
-    assert late["a"] == pytest.approx(2e-3) and late["b"] == pytest.approx(1e-3)
-    swapped = timerbench.reservoir_errors(reservoir_result(1e-3, -2e-3, release=1.2e-3))
-    assert swapped["a"] == pytest.approx(1e-3) and swapped["b"] == pytest.approx(2e-3)
+    assert early["a"] == pytest.approx(0.05, rel=0.01)
+    late = timerbench.reservoir_errors(reservoir_result(-2e-3, 1e-3, release=1.0e-3))
+    assert late["a"] == pytest.approx(2e-3, rel=0.02) and late["b"] == pytest.approx(1e-3, rel=0.02)
+    swapped = timerbench.reservoir_errors(reservoir_result(1e-3, -2e-3, release=1.0e-3))
+    assert swapped["a"] == pytest.approx(1e-3, rel=0.02) and swapped["b"] == pytest.approx(2e-3, rel=0.02)
 
 
 def test_reservoir_errors_need_time_after_release():
     with pytest.raises(MeasurementError, match="too soon"):
-        timerbench.reservoir_errors(reservoir_result(0.0, 0.0, release=1.9e-3))
+        timerbench.reservoir_errors(reservoir_result(0.0, 0.0, release=2.7e-3))
