@@ -13,7 +13,7 @@ CELL_MODELS  := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/verilog
 
 export PYTHONPATH := $(CURDIR)$(if $(PYTHONPATH),:$(PYTHONPATH))
 
-.PHONY: build sim test pytest signoff pending clean
+.PHONY: build sim miscount test pytest signoff pending clean
 
 # ------------------------------------------------------------------------------
 # Netlists
@@ -40,6 +40,14 @@ build/logic/qc_logic.vvp: build/logic/qc_logic.v
 # the logic's transistors alone. It prints frequency, power and the settling time.
 sim: build
 	$(SIGNOFF) sim signoff/quotientclock.toml loop --corner tt
+
+# The transistor netlist of qc_logic counting the squarer's own edges at the
+# whole-timer step, outside CI: the shortest deck that shows the kit flip-flops'
+# mis-count (design notes, section 3.4).
+miscount: build
+	@mkdir -p build/miscount
+	cd benches && ngspice -b vco_logic.sp > ../build/miscount/vco_logic.log 2>&1; \
+	    status=$$?; tail -20 ../build/miscount/vco_logic.log; exit $$status
 
 # ------------------------------------------------------------------------------
 # Tests and sign-off

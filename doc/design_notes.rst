@@ -37,10 +37,20 @@ A single qc_sc2to1 stage fed from an ideal input had a ratio error of +0.08% at 
 falling to -0.45% at 0.225 V (refgen). NMOS channel charge is left on the flying plates,
 and the PMOS half of each transmission gate hardly conducts below 0.5 V, so nothing cancels
 it. Switches of L = 0.15 um cut the error under 0.07% at tt but raised it to +1.3% at ff and
-70 C through off leakage, so L = 0.5 um stays. The chain now reads vp/VDD 0.12467 (-0.26%)
-and vn/VDD 0.062379 (-0.19%), against the aim of 0.1%. This is still open. Dummy switches on
-the plates or bottom-plate sampling with early and late phases are the next steps. The
-static part is taken up by the frequency trim.
+70 C through off leakage, so L = 0.5 um stays.
+
+With phi1, phi2 and chop from qc_logic's own output cells and both OTAs as load, the V_N/V_P
+ratio still changed by 0.030% from 1.62 to 1.98 V at tt (refgen, reltol 1e-5), and the
+change depended on the clock edges (0.014% with 0.5 ns edges, 0.054% with 5 ns). Each
+flying plate now carries a dummy switch for each switch on it, drain and source on the plate
+and the gate on the inverse phase. A half-width dummy is below the 0.42 um minimum, so the
+dummies are W 0.42, L 0.25, half the channel area. The change over the supply range is now
+0.004% at tt, 0.003% at ss_cold and 0.011% at ff_hot. Widening the switches to 0.84 um for
+true half-width dummies raised the static ratio error to -0.34%, and the static error with
+the dummies is -0.08% at tt and -0.15% at ff_hot, which the frequency trim takes up. Left
+open, an OTA output in the refgen bench crept by about 14 mV in 2 ms and moved the ratio
+through the input chopper, so the bench holds each OTA output near the follower gate level
+through 10 MOhm.
 
 1.4 OTA input chopper injects into the references
 -------------------------------------------------
@@ -96,6 +106,15 @@ pull-down of a few nA acts on b during rst, and M2's drain is cut from vc while 
 When the OTA2 output fell, the cascode M_cas turned off, the sink's gate node rose and the
 sink pulled b down at about 27 nA. A weak diode now bounds the sink at about 1.8 I_b in that
 state.
+
+2.7 False operating point of a long resistor load
+-------------------------------------------------
+
+The stab_r bench first loaded A with one res_high_po of 45 mm (8 R_hp), and at 1.62 V its
+operating point put A at 228 V. The load is now eight series segments, and the operating
+point is right at every corner. The stab_c bench also lost its forced sequencer state when
+ngspice fell back to gmin or source stepping, which drops nodesets, so both stability
+benches solve the operating point by direct Newton only and refuse any other state.
 
 3 Oscillator and logic
 ======================
@@ -153,8 +172,11 @@ edges: the Gray counter went from count 7 to count 2 on the first edge after rel
 the clock steady at the flip-flops. The same deck counts right at reltol 1e-5, at about
 five times the CPU time, and at the default tolerance on 1 and 3 ns edges. The squarer's
 own edges take about 1 ns, so the logic bench clocks with 1.2 ns ramps at the default
-tolerance. The shortest deck that shows the whole-timer mis-count is kept as
-make target ``miscount`` outside CI.
+tolerance. The shortest deck that shows the whole-timer mis-count, qc_vco driving the
+transistor netlist of qc_logic at the whole-timer step, is kept as make target ``miscount``
+outside CI. At tt with a 0.5 us maximum step and the default tolerances, 37 of its 38
+output periods held between 0 and 8 VCO periods instead of 8, and the reset was released
+53 us after en, before one whole output period had passed.
 
 3.5 CPU time of a whole-timer run
 ---------------------------------
@@ -180,6 +202,39 @@ from the logic, so nothing toggles until the bias has settled.
 
 With the default step control the squarer's crowbar current read about 40% high, because
 its slow input edges were taken in few steps. The VCO benches set trtol to 1.
+
+3.8 VCO bench read its gain during start-up
+-------------------------------------------
+
+The vco bench timed its periods in the first 100 us after en, while the floor mirror gates
+still charged from 0.25 nA. Those periods ran 16 to 19 us against 15.6 us, so the gain read
+1.08 MHz/V instead of 1.25 MHz/V at tt. The ring now starts from an operating point with en
+high and settles within three periods. At the default reltol a 0.9 ns clk edge was taken in
+steps of several ns and read 1.2 to 8.9 ns, so the bench runs at reltol 1e-4, which reads
+0.84 to 0.86 ns, as a 0.2 ns maximum step does, at about 1/50 of the cost.
+
+3.9 Jitter operating point
+--------------------------
+
+The jitter estimate's .noise analysis aborted because its input source had no AC value.
+With that fixed, Newton still failed at the .noise operating point alone, on qc_integ's
+detector comparator and idle precharge buffer, although op and ac of the same circuit
+converged, and ngspice fell back to a transient operating point. gmin is raised to 1e-10
+for the .noise run only, which converges directly and gives the same spectrum. The deck
+now computes the FLL bandwidth from its own loop gain (522 Hz at tt) instead of a typed
+190 Hz.
+
+3.10 Logic bench stimulus
+-------------------------
+
+With 10 ns PULSE clock edges the transistor qc_logic mis-counted at ss_cold, because each
+edge was crossed in too few steps, so every clock edge is a ramp of ten PWL segments. Gear
+integration stalled the counter after two edges at tt even from breakpoint edges, so the
+bench stays on trapezoidal integration. en and bias_ok rising exactly on a falling clock
+edge flipped gray[0] at release, so they rise a quarter period later, and the bench checks
+that clk_out first rises on the fourth VCO edge after run. wrdata prints nine digits by
+default, which repeated time stamps 0.1 us apart in a 2 ms table, so every table is written
+after option numdgt=15.
 
 4 Whole timer
 =============

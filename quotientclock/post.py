@@ -76,7 +76,6 @@ def stability(folder: Path) -> None:
 
 
 JITTER_STEP_V    = 0.01   # control step between the two VCO runs
-JITTER_LOW_HZ    = 190.0  # FLL bandwidth at a loop gain of 0.15 a period
 VCO_PERIODS      = 16
 
 
@@ -89,7 +88,11 @@ def jitter(folder: Path) -> None:
         frequencies.append(measure.frequency(edges, VCO_PERIODS))
     gain = measure.relative_gain(frequencies[0], frequencies[1], JITTER_STEP_V)
     noise = read_table(folder / "jitter_noise.dat")
-    sigma = measure.integrated_noise(scale(noise, "frequency"), column(noise, "onoise_spectrum"), JITTER_LOW_HZ)
+    # the loop holds the control below its own bandwidth, which the deck computes
+    low_hz = float(column(noise, "loop_bw_hz")[0])
+    if not low_hz > 0:
+        raise MeasurementError(f"loop bandwidth {low_hz:g} Hz is not positive")
+    sigma = measure.integrated_noise(scale(noise, "frequency"), column(noise, "onoise_spectrum"), low_hz)
     emit("vco_gain_per_v", gain)
     emit("control_noise_uv", 1e6 * sigma)
     emit("period_rms_pct", 100 * gain * sigma)
