@@ -196,8 +196,8 @@ The changes that the first build made to the plan (I_b at 0.15 nA, the VCO enabl
 en AND bias_ok, the reset precharge and acquisition circuit, the OTA, VCO, capacitor and TC
 trim sizes) were given, with the specification and the plan, to a reviewer who had no part
 in them. The reviewer worked the cases by hand from the plan's sensitivities and the kit's
-model files, and ran nothing. No fix was made in this build, so every item except T9 is
-open. The rows named in the last column have no figure yet.
+model files, and ran nothing. No fix was made in the first build. T1 and T5 were fixed in
+the second build, T9 was already handled, and the others are open.
 
 .. list-table::
    :header-rows: 1
@@ -214,9 +214,9 @@ open. The rows named in the last column have no figure yet.
        moves B by 0.2 to 0.4 mV against V_N and gives about 2.8 %/V of line sensitivity
        (limit 1.5 %/V). OTA1 adds about -1.1 %/V.
      - blocking
-     - open: make each mirror diode level track its follower, for example with a
-       diode-connected replica of M1 or M2 in the diode leg
-     - line_sens, mc_line_sens
+     - done in the second build: both follower gates sit at the mirror diode level
+       (section 5, V5 and W4)
+     - ota_systematic; line_sens, mc_line_sens
    * - T2
      - A refills through subthreshold M1 with a time constant of about 240 us after each
        12 mV window dip, so the period average that OTA1 holds sits about 0.34 mV above
@@ -242,8 +242,9 @@ open. The rows named in the last column have no figure yet.
      - With the measured VCO gain the loop gain per period is about 0.13 at ss_cold, below
        the plan's floor of 0.15.
      - minor
-     - open: C1 near 45 pF
-     - startup
+     - done in the second build: C1 is 29.1 pF and C1 of the first build was 52.7 pF; the
+       jitter bench reads a loop gain of 0.41 a period at ss_cold
+     - jitter, startup
    * - T6
      - vpre gives 66.3 kHz at ss_cold, above lock, and the 0.05 nA detector threshold lies
        below I_b, so acquisition ends early and pushes V_C the wrong way there.

@@ -61,6 +61,13 @@ LOCK_STATE = {
                 "gate_r": 0.4226, "gate_c": 0.4140, "freq": 10680.0},
 }
 
+# The VCO control and the follower gates follow the threshold voltage, so a run at
+# another temperature than its corner's starts from levels moved by this slope. An
+# untrimmed run at ff with 27 C started at 5.5 kHz from the 70 C levels, which puts the
+# VCO control about 0.85 mV/K lower with rising temperature.
+LEVEL_SLOPE_V_PER_K = -0.85e-3
+CORNER_TEMPERATURE = {"tt": 27.0, "ss_cold": 0.0, "ff_hot": 70.0}
+
 # Each run covers the reset, the settling that follows it and the periods judged for
 # settling, counted in output periods at the frequency the run is expected to have.
 RUN_PERIODS = 52
@@ -156,13 +163,17 @@ def control_lines(run: Run, stop_ms: float) -> list[str]:
     return lines
 
 
-def corner_state() -> dict[str, float]:
-    """Lock levels of the run's corner; temperature and supply points and mismatch
-    samples of a corner start from its own levels."""
+def corner_state(temperature: float) -> dict[str, float]:
+    """Lock levels of the run's corner, moved to the run's temperature; mismatch samples
+    of a corner start from its own levels."""
     name = setting("SIGNOFF_CORNER")
     if name not in LOCK_STATE:
         raise BenchError(f"no lock levels for corner {name!r}")
-    return LOCK_STATE[name]
+    state = dict(LOCK_STATE[name])
+    shift = LEVEL_SLOPE_V_PER_K * (temperature - CORNER_TEMPERATURE[name])
+    for level in ("vc", "vcs", "gate_r", "gate_c"):
+        state[level] = round(state[level] + shift, 5)
+    return state
 
 
 def run_stop_ms(expected_hz: float) -> float:
@@ -173,7 +184,7 @@ def timer_deck(run: Run, folder: Path) -> str:
     includes = [setting("SIGNOFF_HEADER"), setting("SIGNOFF_NETLIST")]
     includes += [str(ROOT / level) for level in LEVELS]
     lines = [f"* {run.name}"] + [f".include {path}" for path in includes]
-    state = corner_state()
+    state = corner_state(run.temperature)
     lines += [f".temp {run.temperature}",
               f".param vsup = {run.supply}",
               f".param lock_vp = {{vsup*{state['vp']}}} lock_vn = {{vsup*{state['vn']}}}",

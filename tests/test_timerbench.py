@@ -59,6 +59,14 @@ def test_trimmed_run_length_follows_the_target(signoff_env):
     assert float(stop.group(1)) == pytest.approx(0.2 + 52 / 8.0, rel=1e-3)
 
 
+def test_levels_follow_the_run_temperature(signoff_env):
+    # ff_hot's levels are for 70 C; at 27 C the VCO control sits 36.5 mV higher
+    deck = deck_of(timerbench.Run("untrimmed", 27.0, 1.8), signoff_env)
+    assert ".param lock_vc = 0.40965 lock_vcs = 0.40565" in deck
+    hot = deck_of(timerbench.Run("untrimmed", 70.0, 1.8), signoff_env)
+    assert ".param lock_vc = 0.3731 lock_vcs = 0.3691" in hot
+
+
 def test_unknown_corner_fails(signoff_env, monkeypatch):
     monkeypatch.setenv("SIGNOFF_CORNER", "nokit_corner")
     with pytest.raises(timerbench.BenchError, match="no lock levels"):
