@@ -73,6 +73,10 @@ CORNER_TEMPERATURE = {"tt": 27.0, "ss_cold": 0.0, "ff_hot": 70.0}
 RUN_PERIODS = 52
 RESET_MS = 0.2
 
+# The loop bench gives the function, power and swing rows from one run a corner, so it
+# runs long enough for a slow settling tail to pass the settling rule.
+LOOP_PERIODS = 100
+
 PHASE_NODES = ("clk", "phi_r", "phi_c", "phi_z", "phi_s", "chop", "phi1", "phi2", "clk_out", "rst")
 RESERVOIR_NODES = ("xcore.a", "xcore.b", "xcore.vp", "xcore.vn")
 
@@ -100,6 +104,7 @@ class Run:
     ftrim: int = trim.NOMINAL_CODE
     tctrim: int = trim.NOMINAL_TC_CODE
     expected_hz: float | None = None
+    periods: int = RUN_PERIODS
     ripple: bool = False
     startup: bool = False
     currents: bool = False
@@ -176,8 +181,8 @@ def corner_state(temperature: float) -> dict[str, float]:
     return state
 
 
-def run_stop_ms(expected_hz: float) -> float:
-    return RESET_MS + 1e3 * RUN_PERIODS / expected_hz
+def run_stop_ms(expected_hz: float, periods: int = RUN_PERIODS) -> float:
+    return RESET_MS + 1e3 * periods / expected_hz
 
 
 def timer_deck(run: Run, folder: Path) -> str:
@@ -206,7 +211,7 @@ def timer_deck(run: Run, folder: Path) -> str:
                 raise BenchError(f"the enable line {old!r} is missing from the bench parts")
             lines = [line.replace(old, new) for line in lines]
     expected = run.expected_hz if run.expected_hz else state["freq"]
-    return "\n".join(lines + control_lines(run, run_stop_ms(expected)))
+    return "\n".join(lines + control_lines(run, run_stop_ms(expected, run.periods)))
 
 
 # ------------------------------------------------------------------------------
@@ -288,7 +293,7 @@ def reservoir_errors(result: Result, settle_s: float = 0.5e-3) -> dict[str, floa
 
 def loop_bench() -> None:
     temperature, supply = corner()
-    run = Run("loop", temperature, supply, currents=True, nodes=RESERVOIR_NODES)
+    run = Run("loop", temperature, supply, currents=True, nodes=RESERVOIR_NODES, periods=LOOP_PERIODS)
     frequency, result = locked_run(run)
     table, time = result.table, scale(result.table, "time")
     edges = measure.crossings(time, column(table, "v(clk_out)"), 0.5 * result.supply, "rise")

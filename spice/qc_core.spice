@@ -23,4 +23,7 @@ Xint   gate_c b vn vc vcs vpre phi_s rst run ib_integ vdd_integ VSS qc_integ
 
 * oscillator
 Xvco   vcs ib_vco run clk vpre vdd_vco VSS                         qc_vco
+
+* estimated wire load of the clock run to qc_logic
+C_wire_clk clk VSS 20f
 .ends qc_core

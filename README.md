@@ -77,19 +77,27 @@ after two minutes.
 ## 4 Set-up and use
 
 `signoff` is a required tool: it is the project's sign-off, and only a run whose last line is
-`SIGNOFF PASS` is signed off. The other tools are those of the machine image (ngspice,
-xschem, Yosys with read_slang, Icarus Verilog) and the sky130A PDK under `$PDK_ROOT`, with
-Python 3, numpy, scipy and pytest.
+`SIGNOFF PASS` is signed off. The other tools are those of the machine image (ngspice with
+its Icarus co-simulation library, xschem, Yosys with read_slang, Icarus Verilog) and the
+sky130A PDK under `$PDK_ROOT`, with Python 3, numpy, scipy and pytest.
 
 | Command | What it does |
 |---|---|
-| `make build` | netlists every xschem leaf cell and synthesises the logic onto sky130_fd_sc_hd |
-| `make sim` | builds, then runs the loop and start-up decks of the whole timer at tt with ngspice and prints their frequency, power and lock time (hours of CPU; while the loop does not lock, the measurement refuses the run) |
+| `make build` | netlists every xschem leaf cell, synthesises the logic onto sky130_fd_sc_hd, converts it to a kit-cell SPICE subcircuit and compiles its gate netlist for Icarus |
+| `make sim` | builds, then runs the loop bench at tt through `signoff sim`: the whole timer for 52 output periods with the logic co-simulated, then the logic's transistors alone, and prints frequency, settling time after release, per-block currents and power (about 10 minutes) |
+| `make miscount` | runs the shortest deck that shows the kit flip-flops mis-counting at the whole-timer step (outside CI) |
 | `make test` | builds, runs the measurement tests and `signoff run` on each configuration in signoff/, and prints signoff/pending |
 
 `make test` is the test command that CI runs (`.ci/run`). Every row of the specification
 that is not met yet, and every part not built yet, is listed in signoff/pending with its
 reason.
+
+The whole-timer benches (loop, trim, drift, line, ripple, startup) are command benches in
+quotientclock/timerbench.py. Each run starts from the levels of a locked run at its corner,
+passes the 12 VCO periods of the synchronised reset, and covers 52 output periods. Its
+figures are refused unless every output period holds exactly eight VCO periods, every phase
+switches on its own VCO edge, phi_R lasts one VCO period within 1% (0.02% on average), and a
+straight line through the last 24 output periods leaves under 0.02% to settle.
 
 ## 5 Layout of the repository
 
