@@ -97,7 +97,8 @@ The macro qc_top has the ports below. Trim inputs are static.
 
 The figures below come from simulations of the schematic at the corners tt (1.8 V, 27 C),
 ss_cold (ss, resistors and capacitors high, 1.62 V, 0 C) and ff_hot (ff, resistors and
-capacitors low, 1.98 V, 70 C), before trim. No layout is drawn yet.
+capacitors low, 1.98 V, 70 C), before trim. No layout is drawn yet. The table gives the
+block figures, each with the bench that made it.
 
 .. list-table::
    :header-rows: 1
@@ -113,14 +114,14 @@ capacitors low, 1.98 V, 70 C), before trim. No layout is drawn yet.
      - 134.5 us
      - bias bench, sign-off simulation
    * - Phase margin of the A loop (limit 45 degrees)
-     - 68.9
-     - 68.4
-     - 69.0
+     - 70.9
+     - 71.0
+     - 70.2
      - stab_r bench, sign-off simulation
    * - Phase margin of the B loop (limit 45 degrees)
-     - 65.5
-     - 68.6
-     - 48.2
+     - 50.7
+     - 55.8
+     - 46.8
      - stab_c bench, sign-off simulation
    * - ib_ota1 bias current
      - 4.99 nA
@@ -128,19 +129,55 @@ capacitors low, 1.98 V, 70 C), before trim. No layout is drawn yet.
      - 6.16 nA
      - bias bench, sign-off simulation
    * - VCO frequency at vcs = 0 (floor)
-     - 12.5 kHz
-     - 16.4 kHz
-     - 9.8 kHz
+     - 12.9 kHz
+     - 13.4 kHz
+     - 13.3 kHz
      - vco bench
    * - vcs for 64 kHz
-     - 0.420 V
-     - 0.458 V
-     - 0.357 V
+     - 0.417 V
+     - 0.460 V
+     - 0.352 V
      - vco bench
+   * - VCO gain at 64 kHz
+     - 1.25 MHz/V
+     - 1.36 MHz/V
+     - 1.08 MHz/V
+     - vco bench
+   * - VCO supply current at 64 kHz
+     - 18.2 nA
+     - 10.3 nA
+     - 72.4 nA
+     - vco bench
+   * - clk edges, 10 to 90% (rise, fall)
+     - 0.86, 1.08 ns
+     - 1.08, 1.36 ns
+     - 0.95, 4.75 ns
+     - vco bench, squarer loaded by three kit flip-flops
+   * - Change of V_N/V_P from 1.62 to 1.98 V
+     - 0.004%
+     - 0.003%
+     - 0.011%
+     - refgen bench at reltol 1e-5, with the temperature of each corner
+   * - f_out movement from the two OTAs' systematic errors, 0 to 70 C at 1.8 V
+     - -0.016%
+     - -0.072%
+     - +0.028%
+     - ota_systematic bench, tt, ss and ff process
+   * - Loop gain per output period at the nominal code
+     - 0.41
+     - 0.41
+     - 0.39
+     - jitter bench, from C_SW, V_N, the VCO gain and C1
+   * - Period jitter, rms, an estimate from .noise (stretch limit 0.05%)
+     - 0.083%
+     - 0.081%
+     - 0.083%
+     - jitter bench, sign-off simulation, integrated from the loop bandwidth of its own
+       run; kT/C of the 2 pF hold capacitor dominates
 
-The loop does not lock in simulation yet, so the output frequency, trimmed frequency, drift,
-line sensitivity, ripple shift, power and start-up rows have no figure. The reason is given
-in the design notes (section 3.4).
+Whole-timer figures (output frequency, swing, power, trim, drift, line sensitivity, ripple
+shift and start-up) are given in the README's results table with the run that made each,
+and the rows that have no figure yet stand in signoff/pending with their reasons.
 
 5 Verification
 ==============

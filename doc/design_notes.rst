@@ -185,9 +185,14 @@ With the transistor logic inside, a whole-timer transient at tt cost 500 to 700 
 per simulated millisecond at reltol 1e-5 and about 1100 s at a 20 ns maximum step (ngspice
 45, one thread). With the logic co-simulated and a 100 ns maximum step it costs about 45 to
 50 s per millisecond at tt and ff_hot when three runs share the machine (a 5 ms run at tt
-took 224 s, at ff_hot 250 s, and 6 ms at ss_cold 219 s). A 50 ns maximum step cost 91 s
-per millisecond (4 ms at tt, 363 s) and did not lower the period-to-period spread of the
-output frequency, and trtol 1 cost 61 s per millisecond for the same edge delays.
+took 224 s, at ff_hot 250 s, and 6 ms at ss_cold 219 s). In the sign-off run of CI, with
+eight runs on eight cores, the locked loop runs cost 61 s per millisecond at tt (12.7 ms,
+772 s), 56 s at ss_cold (15.2 ms, 847 s) and 76 s at ff_hot (9.6 ms, 724 s), the runs
+without ripple of the ripple bench 65 s at tt and 89 s at ff_hot, and the start-up run at tt
+51 s. The runs with ripple were not reached, because every run without ripple was refused
+by the settling rule, so their cost is not measured. A 50 ns maximum step cost 91 s per
+millisecond (4 ms at tt, 363 s) and did not lower the period-to-period spread of the output
+frequency, and trtol 1 cost 61 s per millisecond for the same edge delays.
 
 3.6 Ring running fast during bias start-up
 ------------------------------------------
@@ -319,9 +324,24 @@ clock through a clkbuf_1 before the Gray counter. At tt the squarer's edges take
 4.9 Period-to-period spread of co-simulated runs
 ------------------------------------------------
 
-An adc_bridge takes the VCO edge at the first accepted time point after it, so each phase
-follows its VCO edge by 2 to 33 ns at a 100 ns maximum step, and phi_R windows differ from
-their VCO periods by up to 0.15%. The locked output frequency then spreads by 3 to 8 Hz
-from period to period. A straight line through 12 periods of a settled run left 0.02 to
-0.07% to settle by the rule of section S1 of the design review, so the rule now fits the
-last 24 periods, and the frequency is the mean of the last 16.
+An adc_bridge takes the VCO edge at the first accepted time point after it. With only the
+logic's 2.1 fF pin on clk, the squarer's edge moved too little charge for the solver's step
+control, each phase followed its VCO edge by 2 to 38 ns at a 100 ns maximum step, single
+phi_R windows differed from their VCO periods by up to 0.23%, and over one run at tt their
+mean reached +0.031%, beyond the 0.02% that the phase check allows. The clock run from
+qc_vco to qc_logic now carries its estimated 20 fF wire load in qc_core. A 6.7 ms run at
+tt then gave delays of 2.4 to 17.5 ns, windows within 0.089% and a mean of -0.003%, at the
+same cost. A 50 ns maximum step cost 1.7 times as much, and chgtol 1e-16 more than twice.
+
+4.10 Slow settling after reset release
+--------------------------------------
+
+Even from the levels of a locked run, the loop dips 5 to 9% in the first output periods
+after release, overshoots, and is within 0.2% only after about 25 periods; it then creeps
+by about 0.3% over the next 25 periods with A, B, V_P and V_N steady to 0.02 mV (6.7 ms run
+at tt). The per-period spread left by the co-simulation is 3 to 8 Hz. A straight line
+through the last 12 periods of a settled stretch left 0.02 to 0.07% to settle by the rule
+of section S1 of the design review, so the rule now fits the last 24 periods and the
+frequency is the mean of the last 16, and each run covers 52 output periods (100 for the
+loop bench). Runs that the rule still refuses leave their rows without a figure. The cause
+of the dip and the creep is open.

@@ -52,27 +52,36 @@ The macro qc_top has the ports below. Trim inputs are static.
 
 ## 3 Results
 
-The table gives the state of every row of the specification in this build. Every figure
-is from a simulation of the schematic (no layout is drawn yet) and is taken before trim. The
-run that made each figure is named beside it. Rows without a figure are listed, with their
-reasons, in signoff/pending, which CI prints.
+The table gives the state of every row of the specification in this build. Every figure is
+from a simulation of the schematic (no layout is drawn yet) before trim unless it says
+otherwise, and comes from the sign-off run of CI (`signoff run`, whole-timer benches with the
+logic co-simulated). Rows without a figure, or with a figure at only some corners, are
+listed with their reasons in signoff/pending, which CI prints.
 
 | Row | Limit | Figure | Run |
 |---|---|---|---|
-| function_tt, function (output frequency, nominal codes) | 7200 to 8800 Hz at tt, 5600 to 12000 Hz at every corner | no figure yet: the loop does not lock | whole-timer run at tt, 3 ms; the Gray divider mis-counts on the VCO edges (design notes, section 3.4) |
-| clock_swing | 95% or more | no figure yet | as above |
-| power | 160 nW or less at tt | no figure yet | as above |
-| bias_startup | 1000 us or less | 140.5, 149.5 and 134.5 us at tt, ss_cold and ff_hot | `signoff sim` of the bias bench at each corner |
-| stability_r | 45 degrees or more | 68.9, 68.4 and 69.0 degrees at tt, ss_cold and ff_hot | `signoff sim` of the stab_r bench |
-| stability_c | 45 degrees or more | 65.5, 68.6 and 48.2 degrees at tt, ss_cold and ff_hot | `signoff sim` of the stab_c bench |
-| freq_trimmed, drift_box, line_sens, ripple_shift, startup, lock_flag, mc_trimmed, mc_line_sens | as specified | no figure yet | each needs two or more whole-timer runs, which exceed CI's time (signoff/pending) |
+| function_tt | 7200 to 8800 Hz at tt | 8013.9 Hz, met | loop bench at tt, nominal codes (ftrim 81, tctrim 10), 100 output periods |
+| function | 5600 to 12000 Hz | 8013.9 Hz at tt, 10572.5 Hz at ff_hot; no figure at ss_cold | loop bench; at ss_cold the settling rule refused the run (0.022% still to come) |
+| clock_swing | 95% or more | 100% at tt and ff_hot; no figure at ss_cold | loop bench, as above |
+| power | 160 nW or less at tt | 126.9 nW, met | loop bench at tt: analog blocks 59.1 nA, logic alone 11.4 nA, at 1.8 V |
+| freq_trimmed | 7960 to 8040 Hz after trim | no figure | trim bench: the untrimmed run is refused by the settling rule at every corner (0.022 to 0.044% still to come) |
+| mc_trimmed | 7960 to 8040 Hz after trim, 10 samples | 8012.8, 8003.3, 8003.5 and 7992.6 Hz for samples 2, 4, 6 and 7; no figure for the other six | trim bench at tt with mismatch |
+| drift_box | 1.0% or less | no figure | drift bench: its untrimmed run is refused as for freq_trimmed |
+| line_sens | 1.5 %/V or less | 0.049 %/V at tt and 70 C, 0.566 %/V at ss_cold and 27 C; no figure at the other seven points | line bench; the other runs are refused by the settling rule |
+| mc_line_sens | 1.5 %/V or less, 10 samples | 0.036 and 0.511 %/V for samples 9 and 10; no figure for the other eight | line bench at tt with mismatch |
+| ripple_shift | -0.3 to 0.3% | no figure | ripple bench: the run without ripple is refused by the settling rule at every corner |
+| startup | 10 ms or less | 13.8 ms at tt, 9.28 ms at ff_hot, no figure at ss_cold | startup bench, 100 us VDD ramp, en tied to VDD |
+| lock_flag | 0 ms or more | 3.87 ms at tt, 3.31 ms at ff_hot, no figure at ss_cold | startup bench |
+| bias_startup | 1000 us or less | 140.5, 149.5 and 134.5 us at tt, ss_cold and ff_hot, met | bias bench |
+| stability_r | 45 degrees or more | 70.9, 71.0 and 70.2 degrees, met | stab_r bench |
+| stability_c | 45 degrees or more | 50.7, 55.8 and 46.8 degrees, met | stab_c bench |
+| jitter (stretch) | 0.05% or less, an estimate | 0.083, 0.081 and 0.083%, not met | jitter bench, .noise integrated from the loop's own bandwidth |
 | model_agreement, logic_bench, logic_checks, flow_setup, flow_hold, flow_drc | as specified | not built yet | signoff/pending |
-| drift_box_stretch, jitter, mc_spread (stretch) | as specified | no figure yet | the jitter estimate's .noise operating point does not converge yet |
 
-A whole-timer transient costs 500 to 1000 s of CPU per simulated millisecond on this
-machine, and the kit's flip-flops still mis-count on the VCO's own edges at the tolerances
-tried (design notes, sections 3.4 and 3.5), so CI stops every whole-timer bench
-after two minutes.
+The settling rule accepts a whole-timer frequency only when a straight line through the last
+24 output periods leaves under 0.02% to settle at the slowest plan ratio (0.85 a period).
+After reset release the loop dips 5 to 9%, overshoots and creeps for about 50 output
+periods, so most runs of 52 periods are refused (design notes, section 4.10).
 
 ## 4 Set-up and use
 
@@ -84,7 +93,7 @@ sky130A PDK under `$PDK_ROOT`, with Python 3, numpy, scipy and pytest.
 | Command | What it does |
 |---|---|
 | `make build` | netlists every xschem leaf cell, synthesises the logic onto sky130_fd_sc_hd, converts it to a kit-cell SPICE subcircuit and compiles its gate netlist for Icarus |
-| `make sim` | builds, then runs the loop bench at tt through `signoff sim`: the whole timer for 52 output periods with the logic co-simulated, then the logic's transistors alone, and prints frequency, settling time after release, per-block currents and power (about 10 minutes) |
+| `make sim` | builds, then runs the loop bench at tt through `signoff sim`: the whole timer for 100 output periods with the logic co-simulated, then the logic's transistors alone, and prints the frequency, the phase check, A's and B's distance from V_P and V_N, the per-block currents and the power (about 15 minutes of CPU) |
 | `make miscount` | runs the shortest deck that shows the kit flip-flops mis-counting at the whole-timer step (outside CI) |
 | `make test` | builds, runs the measurement tests and `signoff run` on each configuration in signoff/, and prints signoff/pending |
 
@@ -94,7 +103,8 @@ reason.
 
 The whole-timer benches (loop, trim, drift, line, ripple, startup) are command benches in
 quotientclock/timerbench.py. Each run starts from the levels of a locked run at its corner,
-passes the 12 VCO periods of the synchronised reset, and covers 52 output periods. Its
+passes the 12 VCO periods of the synchronised reset, and covers 52 output periods (the loop
+bench 100). Its
 figures are refused unless every output period holds exactly eight VCO periods, every phase
 switches on its own VCO edge, phi_R lasts one VCO period within 1% (0.02% on average), and a
 straight line through the last 24 output periods leaves under 0.02% to settle.
