@@ -119,8 +119,8 @@ block figures, each with the bench that made it.
      - 70.2
      - stab_r bench, sign-off simulation
    * - Phase margin of the B loop (limit 45 degrees)
-     - 50.7
-     - 55.8
+     - 52.2
+     - 57.3
      - 46.8
      - stab_c bench, sign-off simulation
    * - ib_ota1 bias current

@@ -328,7 +328,7 @@ build carries and the run that covers each one. Figures are from the schematic b
      - stab_r and stab_c force the locked state and take their bias from qc_bias; the vco
        bench loads the squarer with three kit flip-flops and prints its edges and duty;
        the whole-timer runs start from the lock levels of their corner.
-     - stab_r 70.9, 71.0 and 70.2 degrees and stab_c 50.7, 55.8 and 46.8 degrees at tt,
+     - stab_r 70.9, 71.0 and 70.2 degrees and stab_c 52.2, 57.3 and 46.8 degrees at tt,
        ss_cold and ff_hot (sign-off simulation)
    * - W1
      - A lost phase edge keeps the count and reads f_out about 4% high.

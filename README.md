@@ -74,7 +74,7 @@ listed with their reasons in signoff/pending, which CI prints.
 | lock_flag | 0 ms or more | 3.87 ms at tt, 3.31 ms at ff_hot, no figure at ss_cold | startup bench |
 | bias_startup | 1000 us or less | 140.5, 149.5 and 134.5 us at tt, ss_cold and ff_hot, met | bias bench |
 | stability_r | 45 degrees or more | 70.9, 71.0 and 70.2 degrees, met | stab_r bench |
-| stability_c | 45 degrees or more | 50.7, 55.8 and 46.8 degrees, met | stab_c bench |
+| stability_c | 45 degrees or more | 52.2, 57.3 and 46.8 degrees, met | stab_c bench |
 | jitter (stretch) | 0.05% or less, an estimate | 0.083, 0.081 and 0.083%, not met | jitter bench, .noise integrated from the loop's own bandwidth |
 | model_agreement, logic_bench, logic_checks, flow_setup, flow_hold, flow_drc | as specified | not built yet | signoff/pending |
 
