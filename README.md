@@ -65,7 +65,7 @@ listed with their reasons in signoff/pending, which CI prints.
 | clock_swing | 95% or more | 100% at tt and ff_hot; no figure at ss_cold | loop bench, as above |
 | power | 160 nW or less at tt | 126.9 nW, met | loop bench at tt: analog blocks 59.1 nA, logic alone 11.4 nA, at 1.8 V |
 | freq_trimmed | 7960 to 8040 Hz after trim | no figure | trim bench: the untrimmed run is refused by the settling rule at every corner (0.022 to 0.044% still to come) |
-| mc_trimmed | 7960 to 8040 Hz after trim, 10 samples | 8012.8, 8003.3, 8003.5 and 7992.6 Hz for samples 2, 4, 6 and 7; no figure for the other six | trim bench at tt with mismatch |
+| mc_trimmed | 7960 to 8040 Hz after trim, 10 samples | 8012.8, 8003.3, 8003.5 and 7992.6 Hz after trim for samples 2, 4, 6 and 7; no figure for the other six | trim bench at tt with mismatch |
 | drift_box | 1.0% or less | no figure | drift bench: its untrimmed run is refused as for freq_trimmed |
 | line_sens | 1.5 %/V or less | 0.049 %/V at tt and 70 C, 0.566 %/V at ss_cold and 27 C; no figure at the other seven points | line bench; the other runs are refused by the settling rule |
 | mc_line_sens | 1.5 %/V or less, 10 samples | 0.036 and 0.511 %/V for samples 9 and 10; no figure for the other eight | line bench at tt with mismatch |
@@ -82,6 +82,11 @@ The settling rule accepts a whole-timer frequency only when a straight line thro
 24 output periods leaves under 0.02% to settle at the slowest plan ratio (0.85 a period).
 After reset release the loop dips 5 to 9%, overshoots and creeps for about 50 output
 periods, so most runs of 52 periods are refused (design notes, section 4.10).
+
+The planted fault late_csw_connect (C_SW connected only after phi_R) is entered against
+function_tt. Under it the loop bench's phase check refuses the run, which sign-off counts as
+an error rather than a failed row, so the fault is listed in signoff/pending as not caught.
+The sign-off run of CI took 82 minutes on 8 cores.
 
 ## 4 Set-up and use
 
@@ -104,8 +109,7 @@ reason.
 The whole-timer benches (loop, trim, drift, line, ripple, startup) are command benches in
 quotientclock/timerbench.py. Each run starts from the levels of a locked run at its corner,
 passes the 12 VCO periods of the synchronised reset, and covers 52 output periods (the loop
-bench 100). Its
-figures are refused unless every output period holds exactly eight VCO periods, every phase
+bench 100). Its figures are refused unless every output period holds exactly eight VCO periods, every phase
 switches on its own VCO edge, phi_R lasts one VCO period within 1% (0.02% on average), and a
 straight line through the last 24 output periods leaves under 0.02% to settle.
 
