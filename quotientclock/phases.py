@@ -31,11 +31,11 @@ OUTPUTS = ("phi_r", "phi_c", "phi_z", "phi_s", "chop", "phi1", "phi2", "clk_out"
 
 # A phase edge is read at half supply against the VCO edge at half supply.  In a
 # co-simulated run the adc_bridge takes the clock edge at the first accepted time point
-# after it, so the phases followed the VCO edge by 2.5 to 31 ns at a 100 ns maximum
-# step (tt).  The transistor netlist alone switches 0.2 to 2.1 ns after it on a 10 ns
-# clock edge (tt and ss_cold).  A flip-flop can trigger before a slow clock edge reaches
-# half supply, hence the small lead.  50 ns is 0.3% of a VCO period, so an edge taken on
-# a neighbouring VCO edge is never accepted.
+# after it, so the phases follow the VCO edge by 2.4 to 38 ns at a 100 ns maximum step.
+# The transistor netlist alone switches 0.3 to 1.0 ns after it on 1.2 ns clock edges,
+# and 0.2 to 2.1 ns on 10 ns edges.  A flip-flop can trigger before a slow clock edge
+# reaches half supply, hence the small lead.  50 ns is 0.3% of a VCO period, so an edge
+# taken on a neighbouring VCO edge is never accepted.
 EDGE_DELAY_LIMIT     = 50e-9
 EDGE_LEAD_LIMIT      = 5e-9
 PHI_R_TOLERANCE      = 0.01      # one output period
