@@ -337,7 +337,7 @@ same cost. A 50 ns maximum step cost 1.7 times as much, and chgtol 1e-16 more th
 --------------------------------------
 
 Even from the levels of a locked run, the loop dips 5 to 9% in the first output periods
-after release, overshoots, and is within 0.2% only after about 25 periods; it then creeps
+after release, overshoots, and is within 0.2% only after about 25 periods. It then creeps
 by about 0.3% over the next 25 periods with A, B, V_P and V_N steady to 0.02 mV (6.7 ms run
 at tt). The per-period spread left by the co-simulation is 3 to 8 Hz. A straight line
 through the last 12 periods of a settled stretch left 0.02 to 0.07% to settle by the rule
