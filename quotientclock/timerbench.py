@@ -231,6 +231,7 @@ def simulate(run: Run) -> Result:
     folder = Path(setting("SIGNOFF_DIR"))
     deck = folder / f"{run.name}.sp"
     deck.write_text(timer_deck(run, folder))
+    (folder / f"{run.name}.dat").unlink(missing_ok=True)
     log = folder / f"{run.name}.log"
     with log.open("w") as output:
         result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=output,
