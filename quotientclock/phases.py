@@ -4,6 +4,9 @@
 """Every output period after reset release must hold exactly eight VCO periods, and every
 phase must switch on its own VCO rising edge.  A lost phase edge leaves the count intact
 but moves f_out by several percent, so a run that fails here has no figures.
+
+A record that breaks the sequence raises PhaseError.  A record that cannot be judged at
+all (missing, garbled, too short) raises MeasurementError.
 """
 
 from __future__ import annotations
@@ -61,6 +64,10 @@ def decode(count: int) -> dict[str, bool]:
 
 
 SEQUENCE = {name: tuple(decode(count)[name] for count in range(COUNTS)) for name in OUTPUTS}
+
+
+class PhaseError(MeasurementError):
+    """A run whose count or phases break the sequence of qc_logic."""
 
 
 @dataclass(frozen=True)
@@ -174,7 +181,7 @@ def check(table: dict, supply: float, release: float,
     delays = starts - vco[owners]
     late = np.nonzero((delays > delay_limit) | (delays < -lead_limit))[0]
     if len(late):
-        raise MeasurementError(f"clk_out rises at {at(starts[late[0]])}, {1e9 * delays[late[0]]:.1f} ns "
+        raise PhaseError(f"clk_out rises at {at(starts[late[0]])}, {1e9 * delays[late[0]]:.1f} ns "
                                f"after the last VCO edge")
 
     # eight VCO periods in each
@@ -182,7 +189,7 @@ def check(table: dict, supply: float, release: float,
     wrong = np.nonzero(held != COUNTS)[0]
     if len(wrong):
         index = wrong[0]
-        raise MeasurementError(f"output period {index + 1} (from {at(starts[index])}) holds "
+        raise PhaseError(f"output period {index + 1} (from {at(starts[index])}) holds "
                                f"{held[index]} VCO periods, not {COUNTS}")
 
     # judged span, from the first VCO edge of the first period to the last of the last
@@ -190,7 +197,7 @@ def check(table: dict, supply: float, release: float,
     span_start, span_stop = vco[first] - lead_limit, vco[last] + delay_limit
     judged = (time >= span_start) & (time <= span_stop)
     if np.any(reset[judged] > level):
-        raise MeasurementError(f"rst is high at {at(time[judged][np.argmax(reset[judged] > level)])}, "
+        raise PhaseError(f"rst is high at {at(time[judged][np.argmax(reset[judged] > level)])}, "
                                f"after release")
 
     # each output switches on its own VCO edges
@@ -210,14 +217,14 @@ def check(table: dict, supply: float, release: float,
             near = np.nonzero((times >= vco[index] - lead_limit) & (times <= vco[index] + delay_limit))[0]
             kind = "rise" if after else "fall"
             if len(near) != 1 or rising[near[0]] != after:
-                raise MeasurementError(f"{name} does not {kind} once within {1e9 * delay_limit:.0f} ns "
+                raise PhaseError(f"{name} does not {kind} once within {1e9 * delay_limit:.0f} ns "
                                        f"of the VCO edge at {at(vco[index])} (count {count})")
             used[near[0]] = True
             matched[name, index] = float(times[near[0]])
             all_delays.append(times[near[0]] - vco[index])
         if not np.all(used):
             stray = times[~used][0]
-            raise MeasurementError(f"{name} {'rises' if rising[~used][0] else 'falls'} at {at(stray)}, "
+            raise PhaseError(f"{name} {'rises' if rising[~used][0] else 'falls'} at {at(stray)}, "
                                    f"on no VCO edge of its sequence")
 
     # phi_r against its own VCO period
@@ -231,10 +238,10 @@ def check(table: dict, supply: float, release: float,
     worst_error, mean_error = worst(errors), float(errors.mean())
     if abs(worst_error) > PHI_R_TOLERANCE:
         index = int(np.argmax(np.abs(errors)))
-        raise MeasurementError(f"phi_r lasts {1 + worst_error:.4f} of its VCO period in output period "
+        raise PhaseError(f"phi_r lasts {1 + worst_error:.4f} of its VCO period in output period "
                                f"{index + 1} (from {at(starts[index])}), limit {PHI_R_TOLERANCE:.0%}")
     if abs(mean_error) > PHI_R_MEAN_TOLERANCE:
-        raise MeasurementError(f"phi_r lasts {1 + mean_error:.6f} of its VCO period on average over "
+        raise PhaseError(f"phi_r lasts {1 + mean_error:.6f} of its VCO period on average over "
                                f"{len(errors)} output periods, limit {PHI_R_MEAN_TOLERANCE:.2%}")
 
     return PhaseSummary(output_periods=len(errors), vco_periods=COUNTS, worst_phi_r_error=worst_error,

@@ -6,8 +6,10 @@
 Each run is a transient of the whole timer: the analog blocks as transistors from the netlists
 that the sign-off tool hands over ($SIGNOFF_HEADER, $SIGNOFF_NETLIST) and the project's SPICE
 levels, with the gate netlist of qc_logic co-simulated in Icarus.  Every run must pass the phase
-check of quotientclock.phases before any of its figures is used, and a run whose simulation
-fails, whose phases are wrong or whose clock has not settled ends the bench with exit status 1.
+check of quotientclock.phases before any of its figures is used.  A run whose count or phases
+break the sequence is a failed timer, so the bench prints each of its row figures not yet
+printed as nan and exits 0.  A run whose simulation fails, whose record cannot be read or
+whose clock has not settled gives no figure, and the bench exits 1.
 """
 
 from __future__ import annotations
@@ -23,7 +25,8 @@ import numpy as np
 
 from . import logicbench, measure, phases, trim
 from .measure import MeasurementError
-from .post import BLOCKS, START_TOLERANCE, OUTPUT_PERIODS, emit, locked_frequency
+from . import post
+from .post import BLOCKS, START_TOLERANCE, OUTPUT_PERIODS, locked_frequency
 from .trim import TrimError
 from .waveform import WaveformError, column, read_table, scale
 
@@ -83,6 +86,14 @@ RESERVOIR_NODES = ("xcore.a", "xcore.b", "xcore.vp", "xcore.vn")
 
 class BenchError(RuntimeError):
     """A simulation that did not run to its end."""
+
+
+PRINTED: set[str] = set()
+
+
+def emit(name: str, value: float) -> None:
+    post.emit(name, value)
+    PRINTED.add(name)
 
 
 def setting(name: str) -> str:
@@ -393,13 +404,30 @@ BENCHES = {
     "line": line_bench, "ripple": ripple_bench, "startup": startup_bench,
 }
 
+# figures that specification rows judge, printed as nan when a run breaks the sequence
+ROW_FIGURES = {
+    "loop":    ("freq_hz", "swing_pct", "power_nw"),
+    "trim":    ("freq_untrimmed_hz", "freq_hz"),
+    "drift":   ("box_pct",),
+    "line":    ("sens_pct_per_v",),
+    "ripple":  ("shift_pct",),
+    "startup": ("settle_ms", "lock_margin_ms"),
+}
+
 
 def main(argv: list[str] | None = None) -> int:
     parser = argparse.ArgumentParser(prog="quotientclock.timerbench")
     parser.add_argument("bench", choices=sorted(BENCHES))
     arguments = parser.parse_args(argv)
+    PRINTED.clear()
     try:
         BENCHES[arguments.bench]()
+    except phases.PhaseError as error:
+        print(f"{arguments.bench}: the timer broke its phase sequence: {error}", file=sys.stderr)
+        for name in ROW_FIGURES[arguments.bench]:
+            if name not in PRINTED:
+                emit(name, float("nan"))
+        return 0
     except (BenchError, WaveformError, MeasurementError, TrimError, logicbench.BenchError) as error:
         print(f"{arguments.bench}: {error}", file=sys.stderr)
         return 1

@@ -186,7 +186,7 @@ def test_miscount_fails(step):
     steps[FIRST_JUDGED + 8 * 2 + 3] = step
     record = Record(output_periods=6, steps=steps)
     held = 9 if step == 0 else 7
-    with pytest.raises(MeasurementError, match=f"holds {held} VCO periods"):
+    with pytest.raises(phases.PhaseError, match=f"holds {held} VCO periods"):
         record.check()
 
 
@@ -197,7 +197,7 @@ def test_lost_phi_r_edge_fails_with_the_count_intact():
     columns = record.columns()
     starts = crossings(columns["time"], columns["v(clk_out)"], 0.9, "rise")
     assert np.allclose(np.diff(starts), 8 * PERIOD)
-    with pytest.raises(MeasurementError, match="phi_r"):
+    with pytest.raises(phases.PhaseError, match="phi_r"):
         phases.check(columns, SUPPLY, record.release)
 
 
@@ -205,9 +205,9 @@ def test_short_phi_r_window_fails():
     record = Record()
     rise, fall = record.phi_r_edges(3)
     record.edge("phi_r", fall)[0] = record.vco[fall] + DELAY - 0.02 * PERIOD
-    with pytest.raises(MeasurementError, match="phi_r"):
+    with pytest.raises(phases.PhaseError, match="phi_r"):
         record.check()
-    with pytest.raises(MeasurementError, match="phi_r lasts 0.98"):
+    with pytest.raises(phases.PhaseError, match="phi_r lasts 0.98"):
         record.check(delay_limit=0.05 * PERIOD, lead_limit=0.05 * PERIOD)
 
 
@@ -223,9 +223,9 @@ def test_mean_phi_r_error_fails_with_every_window_inside():
         return record
 
     assert shortened([2]).check().mean_phi_r_error == pytest.approx(-5e-4 / 6, rel=1e-3)
-    with pytest.raises(MeasurementError, match="on average"):
+    with pytest.raises(phases.PhaseError, match="on average"):
         shortened(range(3)).check()
-    with pytest.raises(MeasurementError, match="on average"):
+    with pytest.raises(phases.PhaseError, match="on average"):
         shortened(range(6)).check()
 
 
@@ -235,14 +235,14 @@ def test_late_phase_edge_fails():
     record.edge("chop", index)[0] = record.vco[index] + 0.9 * phases.EDGE_DELAY_LIMIT
     assert record.check().latest_delay == pytest.approx(0.9 * phases.EDGE_DELAY_LIMIT, abs=1e-12)
     record.edge("chop", index)[0] = record.vco[index] + 1.1 * phases.EDGE_DELAY_LIMIT
-    with pytest.raises(MeasurementError, match="chop does not rise"):
+    with pytest.raises(phases.PhaseError, match="chop does not rise"):
         record.check()
 
 
 def test_swapped_phi1_and_phi2_fail():
     columns = Record().columns()
     columns["v(phi1)"], columns["v(phi2)"] = columns["v(phi2)"], columns["v(phi1)"]
-    with pytest.raises(MeasurementError, match="phi1|phi2"):
+    with pytest.raises(phases.PhaseError, match="phi1|phi2"):
         phases.check(columns, SUPPLY, Record().release)
 
 
@@ -252,7 +252,7 @@ def test_stray_glitch_fails():
     time = columns["time"]
     middle = record.vco[FIRST_JUDGED + 8 * 2 + 5] + 0.3 * PERIOD
     columns["v(phi_s)"] = np.where(np.abs(time - middle) < 0.2 * PERIOD, SUPPLY, columns["v(phi_s)"])
-    with pytest.raises(MeasurementError, match="phi_s"):
+    with pytest.raises(phases.PhaseError, match="phi_s"):
         phases.check(columns, SUPPLY, record.release)
 
 
@@ -263,10 +263,10 @@ def test_reset_after_release_fails(tmp_path):
     late = record.vco[FIRST_JUDGED + 8 * 3] + 0.4 * PERIOD
     columns["v(rst)"] = np.where(np.abs(time - late) < 0.1 * PERIOD, SUPPLY, columns["v(rst)"])
     assert phases.release_time(columns, SUPPLY) == pytest.approx(record.release, abs=1e-12)
-    with pytest.raises(MeasurementError, match="rst"):
+    with pytest.raises(phases.PhaseError, match="rst"):
         phases.check(columns, SUPPLY, record.release)
     write_table(tmp_path / "timer.dat", columns)
-    with pytest.raises(MeasurementError, match="rst"):
+    with pytest.raises(phases.PhaseError, match="rst"):
         phases.check_file(tmp_path / "timer.dat", SUPPLY)
 
 
@@ -291,10 +291,24 @@ def test_release_outside_the_run_fails():
 
 
 def test_garbled_and_missing_tables_fail(cases, tmp_path):
-    with pytest.raises(MeasurementError):
+    with pytest.raises(MeasurementError) as garbled:
         phases.check_file(cases / "phases" / "garbled_timer.dat", SUPPLY, 1e-6)
-    with pytest.raises(MeasurementError):
+    with pytest.raises(MeasurementError) as missing:
         phases.check_file(tmp_path / "missing.dat", SUPPLY, 1e-6)
+    assert not isinstance(garbled.value, phases.PhaseError)
+    assert not isinstance(missing.value, phases.PhaseError)
+
+
+def test_records_that_cannot_be_judged_are_no_phase_error():
+    record = Record(output_periods=3)
+    with pytest.raises(MeasurementError) as short:
+        record.check()
+    columns = Record().columns()
+    del columns["v(phi_s)"]
+    with pytest.raises(MeasurementError) as missing:
+        phases.check(columns, SUPPLY, Record().release)
+    assert not isinstance(short.value, phases.PhaseError)
+    assert not isinstance(missing.value, phases.PhaseError)
 
 
 # ------------------------------------------------------------------------------

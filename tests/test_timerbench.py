@@ -173,3 +173,33 @@ def test_reservoir_errors_are_period_means_after_release():
 def test_reservoir_errors_need_time_after_release():
     with pytest.raises(MeasurementError, match="too soon"):
         timerbench.reservoir_errors(reservoir_result(0.0, 0.0, release=2.7e-3))
+
+
+# ------------------------------------------------------------------------------
+# Failed runs
+# ------------------------------------------------------------------------------
+
+def test_broken_sequence_prints_unprinted_rows_as_nan(monkeypatch, capsys):
+    def trim_with_a_broken_trimmed_run():
+        timerbench.emit("freq_untrimmed_hz", 7900.0)
+        raise timerbench.phases.PhaseError("phi_c does not rise")
+
+    monkeypatch.setitem(timerbench.BENCHES, "trim", trim_with_a_broken_trimmed_run)
+    assert timerbench.main(["trim"]) == 0
+    output = capsys.readouterr()
+    lines = output.out.splitlines()
+    assert lines == ["freq_untrimmed_hz = 7900", "freq_hz = nan"]
+    assert "phase sequence" in output.err
+
+
+def test_unjudged_or_unsettled_run_exits_with_an_error(monkeypatch, capsys):
+    def unsettled():
+        raise MeasurementError("not settled: 0.05% of the frequency still to come")
+
+    monkeypatch.setitem(timerbench.BENCHES, "loop", unsettled)
+    assert timerbench.main(["loop"]) == 1
+    assert capsys.readouterr().out == ""
+
+
+def test_every_bench_names_its_row_figures():
+    assert set(timerbench.ROW_FIGURES) == set(timerbench.BENCHES)
