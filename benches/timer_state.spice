@@ -6,6 +6,11 @@
 * corner. Each flying capacitor starts with the output level across it, as it
 * is once the chain has settled. The bias starts running with bias_ok high,
 * from its typical levels.
+*
+* The R_hp array floats between windows, and its substrate capacitance holds
+* about 0.1 pC, so it starts at the level that its ends share once they are
+* open. Left at its operating-point level, the first window took that charge
+* from B and the loop dipped 3% further.
 
 * chain outputs
 .ic v(xcore.xref.half)={vsup/2} v(xcore.xref.quarter)={vsup/4}
@@ -23,6 +28,17 @@
 
 * reservoirs
 .ic v(xcore.a)={lock_vp} v(xcore.b)={lock_vn}
+
+* resistor array, its parasitic charge shared out between windows
+.ic v(xcore.xrbr.ra)={(lock_vp+lock_vn)/2} v(xcore.xrbr.rhb)={(lock_vp+lock_vn)/2}
+.ic v(xcore.xrbr.hp[1])={(lock_vp+lock_vn)/2} v(xcore.xrbr.hp[2])={(lock_vp+lock_vn)/2}
+.ic v(xcore.xrbr.hp[3])={(lock_vp+lock_vn)/2} v(xcore.xrbr.hp[4])={(lock_vp+lock_vn)/2}
+.ic v(xcore.xrbr.hp[5])={(lock_vp+lock_vn)/2} v(xcore.xrbr.hp[6])={(lock_vp+lock_vn)/2}
+.ic v(xcore.xrbr.hp[7])={(lock_vp+lock_vn)/2} v(xcore.xrbr.hp[8])={(lock_vp+lock_vn)/2}
+.ic v(xcore.xrbr.hp[9])={(lock_vp+lock_vn)/2} v(xcore.xrbr.hp[10])={(lock_vp+lock_vn)/2}
+.ic v(xcore.xrbr.hp[11])={(lock_vp+lock_vn)/2} v(xcore.xrbr.hp[12])={(lock_vp+lock_vn)/2}
+.ic v(xcore.xrbr.hp[13])={(lock_vp+lock_vn)/2} v(xcore.xrbr.hp[14])={(lock_vp+lock_vn)/2}
+.ic v(xcore.xrbr.hp[15])={(lock_vp+lock_vn)/2}
 
 * follower gates, integrator and VCO control
 .ic v(xcore.gate_r)={lock_gate_r} v(xcore.gate_c)={lock_gate_c}

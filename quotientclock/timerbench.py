@@ -51,18 +51,23 @@ RIPPLE_FREQUENCY = 100e3
 RIPPLE_EDGE = 5e-9
 
 # Levels of a locked run at each corner at the nominal codes, which the runs start
-# from: the chain's outputs as shares of the supply, V_C, V_CS and the follower
-# gates in volts, and the output frequency that sets each run's length. They come
-# from whole-timer runs of 5 to 6 ms at ftrim 97, with V_C, V_CS and gate_r moved by
-# the VCO gain (vco bench) and M1's current to the 5.9% higher frequency of code 81.
+# from: the chain's outputs as shares of the supply, V_C and the follower gates in
+# volts, and the output frequency that sets each run's length. They come from
+# whole-timer runs of 5 to 6 ms at ftrim 97, with V_C and gate_r moved by the VCO
+# gain (vco bench) and M1's current to the 5.9% higher frequency of code 81.
 LOCK_STATE = {
-    "tt":      {"vp": 0.12403, "vn": 0.061928, "vc": 0.4197, "vcs": 0.4172,
+    "tt":      {"vp": 0.12403, "vn": 0.061928, "vc": 0.4197,
                 "gate_r": 0.4809, "gate_c": 0.4728, "freq": 8000.0},
-    "ss_cold": {"vp": 0.12420, "vn": 0.062062, "vc": 0.4528, "vcs": 0.4516,
+    "ss_cold": {"vp": 0.12420, "vn": 0.062062, "vc": 0.4528,
                 "gate_r": 0.5123, "gate_c": 0.5150, "freq": 6685.0},
-    "ff_hot":  {"vp": 0.12372, "vn": 0.061722, "vc": 0.3731, "vcs": 0.3691,
+    "ff_hot":  {"vp": 0.12372, "vn": 0.061722, "vc": 0.3731,
                 "gate_r": 0.4226, "gate_c": 0.4140, "freq": 10680.0},
 }
+
+# The sampler is closed during the synchronised reset, so V_C and V_CS start
+# together. They start 1 mV above V_C at lock, because M2 carries about 1.5 I_b
+# in reset and V_C sags by about that much before release (whole-timer run at tt).
+RESET_SAG_V = 1e-3
 
 # The VCO control and the follower gates follow the threshold voltage, so a run at
 # another temperature than its corner's starts from levels moved by this slope. An
@@ -187,7 +192,7 @@ def corner_state(temperature: float) -> dict[str, float]:
         raise BenchError(f"no lock levels for corner {name!r}")
     state = dict(LOCK_STATE[name])
     shift = LEVEL_SLOPE_V_PER_K * (temperature - CORNER_TEMPERATURE[name])
-    for level in ("vc", "vcs", "gate_r", "gate_c"):
+    for level in ("vc", "gate_r", "gate_c"):
         state[level] = round(state[level] + shift, 5)
     return state
 
@@ -204,7 +209,7 @@ def timer_deck(run: Run, folder: Path) -> str:
     lines += [f".temp {run.temperature}",
               f".param vsup = {run.supply}",
               f".param lock_vp = {{vsup*{state['vp']}}} lock_vn = {{vsup*{state['vn']}}}",
-              f".param lock_vc = {state['vc']} lock_vcs = {state['vcs']}",
+              f".param lock_vc = {state['vc'] + RESET_SAG_V:.5f} lock_vcs = {state['vc'] + RESET_SAG_V:.5f}",
               f".param lock_gate_r = {state['gate_r']} lock_gate_c = {state['gate_c']}",
               f".param ftrim = {run.ftrim}",
               f".param tctrim = {run.tctrim}"]
