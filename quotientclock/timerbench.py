@@ -54,9 +54,10 @@ RIPPLE_EDGE = 5e-9
 # from: the chain's outputs as shares of the supply, V_C and the follower gates in
 # volts, and the output frequency that sets each run's length. They come from
 # whole-timer runs of 5 to 6 ms at ftrim 97, with V_C and gate_r moved by the VCO
-# gain (vco bench) and M1's current to the 5.9% higher frequency of code 81.
+# gain (vco bench) and M1's current to the 5.9% higher frequency of code 81. V_C at
+# tt is from an untrimmed trim run at code 81.
 LOCK_STATE = {
-    "tt":      {"vp": 0.12403, "vn": 0.061928, "vc": 0.4197,
+    "tt":      {"vp": 0.12403, "vn": 0.061928, "vc": 0.4191,
                 "gate_r": 0.4809, "gate_c": 0.4728, "freq": 8000.0},
     "ss_cold": {"vp": 0.12420, "vn": 0.062062, "vc": 0.4528,
                 "gate_r": 0.5123, "gate_c": 0.5150, "freq": 6685.0},
@@ -65,9 +66,11 @@ LOCK_STATE = {
 }
 
 # The sampler is closed during the synchronised reset, so V_C and V_CS start
-# together. They start 1 mV above V_C at lock, because M2 carries about 1.5 I_b
-# in reset and V_C sags by about that much before release (whole-timer run at tt).
-RESET_SAG_V = 1e-3
+# together, 1 mV below V_C at lock. M2 carries about 1.5 I_b in reset and V_C
+# sags by about another 1 mV before release, so the loop starts about 4% slow at
+# tt. From below, the loop approaches lock at the I_b/C1 slew and stops there; from
+# above, M2's exponential current overcorrects and the loop dips 5 to 9%.
+START_BELOW_LOCK_V = 1e-3
 
 # The VCO control and the follower gates follow the threshold voltage, so a run at
 # another temperature than its corner's starts from levels moved by this slope. An
@@ -209,7 +212,7 @@ def timer_deck(run: Run, folder: Path) -> str:
     lines += [f".temp {run.temperature}",
               f".param vsup = {run.supply}",
               f".param lock_vp = {{vsup*{state['vp']}}} lock_vn = {{vsup*{state['vn']}}}",
-              f".param lock_vc = {state['vc'] + RESET_SAG_V:.5f} lock_vcs = {state['vc'] + RESET_SAG_V:.5f}",
+              f".param lock_vc = {state['vc'] - START_BELOW_LOCK_V:.5f} lock_vcs = {state['vc'] - START_BELOW_LOCK_V:.5f}",
               f".param lock_gate_r = {state['gate_r']} lock_gate_c = {state['gate_c']}",
               f".param ftrim = {run.ftrim}",
               f".param tctrim = {run.tctrim}"]

@@ -45,7 +45,7 @@ def test_loop_deck(signoff_env):
     # 52 output periods at ff_hot's 10680 Hz after 0.2 ms of reset
     stop = re.search(r"^tran 0\.1u ([0-9.]+)m$", deck, re.M)
     assert float(stop.group(1)) == pytest.approx(0.2 + 52 / 10.68, rel=1e-3)
-    assert ".param lock_vc = 0.37410 lock_vcs = 0.37410" in deck
+    assert ".param lock_vc = 0.37210 lock_vcs = 0.37210" in deck
     assert "i(v_vco)" in deck and "v(xcore.a)" in deck and "v(phi_r)" in deck
     assert 'sim_args=["qc_logic.vvp"]' in deck and "$ROOT" not in deck
     assert (signoff_env / "qc_logic.vvp").resolve() == timerbench.LOGIC_MODEL.resolve()
@@ -61,11 +61,11 @@ def test_trimmed_run_length_follows_the_target(signoff_env):
 
 def test_levels_follow_the_run_temperature(signoff_env):
     # ff_hot's levels are for 70 C; at 27 C the VCO control sits 36.5 mV higher,
-    # and both start 1 mV above lock for the sag in reset
+    # and both start 1 mV below lock
     deck = deck_of(timerbench.Run("untrimmed", 27.0, 1.8), signoff_env)
-    assert ".param lock_vc = 0.41065 lock_vcs = 0.41065" in deck
+    assert ".param lock_vc = 0.40865 lock_vcs = 0.40865" in deck
     hot = deck_of(timerbench.Run("untrimmed", 70.0, 1.8), signoff_env)
-    assert ".param lock_vc = 0.37410 lock_vcs = 0.37410" in hot
+    assert ".param lock_vc = 0.37210 lock_vcs = 0.37210" in hot
 
 
 def test_loop_runs_longer(signoff_env):
