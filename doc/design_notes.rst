@@ -343,5 +343,37 @@ at tt). The per-period spread left by the co-simulation is 3 to 8 Hz. A straight
 through the last 12 periods of a settled stretch left 0.02 to 0.07% to settle by the rule
 of section S1 of the design review, so the rule now fits the last 24 periods and the
 frequency is the mean of the last 16, and each run covers 52 output periods (100 for the
-loop bench). Runs that the rule still refuses leave their rows without a figure. The cause
-of the dip and the creep is open.
+loop bench). Runs that the rule still refuses leave their rows without a figure. Section
+4.11 gives the causes found since.
+
+4.11 Causes of the release dip
+------------------------------
+
+Whole-timer runs of 36 output periods at tt (the kit's typical library, scratch decks from
+the project's deck writer, before trim) traced the dip to the start state and to the loop's
+own asymmetry.
+
+* The R_hp array floats between windows, and its substrate capacitance holds about 0.1 pC.
+  The runs left it at its operating-point level, so the first window charged it from B. B
+  ended that window 0.4 to 0.6 mV low, OTA2 raised gate_c by about 40 mV, and M2, whose
+  current is exponential in gate_c, pulled V_C down by 2.5 mV. Starting the array at the
+  mean of V_P and V_N, the level its ends share once they are open, cut the dip from 5.5%
+  to 2.5%.
+* In reset OTA2 parks gate_c 15 to 20 mV above its lock level, M2 carries about 1.5 I_b
+  from V_C, and V_C sags by about 1 mV before release. This is the V3 fault of the review,
+  still open.
+* The VCO frequency rises by 1.9% per mV of V_CS at tt, so V_C is the level that the start
+  state needs most exactly.
+* Above lock, M2's exponential current pulls V_C down fast and the loop overcorrects to 5
+  to 9% below lock. Below lock, M2 turns off and V_C rises at I_b/C1 at most, about 0.7% a
+  period, and the loop stops at lock without overshoot. An untrimmed run at ss_cold and
+  27 C that started 5% slow was within 0.1% after 11 periods and stayed there.
+
+Each run now starts the array at its shared level and V_C and V_CS 1 mV below V_C at lock,
+so it approaches lock from below. Three changes were tried and not kept. C1 doubled to 32
+units cut the dip to 3.2% but left the loop 0.2% low after 20 periods. C_B halved to 33
+units let the acquisition detector fire in the dip, the loop overshot by 17%, and the lock
+frequency moved by 4.8%. The sampler held open in reset (phi_s low) left the dip as it was,
+because V_CS steps down by about 3 mV whenever the sampler opens, reset or not, and the loop
+absorbs that step at lock.
+

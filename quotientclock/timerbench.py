@@ -72,6 +72,10 @@ LOCK_STATE = {
 # above, M2's exponential current overcorrects and the loop dips 5 to 9%.
 START_BELOW_LOCK_V = 1e-3
 
+# VCO gain over frequency near 64 kHz (vco bench), which moves the start of V_C for
+# a run whose trim code sets another frequency than the lock state's
+VCO_GAIN_PER_V = {"tt": 19.5, "ss_cold": 21.3, "ff_hot": 16.9}
+
 # The VCO control and the follower gates follow the threshold voltage, so a run at
 # another temperature than its corner's starts from levels moved by this slope. An
 # untrimmed run at ff with 27 C started at 5.5 kHz from the 70 C levels, which puts the
@@ -123,6 +127,7 @@ class Run:
     ftrim: int = trim.NOMINAL_CODE
     tctrim: int = trim.NOMINAL_TC_CODE
     expected_hz: float | None = None
+    start_hz: float | None = None      # untrimmed frequency that the lock levels give
     periods: int = RUN_PERIODS
     ripple: bool = False
     startup: bool = False
@@ -209,10 +214,11 @@ def timer_deck(run: Run, folder: Path) -> str:
     includes += [str(ROOT / level) for level in LEVELS]
     lines = [f"* {run.name}"] + [f".include {path}" for path in includes]
     state = corner_state(run.temperature)
+    start_vc = state["vc"] - START_BELOW_LOCK_V + control_shift(run)
     lines += [f".temp {run.temperature}",
               f".param vsup = {run.supply}",
               f".param lock_vp = {{vsup*{state['vp']}}} lock_vn = {{vsup*{state['vn']}}}",
-              f".param lock_vc = {state['vc'] - START_BELOW_LOCK_V:.5f} lock_vcs = {state['vc'] - START_BELOW_LOCK_V:.5f}",
+              f".param lock_vc = {start_vc:.5f} lock_vcs = {start_vc:.5f}",
               f".param lock_gate_r = {state['gate_r']} lock_gate_c = {state['gate_c']}",
               f".param ftrim = {run.ftrim}",
               f".param tctrim = {run.tctrim}"]
@@ -345,6 +351,15 @@ def loop_bench() -> None:
     emit("power_nw", 1e9 * power)
 
 
+def control_shift(run: Run) -> float:
+    """Move of V_C from the lock levels to the run's expected frequency."""
+    if run.start_hz is None or run.expected_hz is None:
+        return 0.0
+    if not run.start_hz > 0 or not run.expected_hz > 0:
+        raise MeasurementError("frequencies for the start of V_C must be positive")
+    return float(np.log(run.expected_hz / run.start_hz)) / VCO_GAIN_PER_V[setting("SIGNOFF_CORNER")]
+
+
 def trimmed_code(temperature: float, supply: float) -> tuple[float, int]:
     untrimmed, _ = locked_run(Run("untrimmed", temperature, supply))
     code, clamped = trim.code_for(untrimmed, trim.NOMINAL_CODE, TARGET_HZ, trim.NOMINAL_TC_RATIO)
@@ -356,18 +371,20 @@ def trimmed_code(temperature: float, supply: float) -> tuple[float, int]:
 
 def trim_bench() -> None:
     temperature, supply = corner()
-    _, code = trimmed_code(temperature, supply)
-    frequency, _ = locked_run(Run("trimmed", temperature, supply, ftrim=code, expected_hz=TARGET_HZ))
+    untrimmed, code = trimmed_code(temperature, supply)
+    frequency, _ = locked_run(Run("trimmed", temperature, supply, ftrim=code, expected_hz=TARGET_HZ,
+                                  start_hz=untrimmed))
     emit("freq_hz", frequency)
 
 
 def drift_bench() -> None:
     _, supply = corner()
-    _, code = trimmed_code(27.0, supply)
+    untrimmed, code = trimmed_code(27.0, supply)
     frequencies = []
     for temperature in DRIFT_TEMPERATURES:
         name = f"drift_{temperature:g}c".replace(".", "p")
-        frequency, _ = locked_run(Run(name, temperature, supply, ftrim=code, expected_hz=TARGET_HZ))
+        frequency, _ = locked_run(Run(name, temperature, supply, ftrim=code, expected_hz=TARGET_HZ,
+                                      start_hz=untrimmed))
         frequencies.append(frequency)
     emit("box_pct", measure.box_pct(frequencies))
 

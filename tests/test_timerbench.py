@@ -204,3 +204,20 @@ def test_unjudged_or_unsettled_run_exits_with_an_error(monkeypatch, capsys):
 
 def test_every_bench_names_its_row_figures():
     assert set(timerbench.ROW_FIGURES) == set(timerbench.BENCHES)
+
+
+def test_trimmed_run_moves_the_start_of_vc_by_the_vco_gain(signoff_env, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_CORNER", "tt")
+    faster = timerbench.Run("trimmed", 27.0, 1.8, expected_hz=8000.0, start_hz=6608.5)
+    slower = timerbench.Run("trimmed", 27.0, 1.8, expected_hz=8000.0, start_hz=10604.6)
+    # ln(8000 / 6608.5) / 19.5 per V and ln(8000 / 10604.6) / 19.5 per V
+    assert timerbench.control_shift(faster) == pytest.approx(9.799e-3, rel=1e-3)
+    assert timerbench.control_shift(slower) == pytest.approx(-14.46e-3, rel=1e-3)
+    assert timerbench.control_shift(timerbench.Run("untrimmed", 27.0, 1.8)) == 0.0
+    # tt lock V_C 0.4191, 1 mV below, 9.8 mV up
+    assert ".param lock_vc = 0.42790 lock_vcs = 0.42790" in deck_of(faster, signoff_env)
+
+
+def test_start_of_vc_needs_positive_frequencies(signoff_env):
+    with pytest.raises(MeasurementError):
+        timerbench.control_shift(timerbench.Run("trimmed", 27.0, 1.8, expected_hz=8000.0, start_hz=0.0))
