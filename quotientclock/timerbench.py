@@ -83,6 +83,12 @@ VCO_GAIN_PER_V = {"tt": 19.5, "ss_cold": 21.3, "ff_hot": 16.9}
 LEVEL_SLOPE_V_PER_K = -0.85e-3
 CORNER_TEMPERATURE = {"tt": 27.0, "ss_cold": 0.0, "ff_hot": 70.0}
 
+# The ring runs faster at a lower supply for the same control, so V_C at lock moves
+# with the supply: a line run at tt and 1.62 V started 20% fast from the 1.8 V level
+# and locked 9.2 mV lower. The follower gates move with V_P and V_N.
+LEVEL_SLOPE_V_PER_V = {"vc": 0.051, "gate_r": 0.124, "gate_c": 0.062}
+CORNER_SUPPLY = {"tt": 1.8, "ss_cold": 1.62, "ff_hot": 1.98}
+
 # Each run covers the reset, the settling that follows it and the periods judged for
 # settling, counted in output periods at the frequency the run is expected to have.
 RUN_PERIODS = 52
@@ -192,16 +198,17 @@ def control_lines(run: Run, stop_ms: float) -> list[str]:
     return lines
 
 
-def corner_state(temperature: float) -> dict[str, float]:
-    """Lock levels of the run's corner, moved to the run's temperature; mismatch samples
-    of a corner start from its own levels."""
+def corner_state(temperature: float, supply: float) -> dict[str, float]:
+    """Lock levels of the run's corner, moved to the run's temperature and supply;
+    mismatch samples of a corner start from its own levels."""
     name = setting("SIGNOFF_CORNER")
     if name not in LOCK_STATE:
         raise BenchError(f"no lock levels for corner {name!r}")
     state = dict(LOCK_STATE[name])
-    shift = LEVEL_SLOPE_V_PER_K * (temperature - CORNER_TEMPERATURE[name])
+    heat = LEVEL_SLOPE_V_PER_K * (temperature - CORNER_TEMPERATURE[name])
     for level in ("vc", "gate_r", "gate_c"):
-        state[level] = round(state[level] + shift, 5)
+        supply_shift = LEVEL_SLOPE_V_PER_V[level] * (supply - CORNER_SUPPLY[name])
+        state[level] = round(state[level] + heat + supply_shift, 5)
     return state
 
 
@@ -213,7 +220,7 @@ def timer_deck(run: Run, folder: Path) -> str:
     includes = [setting("SIGNOFF_HEADER"), setting("SIGNOFF_NETLIST")]
     includes += [str(ROOT / level) for level in LEVELS]
     lines = [f"* {run.name}"] + [f".include {path}" for path in includes]
-    state = corner_state(run.temperature)
+    state = corner_state(run.temperature, run.supply)
     start_vc = state["vc"] - START_BELOW_LOCK_V + control_shift(run)
     lines += [f".temp {run.temperature}",
               f".param vsup = {run.supply}",

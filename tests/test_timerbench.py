@@ -62,10 +62,20 @@ def test_trimmed_run_length_follows_the_target(signoff_env):
 def test_levels_follow_the_run_temperature(signoff_env):
     # ff_hot's levels are for 70 C; at 27 C the VCO control sits 36.5 mV higher,
     # and both start 1 mV below lock
-    deck = deck_of(timerbench.Run("untrimmed", 27.0, 1.8), signoff_env)
+    deck = deck_of(timerbench.Run("untrimmed", 27.0, 1.98), signoff_env)
     assert ".param lock_vc = 0.40865 lock_vcs = 0.40865" in deck
-    hot = deck_of(timerbench.Run("untrimmed", 70.0, 1.8), signoff_env)
+    hot = deck_of(timerbench.Run("untrimmed", 70.0, 1.98), signoff_env)
     assert ".param lock_vc = 0.37210 lock_vcs = 0.37210" in hot
+
+
+def test_levels_follow_the_run_supply(signoff_env):
+    # ff_hot's levels are for 1.98 V; at 1.782 V the control sits 0.198 V x 51 mV/V
+    # lower and gate_r 0.198 V x 0.124 lower
+    deck = deck_of(timerbench.Run("line_low", 70.0, 1.782), signoff_env)
+    assert ".param lock_vc = 0.36200 lock_vcs = 0.36200" in deck
+    assert ".param lock_gate_r = 0.39805 lock_gate_c = 0.40172" in deck
+    high = deck_of(timerbench.Run("line_high", 70.0, 2.178), signoff_env)
+    assert ".param lock_vc = 0.38220 lock_vcs = 0.38220" in high
 
 
 def test_loop_runs_longer(signoff_env):
