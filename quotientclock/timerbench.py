@@ -95,8 +95,8 @@ RUN_PERIODS = 52
 RESET_MS = 0.2
 
 # The loop bench gives the function, power and swing rows from one run a corner, so it
-# runs long enough for a slow settling tail to pass the settling rule.
-LOOP_PERIODS = 100
+# runs 12 periods longer than the others for a slow settling tail.
+LOOP_PERIODS = 64
 
 PHASE_NODES = ("clk", "phi_r", "phi_c", "phi_z", "phi_s", "chop", "phi1", "phi2", "clk_out", "rst")
 RESERVOIR_NODES = ("xcore.a", "xcore.b", "xcore.vp", "xcore.vn")

@@ -81,7 +81,7 @@ def test_levels_follow_the_run_supply(signoff_env):
 def test_loop_runs_longer(signoff_env):
     deck = deck_of(timerbench.Run("loop", 70.0, 1.98, periods=timerbench.LOOP_PERIODS), signoff_env)
     stop = re.search(r"^tran 0\.1u ([0-9.]+)m$", deck, re.M)
-    assert float(stop.group(1)) == pytest.approx(0.2 + 100 / 10.68, rel=1e-3)
+    assert float(stop.group(1)) == pytest.approx(0.2 + 64 / 10.68, rel=1e-3)
 
 
 def test_unknown_corner_fails(signoff_env, monkeypatch):

@@ -98,7 +98,7 @@ sky130A PDK under `$PDK_ROOT`, with Python 3, numpy, scipy and pytest.
 | Command | What it does |
 |---|---|
 | `make build` | netlists every xschem leaf cell, synthesises the logic onto sky130_fd_sc_hd, converts it to a kit-cell SPICE subcircuit and compiles its gate netlist for Icarus |
-| `make sim` | builds, then runs the loop bench at tt through `signoff sim`: the whole timer for 100 output periods with the logic co-simulated, then the logic's transistors alone, and prints the frequency, the phase check, A's and B's distance from V_P and V_N, the per-block currents and the power (about 15 minutes of CPU) |
+| `make sim` | builds, then runs the loop bench at tt through `signoff sim`: the whole timer for 64 output periods with the logic co-simulated, then the logic's transistors alone, and prints the frequency, the phase check, A's and B's distance from V_P and V_N, the per-block currents and the power (about 15 minutes of CPU) |
 | `make miscount` | runs the shortest deck that shows the kit flip-flops mis-counting at the whole-timer step (outside CI) |
 | `make test` | builds, runs the measurement tests and `signoff run` on each configuration in signoff/, and prints signoff/pending |
 
