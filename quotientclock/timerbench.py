@@ -66,21 +66,23 @@ LOCK_STATE = {
 }
 
 # The sampler is closed during the synchronised reset, so V_C and V_CS start
-# together, 1 mV below V_C at lock. M2 carries about 1.5 I_b in reset and V_C
-# sags by about another 1 mV before release, so the loop starts about 4% slow at
-# tt. From below, the loop approaches lock at the I_b/C1 slew and stops there; from
-# above, M2's exponential current overcorrects and the loop dips 5 to 9%.
-START_BELOW_LOCK_V = 1e-3
+# together, 0.5 mV below V_C at lock. M2 carries about 1.5 I_b in reset and V_C
+# sags by about another 1 mV before release, so the loop starts about 3% slow at
+# tt. From below, the loop approaches lock at the I_b/C1 slew with an overshoot of
+# about 1%; from above, M2's exponential current overcorrects and the loop dips 5
+# to 9%. More than about 5% slow, the acquisition current turns on and the loop
+# overshoots by 14%.
+START_BELOW_LOCK_V = 0.5e-3
 
 # VCO gain over frequency near 64 kHz (vco bench), which moves the start of V_C for
 # a run whose trim code sets another frequency than the lock state's
 VCO_GAIN_PER_V = {"tt": 19.5, "ss_cold": 21.3, "ff_hot": 16.9}
 
 # The VCO control and the follower gates follow the threshold voltage, so a run at
-# another temperature than its corner's starts from levels moved by this slope. An
-# untrimmed run at ff with 27 C started at 5.5 kHz from the 70 C levels, which puts the
-# VCO control about 0.85 mV/K lower with rising temperature.
-LEVEL_SLOPE_V_PER_K = -0.85e-3
+# another temperature than its corner's starts from levels moved by this slope. The
+# untrimmed runs at 27 C and 1.8 V locked 1.0 mV/K (ff_hot) and 1.1 mV/K (ss_cold)
+# away from their corner's levels once the supply slope below is taken out.
+LEVEL_SLOPE_V_PER_K = -1.05e-3
 CORNER_TEMPERATURE = {"tt": 27.0, "ss_cold": 0.0, "ff_hot": 70.0}
 
 # The ring runs faster at a lower supply for the same control, so V_C at lock moves
