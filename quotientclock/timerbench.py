@@ -66,13 +66,11 @@ LOCK_STATE = {
 }
 
 # The sampler is closed during the synchronised reset, so V_C and V_CS start
-# together, 0.5 mV below V_C at lock. M2 carries about 1.5 I_b in reset and V_C
-# sags by about another 1 mV before release, so the loop starts about 3% slow at
-# tt. From below, the loop approaches lock at the I_b/C1 slew with an overshoot of
-# about 1%; from above, M2's exponential current overcorrects and the loop dips 5
-# to 9%. More than about 5% slow, the acquisition current turns on and the loop
-# overshoots by 14%.
-START_BELOW_LOCK_V = 0.5e-3
+# together at V_C's lock level. M2 carries about 1.5 I_b in reset and V_C sags by
+# about 1 mV before release, so the loop starts about 2% slow at tt. From below,
+# the loop approaches lock at the I_b/C1 slew with an overshoot of about 1%; from
+# above, M2's exponential current overcorrects and the loop dips 5 to 9%. From
+# 4% slow at 1.62 V, the acquisition current turned on and the loop overshot by 27%.
 
 # VCO gain over frequency near 64 kHz (vco bench), which moves the start of V_C for
 # a run whose trim code sets another frequency than the lock state's
@@ -223,7 +221,7 @@ def timer_deck(run: Run, folder: Path) -> str:
     includes += [str(ROOT / level) for level in LEVELS]
     lines = [f"* {run.name}"] + [f".include {path}" for path in includes]
     state = corner_state(run.temperature, run.supply)
-    start_vc = state["vc"] - START_BELOW_LOCK_V + control_shift(run)
+    start_vc = state["vc"] + control_shift(run)
     lines += [f".temp {run.temperature}",
               f".param vsup = {run.supply}",
               f".param lock_vp = {{vsup*{state['vp']}}} lock_vn = {{vsup*{state['vn']}}}",

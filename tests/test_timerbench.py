@@ -45,7 +45,7 @@ def test_loop_deck(signoff_env):
     # 52 output periods at ff_hot's 10680 Hz after 0.2 ms of reset
     stop = re.search(r"^tran 0\.1u ([0-9.]+)m$", deck, re.M)
     assert float(stop.group(1)) == pytest.approx(0.2 + 52 / 10.68, rel=1e-3)
-    assert ".param lock_vc = 0.37260 lock_vcs = 0.37260" in deck
+    assert ".param lock_vc = 0.37310 lock_vcs = 0.37310" in deck
     assert "i(v_vco)" in deck and "v(xcore.a)" in deck and "v(phi_r)" in deck
     assert 'sim_args=["qc_logic.vvp"]' in deck and "$ROOT" not in deck
     assert (signoff_env / "qc_logic.vvp").resolve() == timerbench.LOGIC_MODEL.resolve()
@@ -61,21 +61,21 @@ def test_trimmed_run_length_follows_the_target(signoff_env):
 
 def test_levels_follow_the_run_temperature(signoff_env):
     # ff_hot's levels are for 70 C; at 27 C the VCO control sits 45.2 mV higher,
-    # and both start 0.5 mV below lock
+    # where V_C and V_CS start
     deck = deck_of(timerbench.Run("untrimmed", 27.0, 1.98), signoff_env)
-    assert ".param lock_vc = 0.41775 lock_vcs = 0.41775" in deck
+    assert ".param lock_vc = 0.41825 lock_vcs = 0.41825" in deck
     hot = deck_of(timerbench.Run("untrimmed", 70.0, 1.98), signoff_env)
-    assert ".param lock_vc = 0.37260 lock_vcs = 0.37260" in hot
+    assert ".param lock_vc = 0.37310 lock_vcs = 0.37310" in hot
 
 
 def test_levels_follow_the_run_supply(signoff_env):
     # ff_hot's levels are for 1.98 V; at 1.782 V the control sits 0.198 V x 51 mV/V
     # lower and gate_r 0.198 V x 0.124 lower
     deck = deck_of(timerbench.Run("line_low", 70.0, 1.782), signoff_env)
-    assert ".param lock_vc = 0.36250 lock_vcs = 0.36250" in deck
+    assert ".param lock_vc = 0.36300 lock_vcs = 0.36300" in deck
     assert ".param lock_gate_r = 0.39805 lock_gate_c = 0.40172" in deck
     high = deck_of(timerbench.Run("line_high", 70.0, 2.178), signoff_env)
-    assert ".param lock_vc = 0.38270 lock_vcs = 0.38270" in high
+    assert ".param lock_vc = 0.38320 lock_vcs = 0.38320" in high
 
 
 def test_loop_runs_longer(signoff_env):
@@ -224,8 +224,8 @@ def test_trimmed_run_moves_the_start_of_vc_by_the_vco_gain(signoff_env, monkeypa
     assert timerbench.control_shift(faster) == pytest.approx(9.799e-3, rel=1e-3)
     assert timerbench.control_shift(slower) == pytest.approx(-14.46e-3, rel=1e-3)
     assert timerbench.control_shift(timerbench.Run("untrimmed", 27.0, 1.8)) == 0.0
-    # tt lock V_C 0.4191, 0.5 mV below, 9.8 mV up
-    assert ".param lock_vc = 0.42840 lock_vcs = 0.42840" in deck_of(faster, signoff_env)
+    # tt lock V_C 0.4191, 9.8 mV up
+    assert ".param lock_vc = 0.42890 lock_vcs = 0.42890" in deck_of(faster, signoff_env)
 
 
 def test_start_of_vc_needs_positive_frequencies(signoff_env):
