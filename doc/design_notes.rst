@@ -369,11 +369,16 @@ own asymmetry.
   period, and the loop stops at lock without overshoot. An untrimmed run at ss_cold and
   27 C that started 5% slow was within 0.1% after 11 periods and stayed there.
 
-Each run now starts the array at its shared level and V_C and V_CS 1 mV below V_C at lock,
-so it approaches lock from below. Three changes were tried and not kept. C1 doubled to 32
-units cut the dip to 3.2% but left the loop 0.2% low after 20 periods. C_B halved to 33
-units let the acquisition detector fire in the dip, the loop overshot by 17%, and the lock
-frequency moved by 4.8%. The sampler held open in reset (phi_s low) left the dip as it was,
-because V_CS steps down by about 3 mV whenever the sampler opens, reset or not, and the loop
-absorbs that step at lock.
+Each run now starts the array at its shared level and V_C and V_CS at V_C's lock level,
+moved to the run's temperature, supply and expected frequency. A start more than about 4%
+slow is no cure either, because the acquisition detector then turns the pump on (a line run
+at tt and 1.62 V overshot by 27%), which is fault T6 of the review. The slow part that is
+left, gate_c returning from its reset level over about 20 periods with a 1% swing of the
+frequency, goes only with the fix of V3.
+
+Three changes were tried and not kept. C1 doubled to 32 units cut the dip to 3.2% but left
+the loop 0.2% low after 20 periods. C_B halved to 33 units let the acquisition detector fire
+in the dip, the loop overshot by 17%, and the lock frequency moved by 4.8%. The sampler held
+open in reset (phi_s low) left the dip as it was, because V_CS steps down by about 3 mV
+whenever the sampler opens, reset or not, and the loop absorbs that step at lock.
 

@@ -108,10 +108,13 @@ reason.
 
 The whole-timer benches (loop, trim, drift, line, ripple, startup) are command benches in
 quotientclock/timerbench.py. Each run starts from the levels of a locked run at its corner,
-passes the 12 VCO periods of the synchronised reset, and covers 52 output periods (the loop
-bench 100). Its figures are refused unless every output period holds exactly eight VCO periods, every phase
-switches on its own VCO edge, phi_R lasts one VCO period within 1% (0.02% on average), and a
-straight line through the last 24 output periods leaves under 0.02% to settle.
+moved to the run's temperature, supply and expected frequency, passes the 12 VCO periods of
+the synchronised reset, and covers 52 output periods (the loop bench 64). Its figures are
+refused unless every output period holds exactly eight VCO periods, every phase switches on
+its own VCO edge, phi_R lasts one VCO period within 1% (0.02% on average), and a straight
+line through the last 24 output periods leaves under 0.02% to settle. A run that breaks the
+phase sequence prints its row figures as nan; one that cannot be judged or has not settled
+ends its bench with exit status 1.
 
 ## 5 Layout of the repository
 
