@@ -110,8 +110,10 @@ entered here as they held for the plan, with the state of each in this build.
        shift low (a true 1.15% box reads 0.96%).
      - major
      - Every whole-timer frequency is accepted only if a straight line through the last
-       twelve output periods leaves less than 0.02% to settle at the slowest plan ratio
-       (0.85 a period). Otherwise the bench fails rather than continuing the run.
+       24 output periods leaves less than 0.02% to settle at the slowest plan ratio
+       (0.85 a period); the first build fitted the last twelve, and the per-period spread
+       of co-simulated runs (design notes, section 4.9) then refused settled runs.
+       Otherwise the bench fails rather than continuing the run.
      - measurement tests of remaining_error, and every loop, line, ripple, trim and drift run
    * - S2
      - OTA2's gain is held near 50 by the B-loop crossover, so a systematic input error of
@@ -308,8 +310,12 @@ build carries and the run that covers each one. Figures are from the schematic b
      - The reset pull-down on B parked gate_c 170 mV above lock.
      - major
      - The pull-down is gone and M_pre is an M2 unit carrying the sink current while V_C
-       is precharged, so gate_c parks near its lock level.
-     - stab_c and the loop bench; a release transient of qc_integ alone was not written
+       is precharged. Still open: in the synchronised reset OTA2 parks gate_c 15 to 20 mV
+       above its lock level, M2 carries about 1.5 I_b from V_C, V_C sags by about 1 mV,
+       and after release gate_c takes about 20 output periods to return, with a 1% swing
+       of the frequency (design notes, section 4.11).
+     - stab_c and scratch whole-timer runs at tt that save gate_c; a release transient of
+       qc_integ alone was not written
    * - V4
      - The reference chain's ratio moved with VDD.
      - blocking for line
