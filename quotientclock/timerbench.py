@@ -98,6 +98,12 @@ RESET_MS = 0.2
 # runs 12 periods longer than the others for a slow settling tail.
 LOOP_PERIODS = 64
 
+# Tolerance of the loop bench. At tt, reltol 1e-4 held f_out within 0.009% of its 1e-5
+# value and 1e-3 only within 0.034%, with 2.6 Hz of scatter a period against 0.35 Hz
+# (design review, W2). The other benches stay at the default 1e-3, because 1e-4 costs
+# 1.5 times the CPU and the sign-off run would not fit CI's time.
+LOOP_RELTOL = 1e-4
+
 PHASE_NODES = ("clk", "phi_r", "phi_c", "phi_z", "phi_s", "chop", "phi1", "phi2", "clk_out", "rst")
 RESERVOIR_NODES = ("xcore.a", "xcore.b", "xcore.vp", "xcore.vn")
 
@@ -134,6 +140,7 @@ class Run:
     tctrim: int = trim.NOMINAL_TC_CODE
     expected_hz: float | None = None
     start_hz: float | None = None      # untrimmed frequency that the lock levels give
+    reltol: float | None = None
     periods: int = RUN_PERIODS
     ripple: bool = False
     startup: bool = False
@@ -229,6 +236,8 @@ def timer_deck(run: Run, folder: Path) -> str:
               f".param lock_gate_r = {state['gate_r']} lock_gate_c = {state['gate_c']}",
               f".param ftrim = {run.ftrim}",
               f".param tctrim = {run.tctrim}"]
+    if run.reltol is not None:
+        lines.append(f".options reltol={run.reltol:g}")
     lines += supply_lines(run)
     for part in PARTS:
         if run.startup and part.endswith("timer_state.spice"):
@@ -326,7 +335,8 @@ def reservoir_errors(result: Result, settle_s: float = 0.5e-3) -> dict[str, floa
 
 def loop_bench() -> None:
     temperature, supply = corner()
-    run = Run("loop", temperature, supply, currents=True, nodes=RESERVOIR_NODES, periods=LOOP_PERIODS)
+    run = Run("loop", temperature, supply, currents=True, nodes=RESERVOIR_NODES, periods=LOOP_PERIODS,
+              reltol=LOOP_RELTOL)
     frequency, result = locked_run(run)
     table, time = result.table, scale(result.table, "time")
     edges = measure.crossings(time, column(table, "v(clk_out)"), 0.5 * result.supply, "rise")
@@ -369,7 +379,7 @@ def control_shift(run: Run) -> float:
 
 def trimmed_code(temperature: float, supply: float) -> tuple[float, int]:
     untrimmed, _ = locked_run(Run("untrimmed", temperature, supply))
-    code, clamped = trim.code_for(untrimmed, trim.NOMINAL_CODE, TARGET_HZ, trim.NOMINAL_TC_RATIO)
+    code, clamped = trim.code_for(untrimmed, trim.NOMINAL_CODE, TARGET_HZ)
     emit("freq_untrimmed_hz", untrimmed)
     emit("code", code)
     emit("code_clamped", int(clamped))

@@ -51,6 +51,9 @@ def test_loop_deck(signoff_env):
     assert (signoff_env / "qc_logic.vvp").resolve() == timerbench.LOGIC_MODEL.resolve()
     assert ".ic v(xcore.vc)" in deck
     assert "V_ripple" not in deck
+    assert ".options" not in deck
+    tight = deck_of(timerbench.Run("loop", 70.0, 1.98, reltol=1e-4), signoff_env)
+    assert ".options reltol=0.0001" in tight.splitlines()
 
 
 def test_trimmed_run_length_follows_the_target(signoff_env):
