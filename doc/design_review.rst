@@ -151,15 +151,25 @@ figure. Every figure is from the schematic, before trim. Runs that were not made
    * - R1
      - loop bench at tt, nominal code, whole timer; planted fault late_csw_connect on
        function_tt
-     - loop bench at tt (3 ms, reltol 1e-5): no lock, because the Gray divider mis-counts
-       on the VCO edges (design notes, section 3.4). V(B) through phi_R and the window charge
-       were not extracted, and ftrim 0 and 255 were not run. The planted fault is written but
-       not entered, since function_tt is not met.
+     - First build: no lock, because the Gray divider mis-counted (design notes, section
+       3.4). Scratch whole-timer runs at tt with ftrim 0, 81 and 255 (schematic, 58 to 94
+       output periods, reltol 1e-4) locked at 11873, 8115 and 4832 Hz. When phi_R begins,
+       C_SW pulls B down by 3.1, 4.5 and 7.4 mV, as charge shared with an empty C_SW
+       predicts, and the resistors bring B back before phi_C ends. Just before phi_C
+       falls B is 0.995, 0.996 and 0.998 of V_N, so each window takes C_SW V_N within
+       0.5%, and the frequency follows 1/C_SW within 0.02% over the code range. The trim
+       code now comes from that law, because the window-time model read 2.2% low at code
+       0 and 4.2% high at code 255. At reltol 1e-3 the ftrim 0 run did not settle in 90
+       periods. The planted fault is entered (section 6, and signoff/pending).
    * - R2
      - stab_r at tt, ss_cold and ff_hot with the average R_hp load (10.5 MOhm from a to b)
      - phase margin 68.9, 68.4 and 69.0 degrees, crossover 282, 255 and 309 Hz (sign-off
        simulation of the stab_r bench). A settles 1.1 mV below V_P at tt (stab_r operating
-       point), which the trim absorbs. The mean of V(A) over phi_R was not extracted.
+       point), which the trim absorbs. Scratch whole-timer runs at ftrim 81 (schematic, 60
+       output periods, reltol 1e-4): the mean of V(A) over phi_R lies 0.18 mV above V_P
+       at tt and 0.66 mV above it at ff_hot, and over whole output periods within 0.03 mV
+       at tt and 0.10 mV above at ff_hot. At tt it moves with the code, to +0.51 mV at
+       ftrim 0 and -0.87 mV at ftrim 255.
    * - R3
      - rbranch_tc at tt (codes 9 and 10), ss with high resistors and ff with low resistors
        (code 10)
@@ -347,8 +357,16 @@ build carries and the run that covers each one. Figures are from the schematic b
    * - W2
      - The whole-timer decks were to run at a tolerance shown too loose for the chain.
      - blocking for line
-     - The loosest reltol that holds a locked tt f_out within 0.02% of its 1e-5 value.
-     - not run yet; the decks run at the default reltol, and line_sens stays listed
+     - The loosest reltol that holds a locked tt f_out within 0.02% of its 1e-5 value is
+       1e-4, which the loop bench now uses. The trim, drift, line, ripple and startup
+       benches stay at 1e-3, because 1e-4 costs 1.5 times the CPU and the sign-off run
+       would not fit CI's time. This deviation is listed in signoff/pending.
+     - scratch whole-timer runs at tt, ftrim 81, one deck at reltol 1e-3, 1e-4 and 1e-5
+       (60 output periods, schematic): 8116.4, 8114.9 and 8115.6 Hz, so +0.010% and
+       -0.009%, in 407, 607 and 1352 s of CPU. Run on to 90 periods, 1e-3 read -0.034%
+       and 1e-4 -0.009%. At 1e-3 the periods scatter by 2.6 Hz (0.35 Hz at 1e-4), the
+       co-simulation logged 545 time reversals (none at 1e-4) and the worst phi_R was
+       0.083% long. A repeat from the later start levels gave +0.019% and -0.008%.
    * - W3
      - At ss_cold lock cannot rise before about 12 ms.
      - blocking for lock_flag
