@@ -382,3 +382,23 @@ in the dip, the loop overshot by 17%, and the lock frequency moved by 4.8%. The 
 open in reset (phi_s low) left the dip as it was, because V_CS steps down by about 3 mV
 whenever the sampler opens, reset or not, and the loop absorbs that step at lock.
 
+
+4.12 Trim code from the window-time model
+-----------------------------------------
+
+The trim code came from a window-time model, T_on = (C_tot/G_sum) ln(1 + u), fitted to one
+measured frequency. Untrimmed runs at 27 C and 1.8 V read 6608.5 Hz at ss_cold and 10604.6 Hz
+at ff_hot, and the model asked for codes 34 and 172, which would have trimmed to about 8094
+and 7824 Hz. Scratch whole-timer runs at tt with ftrim 0, 81 and 255 followed 1/C_SW within
+0.02%, where the model was 2.2% and 4.2% off at the two ends. The code now follows from
+f proportional to 1/C_SW (codes 36 or 37 and 164 for the two runs above).
+
+4.13 Tolerance of the whole-timer decks
+---------------------------------------
+
+At the default reltol of 1e-3 a locked run at tt scattered by 2.6 Hz a period, its 16-period
+mean wandered by 0.06% over a 90-period run, and the co-simulation logged about 500 time
+reversals. At 1e-4 the scatter was 0.35 Hz, the mean held within 0.009% of its 1e-5 value,
+and no time reversal was logged, for 1.5 times the CPU. The loop bench runs at 1e-4. The
+other whole-timer benches stay at 1e-3, since with every run accepted the sign-off run at
+1e-4 would take about 2 hours on 8 cores.
