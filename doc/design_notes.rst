@@ -400,5 +400,6 @@ At the default reltol of 1e-3 a locked run at tt scattered by 2.6 Hz a period, i
 mean wandered by 0.06% over a 90-period run, and the co-simulation logged about 500 time
 reversals. At 1e-4 the scatter was 0.35 Hz, the mean held within 0.009% of its 1e-5 value,
 and no time reversal was logged, for 1.5 times the CPU. The loop bench runs at 1e-4. The
-other whole-timer benches stay at 1e-3, since with every run accepted the sign-off run at
-1e-4 would take about 2 hours on 8 cores.
+other whole-timer benches stay at 1e-3. With every run accepted, their CPU time at 1e-4
+(about 80 s a simulated ms) puts the sign-off run at about 2 hours on 8 cores, beyond the
+time CI allows (an estimate from the runs' CPU times, not a timed sign-off run).
