@@ -342,9 +342,9 @@ by about 0.3% over the next 25 periods with A, B, V_P and V_N steady to 0.02 mV 
 at tt). The per-period spread left by the co-simulation is 3 to 8 Hz. A straight line
 through the last 12 periods of a settled stretch left 0.02 to 0.07% to settle by the rule
 of section S1 of the design review, so the rule now fits the last 24 periods and the
-frequency is the mean of the last 16, and each run covers 52 output periods (100 for the
-loop bench). Runs that the rule still refuses leave their rows without a figure. Section
-4.11 gives the causes found since.
+frequency is the mean of the last 16, and each run covers 52 output periods (the loop
+bench 64 since section 4.13). Runs that the rule still refuses leave their rows without a
+figure. Section 4.11 gives the causes found since.
 
 4.11 Causes of the release dip
 ------------------------------
@@ -399,7 +399,41 @@ f proportional to 1/C_SW (codes 36 or 37 and 164 for the two runs above).
 At the default reltol of 1e-3 a locked run at tt scattered by 2.6 Hz a period, its 16-period
 mean wandered by 0.06% over a 90-period run, and the co-simulation logged about 500 time
 reversals. At 1e-4 the scatter was 0.35 Hz, the mean held within 0.009% of its 1e-5 value,
-and no time reversal was logged, for 1.5 times the CPU. The loop bench runs at 1e-4. The
-other whole-timer benches stay at 1e-3. With every run accepted, their CPU time at 1e-4
-(about 80 s a simulated ms) puts the sign-off run at about 2 hours on 8 cores, beyond the
-time CI allows (an estimate from the runs' CPU times, not a timed sign-off run).
+and no time reversal was logged, for 1.5 times the CPU. The loop bench runs at 1e-4 for 64
+output periods, and in the sign-off run it settled at every corner, where at 1e-3 the run
+at ss_cold had been refused after 100 periods. The other whole-timer benches stay at 1e-3.
+With every run accepted, their CPU time at 1e-4 would put the sign-off run at about 2 hours
+on 8 cores, beyond the time CI allows (an estimate from the CPU times below, not a timed
+sign-off run).
+
+The table gives the CPU time per simulated ms in the sign-off run of this build, with eight
+runs sharing the eight cores (ngspice's total analysis time). No run with ripple was made,
+because every run without ripple was refused.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - reltol
+     - Simulated
+     - CPU per ms
+   * - loop bench at tt, locked
+     - 1e-4
+     - 8.2 ms
+     - 133 s
+   * - loop bench at ff_hot, locked
+     - 1e-4
+     - 6.19 ms
+     - 165 s
+   * - trim bench at tt, untrimmed
+     - 1e-3
+     - 6.7 ms
+     - 84 s
+   * - trim bench at ff_hot (27 C), untrimmed
+     - 1e-3
+     - 5.07 ms
+     - 100 s
+   * - ripple bench at tt, without ripple
+     - 1e-3
+     - 6.7 ms
+     - 85 s

@@ -305,9 +305,10 @@ build carries and the run that covers each one. Figures are from the schematic b
      - The whole-timer benches co-simulate the gate netlist of qc_logic in Icarus. The
        transistor netlist runs alone in the loop bench at each corner, and its current is
        added to the power figure. The deviation is listed in signoff/pending.
-     - loop bench at tt in the sign-off run of CI: 98 output periods after release, each
-       of exactly eight VCO periods, with the phase check passed; the logic alone passed
-       its phase check at tt, ss_cold and ff_hot and drew 11.4 nA at tt
+     - loop bench at tt in the sign-off run of CI (this build, 64 output periods at reltol
+       1e-4): every output period after release held exactly eight VCO periods, with the
+       phase check passed; the logic alone passed its phase check at tt, ss_cold and
+       ff_hot and drew 11.4 nA at tt
    * - V2
      - A sagged for milliseconds after reset release while OTA1 slewed.
      - blocking
@@ -352,8 +353,9 @@ build carries and the run that covers each one. Figures are from the schematic b
      - Every whole-timer run checks that each output period holds eight VCO periods and
        that every phase switches on its own VCO edge, phi_R one VCO period within 1% and
        within 0.02% on average (quotientclock/phases.py, with its tests).
-     - every whole-timer run; loop bench at tt in the sign-off run: worst phi_R +0.090%,
-       mean -0.0007%; pytest cases of a lost edge, a mis-count and a swapped phase
+     - every whole-timer run; loop bench at tt in the sign-off run of this build: worst
+       phi_R -0.0006%, mean +0.000003% at reltol 1e-4 (+0.09% worst at 1e-3 in the
+       previous build); pytest cases of a lost edge, a mis-count and a swapped phase
    * - W2
      - The whole-timer decks were to run at a tolerance shown too loose for the chain.
      - blocking for line
@@ -371,22 +373,26 @@ build carries and the run that covers each one. Figures are from the schematic b
      - At ss_cold lock cannot rise before about 12 ms.
      - blocking for lock_flag
      - The startup bench stops 1 ms after lock rises, at 20 ms at the latest.
-     - startup bench in the sign-off run: lock rose at 17.7 ms at tt and 12.6 ms at
-       ff_hot; at ss_cold the run ended 1 ms after lock with the frequency not settled
+     - startup bench in the sign-off run of this build: lock rose at 17.7 ms at tt and
+       12.6 ms at ff_hot; at ss_cold the run ended 1 ms after lock with the frequency not
+       settled
    * - W5
      - The CPU per ms was timed on an unlocked run.
      - blocking for CI
      - Runs start from the lock levels of their corner; CPU recorded per locked run.
-     - design notes, section 3.5; the sign-off run of CI took 82 minutes on 8 cores,
-       against the 60 minutes asked for
+     - design notes, sections 3.5 and 4.13; the sign-off run of CI took 82 minutes on 8
+       cores in the previous build and 93 minutes in this one, against the 60 minutes
+       asked for, with nearly every run of the trim, drift, line and ripple benches
+       refused early
    * - W6
      - The adc_bridge took clock edges up to one 0.5 us step late, so phi_R averaged
        0.19% short.
      - blocking for model agreement
      - 100 ns maximum step, and the phase check holds the mean phi_R error to 0.02%.
-     - loop bench at tt in the sign-off run: phases follow their VCO edges by 2.4 to
-       17.4 ns, mean phi_R error -0.0007% (with the 20 fF clock wire load, design notes,
-       section 4.9)
+     - loop bench at tt in the sign-off run of this build, at reltol 1e-4: phases follow
+       their VCO edges by 2.35 to 2.48 ns (2.4 to 17.4 ns at 1e-3 in the previous build),
+       mean phi_R error +0.000003% (with the 20 fF clock wire load, design notes, section
+       4.9)
 
 6 Review of the second build's changes
 ======================================

@@ -60,15 +60,15 @@ listed with their reasons in signoff/pending, which CI prints.
 
 | Row | Limit | Figure | Run |
 |---|---|---|---|
-| function_tt | 7200 to 8800 Hz at tt | 8013.9 Hz, met | loop bench at tt, nominal codes (ftrim 81, tctrim 10), 100 output periods |
-| function | 5600 to 12000 Hz | 8013.9 Hz at tt, 10572.5 Hz at ff_hot; no figure at ss_cold | loop bench; at ss_cold the settling rule refused the run (0.022% still to come) |
-| clock_swing | 95% or more | 100% at tt and ff_hot; no figure at ss_cold | loop bench, as above |
-| power | 160 nW or less at tt | 126.9 nW, met | loop bench at tt: analog blocks 59.1 nA, logic alone 11.4 nA, at 1.8 V |
-| freq_trimmed | 7960 to 8040 Hz after trim | no figure | trim bench: the untrimmed run is refused by the settling rule at every corner (0.022 to 0.044% still to come) |
-| mc_trimmed | 7960 to 8040 Hz after trim, 10 samples | 8012.8, 8003.3, 8003.5 and 7992.6 Hz after trim for samples 2, 4, 6 and 7; no figure for the other six | trim bench at tt with mismatch |
+| function_tt | 7200 to 8800 Hz at tt | 8019.6 Hz, met | loop bench at tt, nominal codes (ftrim 81, tctrim 10), 64 output periods at reltol 1e-4 |
+| function | 5600 to 12000 Hz | 8019.6, 6621.8 and 10570.9 Hz at tt, ss_cold and ff_hot, met | loop bench, as above |
+| clock_swing | 95% or more | 100% at every corner, met | loop bench, as above |
+| power | 160 nW or less at tt | 126.2 nW, met | loop bench at tt: analog blocks 58.8 nA, logic alone 11.4 nA, at 1.8 V |
+| freq_trimmed | 7960 to 8040 Hz after trim | no figure | trim bench: the untrimmed run is refused by the settling rule at every corner (0.023 to 0.32% still to come) |
+| mc_trimmed | 7960 to 8040 Hz after trim, 10 samples | 8005.6, 7992.8, 7993.9 and 8016.2 Hz after trim for samples 4, 5, 7 and 8; no figure for the other six | trim bench at tt with mismatch |
 | drift_box | 1.0% or less | no figure | drift bench: its untrimmed run is refused as for freq_trimmed |
-| line_sens | 1.5 %/V or less | 0.049 %/V at tt and 70 C, 0.566 %/V at ss_cold and 27 C; no figure at the other seven points | line bench; the other runs are refused by the settling rule |
-| mc_line_sens | 1.5 %/V or less, 10 samples | 0.036 and 0.511 %/V for samples 9 and 10; no figure for the other eight | line bench at tt with mismatch |
+| line_sens | 1.5 %/V or less | no figure | line bench: the first run is refused by the settling rule at all nine corner and temperature points |
+| mc_line_sens | 1.5 %/V or less, 10 samples | 0.408 %/V for sample 6; no figure for the other nine | line bench at tt with mismatch |
 | ripple_shift | -0.3 to 0.3% | no figure | ripple bench: the run without ripple is refused by the settling rule at every corner |
 | startup | 10 ms or less | 13.8 ms at tt, 9.28 ms at ff_hot, no figure at ss_cold | startup bench, 100 us VDD ramp, en tied to VDD |
 | lock_flag | 0 ms or more | 3.87 ms at tt, 3.31 ms at ff_hot, no figure at ss_cold | startup bench |
@@ -80,13 +80,16 @@ listed with their reasons in signoff/pending, which CI prints.
 
 The settling rule accepts a whole-timer frequency only when a straight line through the last
 24 output periods leaves under 0.02% to settle at the slowest plan ratio (0.85 a period).
-After reset release the loop dips 5 to 9%, overshoots and creeps for about 50 output
-periods, so most runs of 52 periods are refused (design notes, section 4.10).
+The loop bench runs at reltol 1e-4 and settles at every corner. The other whole-timer
+benches run at 1e-3 for CI's time, and at 1e-3 a locked run scatters by about 2.6 Hz a
+period while gate_c returns from its reset level over about 20 periods (design notes,
+sections 4.11 and 4.13), so nearly all of their runs are refused.
 
 The planted fault late_csw_connect (C_SW connected only after phi_R) is entered against
-function_tt. Under it the loop bench's phase check refuses the run, which sign-off counts as
-an error rather than a failed row, so the fault is listed in signoff/pending as not caught.
-The sign-off run of CI took 82 minutes on 8 cores.
+function_tt, and the sign-off run catches it. Under it the timer locks at about 6950 Hz at
+tt, and the loop bench's phase check finds phi_c off its count and prints the row figures
+as nan, so function_tt has no value and fails. The sign-off run of CI (.ci/run on a clean
+clone) took 93 minutes on 8 cores, against the 60 asked for.
 
 ## 4 Set-up and use
 
