@@ -86,9 +86,10 @@ period while gate_c returns from its reset level over about 20 periods (design n
 sections 4.11 and 4.13), so nearly all of their runs are refused.
 
 The planted fault late_csw_connect (C_SW connected only after phi_R) is entered against
-function_tt, and the sign-off run catches it. Under it the timer locks at about 6950 Hz at
-tt, and the loop bench's phase check finds phi_c off its count and prints the row figures
-as nan, so function_tt has no value and fails. The sign-off run of CI (.ci/run on a clean
+function_tt, and the sign-off run catches it. Under it the loop bench's phase check finds
+phi_c off its count and prints the row figures as nan, so function_tt has no value and
+fails. A `signoff sim` run of the loop bench at tt under the fault (reltol 1e-3, 100
+output periods) showed the timer locked at about 6950 Hz all the same. The sign-off run of CI (.ci/run on a clean
 clone) took 93 minutes on 8 cores, against the 60 asked for.
 
 ## 4 Set-up and use
@@ -101,7 +102,7 @@ sky130A PDK under `$PDK_ROOT`, with Python 3, numpy, scipy and pytest.
 | Command | What it does |
 |---|---|
 | `make build` | netlists every xschem leaf cell, synthesises the logic onto sky130_fd_sc_hd, converts it to a kit-cell SPICE subcircuit and compiles its gate netlist for Icarus |
-| `make sim` | builds, then runs the loop bench at tt through `signoff sim`: the whole timer for 64 output periods with the logic co-simulated, then the logic's transistors alone, and prints the frequency, the phase check, A's and B's distance from V_P and V_N, the per-block currents and the power (about 15 minutes of CPU) |
+| `make sim` | builds, then runs the loop bench at tt through `signoff sim`: the whole timer for 64 output periods with the logic co-simulated, then the logic's transistors alone, and prints the frequency, the phase check, A's and B's distance from V_P and V_N, the per-block currents and the power (about 20 minutes of CPU) |
 | `make miscount` | runs the shortest deck that shows the kit flip-flops mis-counting at the whole-timer step (outside CI) |
 | `make test` | builds, runs the measurement tests and `signoff run` on each configuration in signoff/, and prints signoff/pending |
 
