@@ -186,9 +186,13 @@ figure. Every figure is from the schematic, before trim. Runs that were not made
      - I_source - I_sink from -0.14 to -2.09 pA at tt and to -2.93 pA at ff over 0 to 70 C,
        about 0.04% and 0.06% of frequency against the 4.5 nA net current.
    * - R6
-     - stab_c at tt, ss_cold and ff_hot; the ftrim step bench was not run
+     - stab_c at tt, ss_cold and ff_hot; ftrim steps at lock at tt in scratch whole-timer
+       runs (schematic, reltol 1e-4, step at 4.2 ms after 33 locked periods)
      - phase margin 65.5, 68.6 and 48.2 degrees, crossover 646, 593 and 1104 Hz (sign-off
-       simulation of the stab_c bench).
+       simulation of the stab_c bench). A step from code 81 to 89 (-3.0%) came within 1%
+       of its final frequency in 0.74 ms (6 output periods) and within 0.1% in 1.1 ms,
+       with a 0.17% undershoot; a step to code 73 (+3.2%) came within 1% in 0.85 ms, with
+       a 0.18% overshoot. The step at ss_cold was not run.
    * - R7
      - start-up bench at ss_cold and ff_hot with ftrim 0 and 255
      - not run: 14 ms of the whole timer costs about 2 hours of CPU per run.
