@@ -194,8 +194,12 @@ figure. Every figure is from the schematic, before trim. Runs that were not made
        with a 0.17% undershoot; a step to code 73 (+3.2%) came within 1% in 0.85 ms, with
        a 0.18% overshoot. The step at ss_cold was not run.
    * - R7
-     - start-up bench at ss_cold and ff_hot with ftrim 0 and 255
-     - not run: 14 ms of the whole timer costs about 2 hours of CPU per run.
+     - start-up bench at ss_cold and ff_hot with ftrim 0 and 255 (scratch runs of the
+       startup deck, schematic, reltol 1e-3, at most 20 ms, about 11 minutes of CPU each)
+     - ff_hot: settled within 1% at 9.76 and 9.15 ms (15303 and 6500 Hz), lock rose at
+       11.0 and 16.2 ms. ss_cold: no lock and no settled frequency in 20 ms with either
+       code. The output stays near 1.68 kHz, the VCO floor, until about 11 ms, then
+       rises, and at 20 ms it is still rising (9775 Hz with code 0).
    * - R8
      - per-block supply currents of the loop bench at tt
      - not measured: the loop did not lock, so the per-block currents of the loop bench
