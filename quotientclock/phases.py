@@ -182,7 +182,7 @@ def check(table: dict, supply: float, release: float,
     late = np.nonzero((delays > delay_limit) | (delays < -lead_limit))[0]
     if len(late):
         raise PhaseError(f"clk_out rises at {at(starts[late[0]])}, {1e9 * delays[late[0]]:.1f} ns "
-                               f"after the last VCO edge")
+                         f"after the last VCO edge")
 
     # eight VCO periods in each
     held = np.diff(owners)
@@ -190,7 +190,7 @@ def check(table: dict, supply: float, release: float,
     if len(wrong):
         index = wrong[0]
         raise PhaseError(f"output period {index + 1} (from {at(starts[index])}) holds "
-                               f"{held[index]} VCO periods, not {COUNTS}")
+                         f"{held[index]} VCO periods, not {COUNTS}")
 
     # judged span, from the first VCO edge of the first period to the last of the last
     first, last = owners[0], owners[-1]
@@ -198,7 +198,7 @@ def check(table: dict, supply: float, release: float,
     judged = (time >= span_start) & (time <= span_stop)
     if np.any(reset[judged] > level):
         raise PhaseError(f"rst is high at {at(time[judged][np.argmax(reset[judged] > level)])}, "
-                               f"after release")
+                         f"after release")
 
     # each output switches on its own VCO edges
     matched: dict[tuple[str, int], float] = {}
@@ -218,14 +218,14 @@ def check(table: dict, supply: float, release: float,
             kind = "rise" if after else "fall"
             if len(near) != 1 or rising[near[0]] != after:
                 raise PhaseError(f"{name} does not {kind} once within {1e9 * delay_limit:.0f} ns "
-                                       f"of the VCO edge at {at(vco[index])} (count {count})")
+                                 f"of the VCO edge at {at(vco[index])} (count {count})")
             used[near[0]] = True
             matched[name, index] = float(times[near[0]])
             all_delays.append(times[near[0]] - vco[index])
         if not np.all(used):
             stray = times[~used][0]
             raise PhaseError(f"{name} {'rises' if rising[~used][0] else 'falls'} at {at(stray)}, "
-                                   f"on no VCO edge of its sequence")
+                             f"on no VCO edge of its sequence")
 
     # phi_r against its own VCO period
     errors = []
@@ -239,10 +239,10 @@ def check(table: dict, supply: float, release: float,
     if abs(worst_error) > PHI_R_TOLERANCE:
         index = int(np.argmax(np.abs(errors)))
         raise PhaseError(f"phi_r lasts {1 + worst_error:.4f} of its VCO period in output period "
-                               f"{index + 1} (from {at(starts[index])}), limit {PHI_R_TOLERANCE:.0%}")
+                         f"{index + 1} (from {at(starts[index])}), limit {PHI_R_TOLERANCE:.0%}")
     if abs(mean_error) > PHI_R_MEAN_TOLERANCE:
         raise PhaseError(f"phi_r lasts {1 + mean_error:.6f} of its VCO period on average over "
-                               f"{len(errors)} output periods, limit {PHI_R_MEAN_TOLERANCE:.2%}")
+                         f"{len(errors)} output periods, limit {PHI_R_MEAN_TOLERANCE:.2%}")
 
     return PhaseSummary(output_periods=len(errors), vco_periods=COUNTS, worst_phi_r_error=worst_error,
                         mean_phi_r_error=mean_error, earliest_delay=float(min(all_delays)),

@@ -65,13 +65,6 @@ LOCK_STATE = {
                 "gate_r": 0.4226, "gate_c": 0.4140, "freq": 10680.0},
 }
 
-# The sampler is closed during the synchronised reset, so V_C and V_CS start
-# together at V_C's lock level. M2 carries about 1.5 I_b in reset and V_C sags by
-# about 1 mV before release, so the loop starts about 2% slow at tt. From below,
-# the loop approaches lock at the I_b/C1 slew with an overshoot of about 1%; from
-# above, M2's exponential current overcorrects and the loop dips 5 to 9%. From
-# 4% slow at 1.62 V, the acquisition current turned on and the loop overshot by 27%.
-
 # VCO gain over frequency near 64 kHz (vco bench), which moves the start of V_C for
 # a run whose trim code sets another frequency than the lock state's
 VCO_GAIN_PER_V = {"tt": 19.5, "ss_cold": 21.3, "ff_hot": 16.9}
@@ -228,6 +221,13 @@ def timer_deck(run: Run, folder: Path) -> str:
     includes += [str(ROOT / level) for level in LEVELS]
     lines = [f"* {run.name}"] + [f".include {path}" for path in includes]
     state = corner_state(run.temperature, run.supply)
+
+    # The sampler is closed during the synchronised reset, so V_C and V_CS start
+    # together at V_C's lock level. M2 carries about 1.5 I_b in reset and V_C sags by
+    # about 1 mV before release, so the loop starts about 2% slow at tt. From below,
+    # the loop approaches lock at the I_b/C1 slew with an overshoot of about 1%; from
+    # above, M2's exponential current overcorrects and the loop dips 5 to 9%. From 4%
+    # slow at 1.62 V, the acquisition current turned on and the loop overshot by 27%.
     start_vc = state["vc"] + control_shift(run)
     lines += [f".temp {run.temperature}",
               f".param vsup = {run.supply}",

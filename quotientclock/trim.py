@@ -17,8 +17,9 @@ C_STEP = 20e-15
 CODES  = 256
 
 # nominal codes of the typical corner
-# Code 81 gives 8 kHz at tt: the trim bench at tt read 7553.9 Hz at code 97 and computed
-# 81 from it (sign-off simulation of the drift bench's untrimmed run, schematic).
+# Code 81 gives 8 kHz at tt: the trim bench at tt read 7553.9 Hz at code 97 and the
+# earlier window-time model computed 81 from it (sign-off simulation of the drift
+# bench's untrimmed run, schematic); the 1/C_SW law gives 82 from the same reading.
 NOMINAL_CODE    = 81
 NOMINAL_TC_CODE = 10
 
