@@ -437,3 +437,13 @@ because every run without ripple was refused.
      - 1e-3
      - 6.7 ms
      - 85 s
+
+4.14 Start-up at ss_cold held at the VCO floor
+----------------------------------------------
+
+Start-up runs at ss_cold (0 C, 1.62 V, schematic, before trim, scratch runs of the startup
+deck at reltol 1e-3) with ftrim 0 and 255 kept the output near 1.68 kHz, the VCO floor, for
+about 11 ms after the supply ramp, then rose and had neither settled nor raised lock at
+20 ms. The sign-off startup run at ss_cold with the nominal code did not settle either. The
+cause is open; it is listed with the startup row.
+

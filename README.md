@@ -88,8 +88,7 @@ sections 4.11 and 4.13), so nearly all of their runs are refused.
 The planted fault late_csw_connect (C_SW connected only after phi_R) is entered against
 function_tt, and the sign-off run catches it. Under it the loop bench's phase check finds
 phi_c off its count and prints the row figures as nan, so function_tt has no value and
-fails. A `signoff sim` run of the loop bench at tt under the fault (reltol 1e-3, 100
-output periods) showed the timer locked at about 6950 Hz all the same. The sign-off run of CI (.ci/run on a clean
+fails. The sign-off run of CI (.ci/run on a clean
 clone) took 93 minutes on 8 cores, against the 60 asked for.
 
 ## 4 Set-up and use
