@@ -351,7 +351,7 @@ figure. Section 4.11 gives the causes found since.
 
 Whole-timer runs of 36 output periods at tt (the kit's typical library, scratch decks from
 the project's deck writer, before trim) traced the dip to the start state and to the loop's
-own asymmetry.
+own asymmetry. Every one of these runs passed the eight-periods and phase-edge check.
 
 * The R_hp array floats between windows, and its substrate capacitance holds about 0.1 pC.
   The runs left it at its operating-point level, so the first window charged it from B. B
@@ -387,16 +387,18 @@ whenever the sampler opens, reset or not, and the loop absorbs that step at lock
 -----------------------------------------
 
 The trim code came from a window-time model, T_on = (C_tot/G_sum) ln(1 + u), fitted to one
-measured frequency. Untrimmed runs at 27 C and 1.8 V read 6608.5 Hz at ss_cold and 10604.6 Hz
-at ff_hot, and the model asked for codes 34 and 172, which would have trimmed to about 8094
-and 7824 Hz. Scratch whole-timer runs at tt with ftrim 0, 81 and 255 followed 1/C_SW within
+measured frequency. Untrimmed runs at 27 C and 1.8 V (signoff sim of the trim bench,
+schematic, before trim) read 6608.5 Hz at ss_cold and 10604.6 Hz at ff_hot, and the model asked for codes 34 and 172, which would have trimmed to about 8094
+and 7824 Hz. Scratch whole-timer runs at tt with ftrim 0, 81 and 255 (schematic, untrimmed
+codes, reltol 1e-4) followed 1/C_SW within
 0.02%, where the model was 2.2% and 4.2% off at the two ends. The code now follows from
 f proportional to 1/C_SW (codes 36 or 37 and 164 for the two runs above).
 
 4.13 Tolerance of the whole-timer decks
 ---------------------------------------
 
-At the default reltol of 1e-3 a locked run at tt scattered by 2.6 Hz a period, its 16-period
+In scratch whole-timer runs at tt (schematic, ftrim 81, before trim), at the default reltol
+of 1e-3 a locked run scattered by 2.6 Hz a period, its 16-period
 mean wandered by 0.06% over a 90-period run, and the co-simulation logged about 500 time
 reversals. At 1e-4 the scatter was 0.35 Hz, the mean held within 0.009% of its 1e-5 value,
 and no time reversal was logged, for 1.5 times the CPU. The loop bench runs at 1e-4 for 64
@@ -406,7 +408,8 @@ With every run accepted, their CPU time at 1e-4 would put the sign-off run at ab
 on 8 cores, beyond the time CI allows (an estimate from the CPU times below, not a timed
 sign-off run).
 
-The table gives the CPU time per simulated ms in the sign-off run of this build, with eight
+The table gives the CPU time per simulated ms in the sign-off run of this build (schematic,
+before trim), with eight
 runs sharing the eight cores (ngspice's total analysis time). No run with ripple was made,
 because every run without ripple was refused.
 
