@@ -3,9 +3,9 @@
 * ------------------------------------------------------------------------------
 * Needs node vdd and the parameter vsup. The macro is qc_top with its logic
 * co-simulated, and each block group draws through its own ammeter. The analog
-* blocks start near lock from timer_state.spice. Icarus cannot take a state from
-* .ic, so the logic alone sees en low for its first 100 ns, which puts it in the
-* reset state that follows power-up.
+* blocks start at lock from the corner's lock state. Icarus cannot take a state
+* from .ic, so the logic alone sees en low for its first 100 ns, which puts it in
+* the reset state that follows power-up.
 
 V_bias      vdd vdd_bias    0
 V_ref       vdd vdd_ref     0

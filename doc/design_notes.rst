@@ -450,3 +450,59 @@ about 11 ms after the supply ramp, then rose and had neither settled nor raised 
 20 ms. The sign-off startup run at ss_cold with the nominal code did not settle either. The
 cause is open; it is listed with the startup row.
 
+
+4.15 OTA2's input chopper pumps charge out of B
+-----------------------------------------------
+
+A block bench of qc_integ, OTA2, qc_cbranch and qc_rbranch with OTA1 (scratch deck of the
+design review's V3 runs, schematic, before trim, phases from sources at a fixed 64 kHz VCO
+clock) found the cause of gate_c's reset level. Each chop edge moves the input pair's gate
+charge between OTA2's inputs, so the chopper carries a steady current from B to V_N: 44 pA
+at tt, 30 pA at ss_cold and 55 to 68 pA at ff_hot, the same in reset as while running. While
+the timer runs, the windows' net charge supplies it. In the synchronised reset the windows
+stop and M2 takes it over, so M2 carries 1.31 times the source current at tt and 1.32 times
+at ff_hot, gate_c sits about 10 mV above the level at which M2 carries the source current,
+and V_C moves while reset lasts. The same current sets a lock offset of about -0.96% at tt
+(44 pA against the 4.68 nA of the branches), 0.6% at ss_cold and 1.4% at ff_hot, an estimate
+from the current ratio that no whole-timer run has checked. Input switches of L = 0.15 um
+instead of 1 um halved the current in that bench (20 pA at tt); the change was not made,
+because OTA1 shares the cell and its offset, leakage and stability were not rerun. The fault
+stays open as V3 of the design review.
+
+4.16 Scratch runs without the kit's compatibility mode
+------------------------------------------------------
+
+The sign-off tool runs ngspice with the kit's init file, which sets ngbehavior=hsa. The
+scratch runs behind W2, R1, R2, R6 and R7 of the design review were run with plain ngspice,
+whose logs say that no compatibility mode was selected. From the same deck, the
+loop at tt then locked at 8116 Hz against the sign-off run's 8020 Hz, and at ss_cold at
+6717 Hz against 6627 Hz. The comparisons within each set of scratch runs (reltol, trim
+steps, start-up codes) were made under one setting and stand as comparisons; their absolute
+frequencies differ from the sign-off tool's by about 1.2%. Scratch runs now use the kit's
+init file, and the lock states below are made through the sign-off tool.
+
+4.17 Lock states for the whole-timer runs
+-----------------------------------------
+
+From reservoir levels alone, the loop bench at tt (sign-off run of the previous build,
+schematic, before trim) swung from -2% after release to +1.2% after 12 output periods and
+was within 0.02% only after about 38, because the A loop, the B loop and the frequency loop
+share a slow, lightly damped mode, and every level the start leaves out is set right by that
+mode. Every whole-timer run except start-up now starts from a lock state: all 268 analog
+nodes of the core, from a locked run at the corner (make lock-state, committed in
+benches/lock_state with the generator's name). The nodes are taken just after a clk_out
+rise, the phase at which the synchronised reset releases, when no window and no switch of
+the chain is closed, as at a run's start. A node that holds its level starts lower by what
+the reset moved it in the run that made the state, so that it stands at its lock level at
+release; V_C, for instance, rises by 0.38 mV over the reset at tt. Snapshots taken inside
+a window or with phi2 closed were tried first and threw the loop 4 to 5% off, because the
+switches that the reset holds open kept that charge.
+
+Runs of 24 output periods at reltol 1e-4 through the sign-off tool (schematic, nominal
+codes, before trim) show the effect. At tt a run from the state of an earlier run came
+within +0.3% of lock in the first period after release, fell to -0.1% after 17 periods and
+was back within 0.02% after 23, where the coarse levels gave a 2% dip and a 1.2%
+overshoot. At ss_cold a run from a state with no reset correction was within 0.1% after 6
+periods, where the coarse levels had set off the acquisition current and a 30% overshoot.
+For a run at another temperature, supply or trim code the state is moved by the slopes of
+V_C and the follower gates and scaled with the supply, which leaves a larger start error.

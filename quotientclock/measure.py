@@ -193,6 +193,27 @@ def shift_pct(value: float, reference: float) -> float:
     return 100.0 * (value / reference - 1.0)
 
 
+def paired_shift(edges, reference_edges, periods: int, judged: int) -> tuple[float, float]:
+    """Shift of one run's frequency from a reference run's, period by period, in %, and
+    the share of the shift still to settle.
+
+    Both runs start from one state and release together, so their settling transients
+    match period for period and drop out of the ratio. The shift is the mean over the last
+    periods, and the ratio's remaining error is judged over the last judged periods.
+    """
+    for series in (edges, reference_edges):
+        if np.any(np.diff(np.asarray(series, dtype=float)) <= 0):
+            raise MeasurementError("clock edges must rise in time")
+    own = period_frequencies(edges)
+    reference = period_frequencies(reference_edges)
+    count = min(len(own), len(reference))
+    if count < max(periods, judged):
+        raise MeasurementError(f"{count} periods in both runs, {max(periods, judged)} needed")
+    ratio = own[:count] / reference[:count]
+    shift = 100.0 * (float(np.mean(ratio[-periods:])) - 1.0)
+    return shift, remaining_error(ratio[-judged:])
+
+
 def phase_margin(frequency_hz, real, imag) -> tuple[float, float]:
     """Phase margin and crossover of a loop gain that is large and positive at low frequency."""
     frequency_hz = np.asarray(frequency_hz, dtype=float)

@@ -23,10 +23,11 @@ from pathlib import Path
 
 import numpy as np
 
-from . import logicbench, measure, phases, trim
+from . import lockstate, logicbench, measure, phases, trim
 from .measure import MeasurementError
 from . import post
-from .post import BLOCKS, START_TOLERANCE, OUTPUT_PERIODS, locked_frequency
+from .post import (BLOCKS, OUTPUT_PERIODS, SETTLE_PERIODS, SETTLED_ERROR, START_PERIODS,
+                   START_TOLERANCE, locked_frequency)
 from .trim import TrimError
 from .waveform import WaveformError, column, read_table, scale
 
@@ -84,18 +85,17 @@ CORNER_SUPPLY = {"tt": 1.8, "ss_cold": 1.62, "ff_hot": 1.98}
 
 # Each run covers the reset, the settling that follows it and the periods judged for
 # settling, counted in output periods at the frequency the run is expected to have.
-RUN_PERIODS = 52
+RUN_PERIODS = 30
 RESET_MS = 0.2
 
 # The loop bench gives the function, power and swing rows from one run a corner, so it
-# runs 12 periods longer than the others for a slow settling tail.
-LOOP_PERIODS = 64
+# runs a few periods longer than the others.
+LOOP_PERIODS = 36
 
-# Tolerance of the loop bench. At tt, reltol 1e-4 held f_out within 0.009% of its 1e-5
-# value and 1e-3 only within 0.034%, with 2.6 Hz of scatter a period against 0.35 Hz
-# (design review, W2). The other benches stay at the default 1e-3, because 1e-4 costs
-# 1.5 times the CPU and the sign-off run would not fit CI's time.
-LOOP_RELTOL = 1e-4
+# At tt, reltol 1e-4 held f_out within 0.009% of its 1e-5 value and 1e-3 only within
+# 0.034%, with 2.6 Hz of scatter a period against 0.35 Hz (design review, W2). The
+# start-up run stays at the default 1e-3, because its figures are times to a 1% band.
+RUN_RELTOL = 1e-4
 
 PHASE_NODES = ("clk", "phi_r", "phi_c", "phi_z", "phi_s", "chop", "phi1", "phi2", "clk_out", "rst")
 RESERVOIR_NODES = ("xcore.a", "xcore.b", "xcore.vp", "xcore.vn")
@@ -133,14 +133,18 @@ class Run:
     tctrim: int = trim.NOMINAL_TC_CODE
     expected_hz: float | None = None
     start_hz: float | None = None      # untrimmed frequency that the lock levels give
-    reltol: float | None = None
+    reltol: float | None = RUN_RELTOL
     periods: int = RUN_PERIODS
     ripple: bool = False
     startup: bool = False
     currents: bool = False
     nodes: tuple[str, ...] = field(default=())
+    start: str = "state"               # lock state of the corner, or "coarse" reservoir levels
+    raw: bool = False                  # every vector into a binary raw file
 
     def saved(self) -> list[str]:
+        if self.raw:
+            return ["all"]
         vectors = [f"v({node})" for node in PHASE_NODES + self.nodes] + ["v(vdd)"]
         if self.startup:
             vectors.append("v(lock)")
@@ -191,19 +195,26 @@ def control_lines(run: Run, stop_ms: float) -> list[str]:
         ]
     else:
         lines.append(f"tran {TRAN_MAX_STEP} {stop_ms:.4g}m")
-    # wrdata writes 9 digits by default, which repeats time stamps 0.1 us apart at ms
-    lines += ["rusage all", "option numdgt=15", "set wr_singlescale", "set wr_vecnames",
-              f"wrdata {run.name}.dat {saved}",
-              ".endc", ".end", ""]
-    return lines
+    lines.append("rusage all")
+    if run.raw:
+        lines += ["set filetype=binary", f"write {run.name}.raw"]
+    else:
+        # wrdata writes 9 digits by default, which repeats time stamps 0.1 us apart at ms
+        lines += ["option numdgt=15", "set wr_singlescale", "set wr_vecnames", f"wrdata {run.name}.dat {saved}"]
+    return lines + [".endc", ".end", ""]
+
+
+def corner_name() -> str:
+    name = setting("SIGNOFF_CORNER")
+    if name not in LOCK_STATE:
+        raise BenchError(f"no lock levels for corner {name!r}")
+    return name
 
 
 def corner_state(temperature: float, supply: float) -> dict[str, float]:
     """Lock levels of the run's corner, moved to the run's temperature and supply;
     mismatch samples of a corner start from its own levels."""
-    name = setting("SIGNOFF_CORNER")
-    if name not in LOCK_STATE:
-        raise BenchError(f"no lock levels for corner {name!r}")
+    name = corner_name()
     state = dict(LOCK_STATE[name])
     heat = LEVEL_SLOPE_V_PER_K * (temperature - CORNER_TEMPERATURE[name])
     for level in ("vc", "gate_r", "gate_c"):
@@ -216,33 +227,56 @@ def run_stop_ms(expected_hz: float, periods: int = RUN_PERIODS) -> float:
     return RESET_MS + 1e3 * periods / expected_hz
 
 
+def coarse_start(run: Run) -> tuple[list[str], float]:
+    """Reservoir levels of benches/timer_state.spice, for a start with no lock state."""
+    state = corner_state(run.temperature, run.supply)
+    start_vc = state["vc"] + control_shift(run)
+    lines = [f".param lock_vp = {{vsup*{state['vp']}}} lock_vn = {{vsup*{state['vn']}}}",
+             f".param lock_vc = {start_vc:.5f} lock_vcs = {start_vc:.5f}",
+             f".param lock_gate_r = {state['gate_r']} lock_gate_c = {state['gate_c']}"]
+    return lines, state["freq"]
+
+
+def state_start(run: Run) -> tuple[list[str], float]:
+    """Every core node from the corner's lock state, moved to the run's conditions."""
+    name = corner_name()
+    state = lockstate.read_state(lockstate.nearest_state(name, run.temperature, run.supply))
+    if state.meta["corner"] != name:
+        raise BenchError(f"the lock state of {name} was made at {state.meta['corner']}")
+    levels = lockstate.start_levels(state, run.temperature, run.supply, control_shift(run),
+                                    LEVEL_SLOPE_V_PER_K, LEVEL_SLOPE_V_PER_V)
+    lines = [f".ic v({node})={value:.7g}" for node, value in sorted(levels.items())]
+    return lines, float(state.meta["freq_hz"])
+
+
 def timer_deck(run: Run, folder: Path) -> str:
     includes = [setting("SIGNOFF_HEADER"), setting("SIGNOFF_NETLIST")]
     includes += [str(ROOT / level) for level in LEVELS]
     lines = [f"* {run.name}"] + [f".include {path}" for path in includes]
-    state = corner_state(run.temperature, run.supply)
-
-    # The sampler is closed during the synchronised reset, so V_C and V_CS start
-    # together at V_C's lock level. M2 carries about 1.5 I_b in reset and V_C sags by
-    # about 1 mV before release, so the loop starts about 2% slow at tt. From below,
-    # the loop approaches lock at the I_b/C1 slew with an overshoot of about 1%; from
-    # above, M2's exponential current overcorrects and the loop dips 5 to 9%. From 4%
-    # slow at 1.62 V, the acquisition current turned on and the loop overshot by 27%.
-    start_vc = state["vc"] + control_shift(run)
     lines += [f".temp {run.temperature}",
               f".param vsup = {run.supply}",
-              f".param lock_vp = {{vsup*{state['vp']}}} lock_vn = {{vsup*{state['vn']}}}",
-              f".param lock_vc = {start_vc:.5f} lock_vcs = {start_vc:.5f}",
-              f".param lock_gate_r = {state['gate_r']} lock_gate_c = {state['gate_c']}",
               f".param ftrim = {run.ftrim}",
               f".param tctrim = {run.tctrim}"]
     if run.reltol is not None:
         lines.append(f".options reltol={run.reltol:g}")
     lines += supply_lines(run)
+
+    # The start-up run begins from nothing. The others start at lock, from the corner's
+    # lock state, or from the coarse reservoir levels that the lock state is made from.
+    if run.startup:
+        start, start_hz = [], LOCK_STATE[corner_name()]["freq"]
+    elif run.start == "state":
+        start, start_hz = state_start(run)
+    elif run.start == "coarse":
+        start, start_hz = coarse_start(run)
+    else:
+        raise BenchError(f"unknown start {run.start!r}")
+    lines += start
     for part in PARTS:
-        if run.startup and part.endswith("timer_state.spice"):
+        if part.endswith("timer_state.spice") and (run.startup or run.start == "state"):
             continue
         lines.append(part_text(ROOT / part, folder))
+
     if run.startup:
         # en is tied to VDD, as a system with no enable control wires it
         ties = {"V_en        en_drive       0 {vsup}": "V_en        en_drive       vdd 0",
@@ -251,7 +285,7 @@ def timer_deck(run: Run, folder: Path) -> str:
             if not any(old in line for line in lines):
                 raise BenchError(f"the enable line {old!r} is missing from the bench parts")
             lines = [line.replace(old, new) for line in lines]
-    expected = run.expected_hz if run.expected_hz else state["freq"]
+    expected = run.expected_hz if run.expected_hz else start_hz
     return "\n".join(lines + control_lines(run, run_stop_ms(expected, run.periods)))
 
 
@@ -272,7 +306,8 @@ def simulate(run: Run) -> Result:
     folder = Path(setting("SIGNOFF_DIR"))
     deck = folder / f"{run.name}.sp"
     deck.write_text(timer_deck(run, folder))
-    (folder / f"{run.name}.dat").unlink(missing_ok=True)
+    record = folder / f"{run.name}.{'raw' if run.raw else 'dat'}"
+    record.unlink(missing_ok=True)
     log = folder / f"{run.name}.log"
     with log.open("w") as output:
         result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=output,
@@ -283,7 +318,10 @@ def simulate(run: Run) -> Result:
     if "Unable to open" in text:
         raise BenchError(f"{log.name}: the co-simulated logic did not load")
 
-    table = read_table(folder / f"{run.name}.dat")
+    try:
+        table = lockstate.read_raw(record) if run.raw else read_table(record)
+    except lockstate.StateError as error:
+        raise WaveformError(str(error)) from None
     time = scale(table, "time")
     supply = float(np.median(column(table, "v(vdd)")[time > 0.5 * time[-1]]))
     releases = measure.crossings(time, column(table, "v(rst)"), 0.5 * supply, "fall")
@@ -335,8 +373,7 @@ def reservoir_errors(result: Result, settle_s: float = 0.5e-3) -> dict[str, floa
 
 def loop_bench() -> None:
     temperature, supply = corner()
-    run = Run("loop", temperature, supply, currents=True, nodes=RESERVOIR_NODES, periods=LOOP_PERIODS,
-              reltol=LOOP_RELTOL)
+    run = Run("loop", temperature, supply, currents=True, nodes=RESERVOIR_NODES, periods=LOOP_PERIODS)
     frequency, result = locked_run(run)
     table, time = result.table, scale(result.table, "time")
     edges = measure.crossings(time, column(table, "v(clk_out)"), 0.5 * result.supply, "rise")
@@ -416,17 +453,31 @@ def line_bench() -> None:
     emit("sens_pct_per_v", measure.line_sensitivity(supplies, frequencies))
 
 
+def released_edges(result: Result) -> np.ndarray:
+    time = scale(result.table, "time")
+    edges = measure.crossings(time, column(result.table, "v(clk_out)"), 0.5 * result.supply, "rise")
+    return edges[edges >= result.release - 1e-9]
+
+
 def ripple_bench() -> None:
+    # Both runs start from one state, so the shift is judged period by period, where
+    # their common settling drops out.
     temperature, supply = corner()
-    clean, _ = locked_run(Run("ripple_off", temperature, supply))
-    rippled, _ = locked_run(Run("ripple_on", temperature, supply, ripple=True))
-    emit("shift_pct", measure.shift_pct(rippled, clean))
+    clean = simulate(Run("ripple_off", temperature, supply))
+    rippled = simulate(Run("ripple_on", temperature, supply, ripple=True))
+    shift, remaining = measure.paired_shift(released_edges(rippled), released_edges(clean),
+                                            OUTPUT_PERIODS, SETTLE_PERIODS)
+    emit("ripple_off_freq_hz", measure.frequency(released_edges(clean), OUTPUT_PERIODS))
+    emit("shift_remaining_pct", 100 * remaining)
+    if remaining > SETTLED_ERROR:
+        raise MeasurementError(f"shift not settled: {remaining:.3%} still to come")
+    emit("shift_pct", shift)
 
 
 def startup_figures(table: dict, supply: float) -> dict[str, float]:
     time = scale(table, "time")
     edges = measure.crossings(time, column(table, "v(clk_out)"), 0.5 * supply, "rise")
-    settle, final = measure.settle_time(edges, START_TOLERANCE, OUTPUT_PERIODS, OUTPUT_PERIODS)
+    settle, final = measure.settle_time(edges, START_TOLERANCE, START_PERIODS, START_PERIODS)
     lock_edges = measure.crossings(time, column(table, "v(lock)"), 0.5 * supply, "rise")
     if len(lock_edges) == 0:
         raise MeasurementError("lock never rose")
@@ -436,7 +487,7 @@ def startup_figures(table: dict, supply: float) -> dict[str, float]:
 
 def startup_bench() -> None:
     temperature, supply = corner()
-    result = simulate(Run("startup", temperature, supply, startup=True))
+    result = simulate(Run("startup", temperature, supply, startup=True, reltol=None))
     for name, value in startup_figures(result.table, result.supply).items():
         emit(name, value)
 
@@ -470,7 +521,8 @@ def main(argv: list[str] | None = None) -> int:
             if name not in PRINTED:
                 emit(name, float("nan"))
         return 0
-    except (BenchError, WaveformError, MeasurementError, TrimError, logicbench.BenchError) as error:
+    except (BenchError, WaveformError, MeasurementError, TrimError, lockstate.StateError,
+            logicbench.BenchError) as error:
         print(f"{arguments.bench}: {error}", file=sys.stderr)
         return 1
     return 0

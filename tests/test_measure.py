@@ -203,3 +203,41 @@ def test_relative_gain_sign_and_size():
     assert measure.relative_gain(48e3 * math.exp(0.28), 48e3, 0.01) == pytest.approx(-28.0)
     with pytest.raises(MeasurementError):
         measure.relative_gain(48e3, 50e3, 0.0)
+
+
+# ------------------------------------------------------------------------------
+# Paired shift
+# ------------------------------------------------------------------------------
+
+def edges_of(frequencies, start=0.2e-3):
+    return start + np.concatenate([[0.0], np.cumsum(1.0 / np.asarray(frequencies))])
+
+
+def settling(count, shift=0.0):
+    k = np.arange(count)
+    return 8000.0 * (1 + shift) * (1 + 0.01 * 0.8 ** k)
+
+
+def test_paired_shift_cancels_the_common_settling():
+    shift, remaining = measure.paired_shift(edges_of(settling(28, 1e-3)), edges_of(settling(28)), 8, 16)
+    assert shift == pytest.approx(0.1, abs=1e-6)
+    assert remaining < 1e-9
+    # the other order gives the opposite sign, and a lone run would read 0.01% high
+    back, _ = measure.paired_shift(edges_of(settling(28)), edges_of(settling(28, 2e-3)), 8, 16)
+    assert back == pytest.approx(-100 * (1 - 1 / 1.002), abs=1e-6)
+
+
+def test_paired_shift_that_still_moves_is_not_settled():
+    k = np.arange(28)
+    moving = 8000.0 * (1 + 1e-3 + 6e-3 * 0.9 ** k)
+    _, remaining = measure.paired_shift(edges_of(moving), edges_of(settling(28)), 8, 16)
+    assert remaining > 2e-4
+
+
+def test_paired_shift_needs_periods_and_rising_edges():
+    with pytest.raises(MeasurementError, match="needed"):
+        measure.paired_shift(edges_of(settling(10)), edges_of(settling(28)), 8, 16)
+    garbled = edges_of(settling(28))
+    garbled[5] = garbled[4]
+    with pytest.raises(MeasurementError, match="rise"):
+        measure.paired_shift(garbled, edges_of(settling(28)), 8, 16)

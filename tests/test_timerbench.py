@@ -6,8 +6,19 @@ import re
 import numpy as np
 import pytest
 
-from quotientclock import timerbench
+from quotientclock import lockstate, timerbench
 from quotientclock.measure import MeasurementError
+
+
+def write_states(folder):
+    folder.mkdir()
+    for corner, temperature, supply, frequency in (("tt", 27.0, 1.8, 8019.6), ("ff_hot", 70.0, 1.98, 10571.0)):
+        meta = {"corner": corner, "temperature": temperature, "supply": supply, "ftrim": 81,
+                "tctrim": 10, "freq_hz": frequency, "reset_drift_v": 4e-4}
+        nodes = {"xcore.vc": 0.40, "xcore.vcs": 0.40, "xcore.xint.m2d": 0.40, "xcore.gate_r": 0.45,
+                 "xcore.gate_c": 0.44, "xcore.a": supply / 8, "xcore.b": supply / 16}
+        path = folder / lockstate.state_path(corner, temperature, supply).name
+        lockstate.write_state(path, lockstate.State(meta, nodes), "a test")
 
 
 @pytest.fixture
@@ -24,6 +35,8 @@ def signoff_env(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_DIR", str(run_folder))
     monkeypatch.setenv("SIGNOFF_CORNER", "ff_hot")
     monkeypatch.setattr(timerbench, "LOGIC_MODEL", model)
+    write_states(tmp_path / "states")
+    monkeypatch.setattr(lockstate, "STATE_FOLDER", tmp_path / "states")
     return run_folder
 
 
@@ -36,55 +49,84 @@ def deck_of(run, folder):
 # ------------------------------------------------------------------------------
 
 def test_loop_deck(signoff_env):
-    run = timerbench.Run("loop", 70.0, 1.98, currents=True, nodes=timerbench.RESERVOIR_NODES)
+    run = timerbench.Run("loop", 70.0, 1.98, currents=True, nodes=timerbench.RESERVOIR_NODES, start="coarse")
     deck = deck_of(run, signoff_env)
     assert deck.splitlines()[0] == "* loop"
     assert f".include {signoff_env.parent / 'header.spice'}" in deck
     assert ".temp 70.0" in deck and ".param vsup = 1.98" in deck
     assert f".param ftrim = {timerbench.trim.NOMINAL_CODE}" in deck
-    # 52 output periods at ff_hot's 10680 Hz after 0.2 ms of reset
+    # the run's output periods at ff_hot's coarse 10680 Hz after 0.2 ms of reset
     stop = re.search(r"^tran 0\.1u ([0-9.]+)m$", deck, re.M)
-    assert float(stop.group(1)) == pytest.approx(0.2 + 52 / 10.68, rel=1e-3)
+    assert float(stop.group(1)) == pytest.approx(0.2 + timerbench.RUN_PERIODS / 10.68, rel=1e-3)
     assert ".param lock_vc = 0.37310 lock_vcs = 0.37310" in deck
     assert "i(v_vco)" in deck and "v(xcore.a)" in deck and "v(phi_r)" in deck
     assert 'sim_args=["qc_logic.vvp"]' in deck and "$ROOT" not in deck
     assert (signoff_env / "qc_logic.vvp").resolve() == timerbench.LOGIC_MODEL.resolve()
     assert ".ic v(xcore.vc)" in deck
     assert "V_ripple" not in deck
-    assert ".options" not in deck
-    tight = deck_of(timerbench.Run("loop", 70.0, 1.98, reltol=1e-4), signoff_env)
-    assert ".options reltol=0.0001" in tight.splitlines()
+    assert ".options reltol=0.0001" in deck.splitlines()
+    loose = deck_of(timerbench.Run("loop", 70.0, 1.98, reltol=None), signoff_env)
+    assert ".options" not in loose
 
 
 def test_trimmed_run_length_follows_the_target(signoff_env):
     deck = deck_of(timerbench.Run("trimmed", 70.0, 1.98, expected_hz=8000.0), signoff_env)
     stop = re.search(r"^tran 0\.1u ([0-9.]+)m$", deck, re.M)
-    assert float(stop.group(1)) == pytest.approx(0.2 + 52 / 8.0, rel=1e-3)
+    assert float(stop.group(1)) == pytest.approx(0.2 + timerbench.RUN_PERIODS / 8.0, rel=1e-3)
 
 
 def test_levels_follow_the_run_temperature(signoff_env):
     # ff_hot's levels are for 70 C; at 27 C the VCO control sits 45.2 mV higher,
     # where V_C and V_CS start
-    deck = deck_of(timerbench.Run("untrimmed", 27.0, 1.98), signoff_env)
+    deck = deck_of(timerbench.Run("untrimmed", 27.0, 1.98, start="coarse"), signoff_env)
     assert ".param lock_vc = 0.41825 lock_vcs = 0.41825" in deck
-    hot = deck_of(timerbench.Run("untrimmed", 70.0, 1.98), signoff_env)
+    hot = deck_of(timerbench.Run("untrimmed", 70.0, 1.98, start="coarse"), signoff_env)
     assert ".param lock_vc = 0.37310 lock_vcs = 0.37310" in hot
 
 
 def test_levels_follow_the_run_supply(signoff_env):
     # ff_hot's levels are for 1.98 V; at 1.782 V the control sits 0.198 V x 51 mV/V
     # lower and gate_r 0.198 V x 0.124 lower
-    deck = deck_of(timerbench.Run("line_low", 70.0, 1.782), signoff_env)
+    deck = deck_of(timerbench.Run("line_low", 70.0, 1.782, start="coarse"), signoff_env)
     assert ".param lock_vc = 0.36300 lock_vcs = 0.36300" in deck
     assert ".param lock_gate_r = 0.39805 lock_gate_c = 0.40172" in deck
-    high = deck_of(timerbench.Run("line_high", 70.0, 2.178), signoff_env)
+    high = deck_of(timerbench.Run("line_high", 70.0, 2.178, start="coarse"), signoff_env)
     assert ".param lock_vc = 0.38320 lock_vcs = 0.38320" in high
 
 
 def test_loop_runs_longer(signoff_env):
     deck = deck_of(timerbench.Run("loop", 70.0, 1.98, periods=timerbench.LOOP_PERIODS), signoff_env)
     stop = re.search(r"^tran 0\.1u ([0-9.]+)m$", deck, re.M)
-    assert float(stop.group(1)) == pytest.approx(0.2 + 64 / 10.68, rel=1e-3)
+    assert float(stop.group(1)) == pytest.approx(0.2 + timerbench.LOOP_PERIODS / 10.571, rel=1e-3)
+
+
+def test_run_starts_from_the_corner_lock_state(signoff_env):
+    deck = deck_of(timerbench.Run("untrimmed", 27.0, 1.98), signoff_env)
+    # ff_hot's state is for 70 C: V_C 43 mV higher at 27 C, A scaled with the supply
+    assert ".ic v(xcore.vc)=0.44515" in deck and ".ic v(xcore.vcs)=0.44515" in deck
+    assert f".ic v(xcore.a)={1.98 / 8:.7g}" in deck
+    assert ".param lock_vc" not in deck and "{lock_vc}" not in deck
+    # run length from the state's 10571 Hz
+    stop = re.search(r"^tran 0\.1u ([0-9.]+)m$", deck, re.M)
+    assert float(stop.group(1)) == pytest.approx(0.2 + timerbench.RUN_PERIODS / 10.571, rel=1e-3)
+
+
+def test_run_without_a_lock_state_fails(signoff_env, monkeypatch, capsys):
+    monkeypatch.setattr(lockstate, "STATE_FOLDER", signoff_env / "none")
+    with pytest.raises(lockstate.StateError, match="make lock-state"):
+        deck_of(timerbench.Run("untrimmed", 70.0, 1.98), signoff_env)
+    monkeypatch.setenv("SIGNOFF_TEMP", "70")
+    monkeypatch.setenv("SIGNOFF_VDD", "1.98")
+    assert timerbench.main(["trim"]) == 1
+    assert "make lock-state" in capsys.readouterr().err
+
+
+def test_lock_state_of_another_corner_fails(signoff_env, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_CORNER", "tt")
+    (lockstate.STATE_FOLDER / "tt_27c_1p8v.spice").write_text(
+        (lockstate.STATE_FOLDER / "ff_hot_70c_1p98v.spice").read_text())
+    with pytest.raises(timerbench.BenchError, match="made at ff_hot"):
+        deck_of(timerbench.Run("untrimmed", 27.0, 1.8), signoff_env)
 
 
 def test_unknown_corner_fails(signoff_env, monkeypatch):
@@ -221,7 +263,7 @@ def test_every_bench_names_its_row_figures():
 
 def test_trimmed_run_moves_the_start_of_vc_by_the_vco_gain(signoff_env, monkeypatch):
     monkeypatch.setenv("SIGNOFF_CORNER", "tt")
-    faster = timerbench.Run("trimmed", 27.0, 1.8, expected_hz=8000.0, start_hz=6608.5)
+    faster = timerbench.Run("trimmed", 27.0, 1.8, expected_hz=8000.0, start_hz=6608.5, start="coarse")
     slower = timerbench.Run("trimmed", 27.0, 1.8, expected_hz=8000.0, start_hz=10604.6)
     # ln(8000 / 6608.5) / 19.5 per V and ln(8000 / 10604.6) / 19.5 per V
     assert timerbench.control_shift(faster) == pytest.approx(9.799e-3, rel=1e-3)
