@@ -140,6 +140,9 @@ entered here as they held for the plan, with the state of each in this build.
 
 The table gives what was run for each finding in the first build, at which corner, and the
 figure. Every figure is from the schematic, before trim. Runs that were not made are said so.
+The scratch whole-timer runs of R1, R2, R6 and R7 were made without the kit's compatibility
+mode, which the sign-off tool sets, so their frequencies read about 1.2% above the sign-off
+tool's; their comparisons within one set stand (design notes, section 4.16).
 
 .. list-table::
    :header-rows: 1
@@ -329,12 +332,19 @@ build carries and the run that covers each one. Figures are from the schematic b
      - The reset pull-down on B parked gate_c 170 mV above lock.
      - major
      - The pull-down is gone and M_pre is an M2 unit carrying the sink current while V_C
-       is precharged. Still open: in the synchronised reset OTA2 parks gate_c 15 to 20 mV
-       above its lock level, M2 carries about 1.5 I_b from V_C, V_C sags by about 1 mV,
-       and after release gate_c takes about 20 output periods to return, with a 1% swing
-       of the frequency (design notes, section 4.11).
-     - stab_c and scratch whole-timer runs at tt that save gate_c; a release transient of
-       qc_integ alone was not written
+       is precharged. Still open: OTA2's input chopper carries a steady current from B to
+       V_N, which the windows supply while the timer runs and M2 takes over in reset, so
+       gate_c parks about 10 mV above the level at which M2 carries the source current
+       and V_C moves while reset lasts (design notes, section 4.15). The whole-timer runs
+       start from lock states that take the reset's move out (section 4.17). Shorter
+       input switches halved the current in a scratch bench; the cell change waits for
+       OTA1's offset, leakage and stability runs.
+     - release transient of qc_integ, OTA2, qc_cbranch and qc_rbranch with OTA1 (scratch
+       block bench, schematic, phases from sources at 64 kHz, settled reset of 76 VCO
+       periods): gate_c 0.4856 V in reset and 0.4830 V after release at tt, 0.5103 and
+       0.5799 V at ss_cold, 0.4285 and 0.2531 V at ff_hot, where the fixed clock is far
+       from lock; chopper current 44, 30 and 55 pA, M2 at 1.31 times the source current in
+       reset at tt and 1.32 at ff_hot
    * - V4
      - The reference chain's ratio moved with VDD.
      - blocking for line
@@ -368,9 +378,9 @@ build carries and the run that covers each one. Figures are from the schematic b
      - The whole-timer decks were to run at a tolerance shown too loose for the chain.
      - blocking for line
      - The loosest reltol that holds a locked tt f_out within 0.02% of its 1e-5 value is
-       1e-4, which the loop bench now uses. The trim, drift, line, ripple and startup
-       benches stay at 1e-3, because 1e-4 costs 1.5 times the CPU and the sign-off run
-       would not fit CI's time. This deviation is listed in signoff/pending.
+       1e-4, which every whole-timer run uses but start-up, whose figures are times to a
+       1% band. That deviation is listed in signoff/pending. The runs behind this row
+       were made without the kit's compatibility mode (design notes, section 4.16).
      - scratch whole-timer runs at tt, ftrim 81, one deck at reltol 1e-3, 1e-4 and 1e-5
        (60 output periods, schematic): 8116.4, 8114.9 and 8115.6 Hz, so +0.010% and
        -0.009%, in 407, 607 and 1352 s of CPU. Run on to 90 periods, 1e-3 read -0.034%
