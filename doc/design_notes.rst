@@ -506,3 +506,13 @@ overshoot. At ss_cold a run from a state with no reset correction was within 0.1
 periods, where the coarse levels had set off the acquisition current and a 30% overshoot.
 For a run at another temperature, supply or trim code the state is moved by the slopes of
 V_C and the follower gates and scaled with the supply, which leaves a larger start error.
+
+In the sign-off run of commit 4a88769 (schematic, before trim, 30 output periods a run at
+reltol 1e-4), the runs at a state's own conditions settled: the loop at every corner
+(8019.7, 6622.0 and 10570.9 Hz) and the untrimmed and trimmed runs at tt. The runs moved by
+the slopes were refused with 1.1 to 9.4% still to come, and the mismatch samples, which
+start from the nominal state, with 0.04 to 12%. So the slopes carry the start no better
+than to a few percent, and the drift and line benches need lock states at their own
+temperatures and supplies. The sign-off run took 59.1 minutes on 8 cores, because most
+benches ended at their first refused run; with every run accepted it would take about 90
+minutes (an estimate from 125 s of CPU per simulated ms).

@@ -398,10 +398,10 @@ build carries and the run that covers each one. Figures are from the schematic b
      - The CPU per ms was timed on an unlocked run.
      - blocking for CI
      - Runs start from the lock levels of their corner; CPU recorded per locked run.
-     - design notes, sections 3.5 and 4.13; the sign-off run of CI took 82 minutes on 8
-       cores in the previous build and 93 minutes in this one, against the 60 minutes
-       asked for, with nearly every run of the trim, drift, line and ripple benches
-       refused early
+     - design notes, sections 3.5, 4.13 and 4.17; the sign-off run of CI took 82 minutes
+       on 8 cores in the first build's changes, 93 minutes in the second, and 59.1 minutes
+       with the lock states (commit 4a88769, every run but start-up at reltol 1e-4), with
+       most trim, drift, line and ripple benches still ending at their first refused run
    * - W6
      - The adc_bridge took clock edges up to one 0.5 us step late, so phi_R averaged
        0.19% short.

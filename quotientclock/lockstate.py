@@ -292,14 +292,12 @@ def make_state() -> None:
 
 
 def main(argv: list[str] | None = None) -> int:
-    from . import logicbench, phases, timerbench as bench
-    from .waveform import WaveformError
+    from . import timerbench as bench
 
     argparse.ArgumentParser(prog="quotientclock.lockstate").parse_args(argv)
     try:
         make_state()
-    except (StateError, bench.BenchError, WaveformError, MeasurementError, phases.PhaseError,
-            logicbench.BenchError) as error:
+    except bench.RUN_ERRORS as error:
         print(f"lockstate: {error}", file=sys.stderr)
         return 1
     return 0

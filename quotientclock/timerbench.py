@@ -508,6 +508,11 @@ ROW_FIGURES = {
 }
 
 
+# a run that failed or could not be judged, which gives no figure
+RUN_ERRORS = (BenchError, WaveformError, MeasurementError, TrimError, lockstate.StateError,
+              logicbench.BenchError)
+
+
 def main(argv: list[str] | None = None) -> int:
     parser = argparse.ArgumentParser(prog="quotientclock.timerbench")
     parser.add_argument("bench", choices=sorted(BENCHES))
@@ -521,8 +526,7 @@ def main(argv: list[str] | None = None) -> int:
             if name not in PRINTED:
                 emit(name, float("nan"))
         return 0
-    except (BenchError, WaveformError, MeasurementError, TrimError, lockstate.StateError,
-            logicbench.BenchError) as error:
+    except RUN_ERRORS as error:
         print(f"{arguments.bench}: {error}", file=sys.stderr)
         return 1
     return 0

@@ -60,17 +60,17 @@ listed with their reasons in signoff/pending, which CI prints.
 
 | Row | Limit | Figure | Run |
 |---|---|---|---|
-| function_tt | 7200 to 8800 Hz at tt | 8019.6 Hz, met | loop bench at tt, nominal codes (ftrim 81, tctrim 10), 64 output periods at reltol 1e-4 |
-| function | 5600 to 12000 Hz | 8019.6, 6621.8 and 10570.9 Hz at tt, ss_cold and ff_hot, met | loop bench, as above |
+| function_tt | 7200 to 8800 Hz at tt | 8019.7 Hz, met | loop bench at tt, nominal codes (ftrim 81, tctrim 10), 36 output periods from the lock state at reltol 1e-4 |
+| function | 5600 to 12000 Hz | 8019.7, 6622.0 and 10570.9 Hz at tt, ss_cold and ff_hot, met | loop bench, as above |
 | clock_swing | 95% or more | 100% at every corner, met | loop bench, as above |
 | power | 160 nW or less at tt | 126.2 nW, met | loop bench at tt: analog blocks 58.8 nA, logic alone 11.4 nA, at 1.8 V |
-| freq_trimmed | 7960 to 8040 Hz after trim | no figure | trim bench: the untrimmed run is refused by the settling rule at every corner (0.023 to 0.32% still to come) |
-| mc_trimmed | 7960 to 8040 Hz after trim, 10 samples | 8005.6, 7992.8, 7993.9 and 8016.2 Hz after trim for samples 4, 5, 7 and 8; no figure for the other six | trim bench at tt with mismatch |
-| drift_box | 1.0% or less | no figure | drift bench: its untrimmed run is refused as for freq_trimmed |
-| line_sens | 1.5 %/V or less | no figure | line bench: the first run is refused by the settling rule at all nine corner and temperature points |
-| mc_line_sens | 1.5 %/V or less, 10 samples | 0.408 %/V for sample 6; no figure for the other nine | line bench at tt with mismatch |
-| ripple_shift | -0.3 to 0.3% | no figure | ripple bench: the run without ripple is refused by the settling rule at every corner |
-| startup | 10 ms or less | 13.8 ms at tt, 9.28 ms at ff_hot, no figure at ss_cold | startup bench, 100 us VDD ramp, en tied to VDD |
+| freq_trimmed | 7960 to 8040 Hz after trim | 7989.0 Hz at tt (8019.0 Hz before trim, code 82); no figure at ss_cold and ff_hot | trim bench at 27 C and 1.8 V: at ss_cold and ff_hot the untrimmed run starts from the corner's lock state at its own temperature and supply, moved by the slopes, and is refused by the settling rule (1.15% and 2.06% still to come) |
+| mc_trimmed | 7960 to 8040 Hz after trim, 10 samples | no figure | trim bench at tt with mismatch: every untrimmed run is refused (0.04 to 0.24% still to come), because mismatch moves the lock away from the nominal state the samples start from |
+| drift_box | 1.0% or less | no figure | drift bench: the first temperature run is refused at every corner (1.1 to 3.6% still to come), as it starts from a state moved by the temperature slope |
+| line_sens | 1.5 %/V or less | no figure | line bench: the 1.62 V run is refused at all nine corner and temperature points (1.2 to 9.4% still to come) |
+| mc_line_sens | 1.5 %/V or less, 10 samples | no figure | line bench at tt with mismatch, refused as line_sens (1.0 to 11.9% still to come) |
+| ripple_shift | -0.3 to 0.3% | no figure | ripple bench: the shift, judged period by period against the run without ripple, is still moving after 30 periods (0.05 to 0.19% still to come), because the ripple beats with the loop |
+| startup | 10 ms or less | 13.8 ms at tt, 9.28 ms at ff_hot, no figure at ss_cold | startup bench, 100 us VDD ramp, en tied to VDD, reltol 1e-3 |
 | lock_flag | 0 ms or more | 3.87 ms at tt, 3.31 ms at ff_hot, no figure at ss_cold | startup bench |
 | bias_startup | 1000 us or less | 140.5, 149.5 and 134.5 us at tt, ss_cold and ff_hot, met | bias bench |
 | stability_r | 45 degrees or more | 70.9, 71.0 and 70.2 degrees, met | stab_r bench |
@@ -78,18 +78,19 @@ listed with their reasons in signoff/pending, which CI prints.
 | jitter (stretch) | 0.05% or less, an estimate | 0.083, 0.081 and 0.083%, not met | jitter bench, .noise integrated from the loop's own bandwidth |
 | model_agreement, logic_bench, logic_checks, flow_setup, flow_hold, flow_drc | as specified | not built yet | signoff/pending |
 
-The settling rule accepts a whole-timer frequency only when a straight line through the last
-24 output periods leaves under 0.02% to settle at the slowest plan ratio (0.85 a period).
-The loop bench runs at reltol 1e-4 and settles at every corner. The other whole-timer
-benches run at 1e-3 for CI's time, and at 1e-3 a locked run scatters by about 2.6 Hz a
-period while gate_c returns from its reset level over about 20 periods (design notes,
-sections 4.11 and 4.13), so nearly all of their runs are refused.
+The figures are from the sign-off run of CI on a clean clone of commit 4a88769. The settling
+rule accepts a whole-timer frequency only when a straight line through the last 16 output
+periods leaves under 0.02% to settle at the slowest plan ratio (0.85 a period). Runs at the
+conditions of a lock state settle (loop at every corner, trim at tt). Runs at other
+temperatures, supplies or mismatch start from a state moved by slopes, or not moved for
+mismatch, and are refused with 0.04 to 12% still to come. Lock states at the drift and line conditions are the next step (design
+notes, section 4.17).
 
 The planted fault late_csw_connect (C_SW connected only after phi_R) is entered against
 function_tt, and the sign-off run catches it. Under it the loop bench's phase check finds
 phi_c off its count and prints the row figures as nan, so function_tt has no value and
-fails. The sign-off run of CI (.ci/run on a clean
-clone) took 93 minutes on 8 cores, against the 60 asked for.
+fails. The sign-off run of CI (.ci/run on a clean clone, 8 cores) took 59.1 minutes, with
+most whole-timer benches ending at their first refused run.
 
 ## 4 Set-up and use
 
@@ -101,7 +102,8 @@ sky130A PDK under `$PDK_ROOT`, with Python 3, numpy, scipy and pytest.
 | Command | What it does |
 |---|---|
 | `make build` | netlists every xschem leaf cell, synthesises the logic onto sky130_fd_sc_hd, converts it to a kit-cell SPICE subcircuit and compiles its gate netlist for Icarus |
-| `make sim` | builds, then runs the loop bench at tt through `signoff sim`: the whole timer for 64 output periods with the logic co-simulated, then the logic's transistors alone, and prints the frequency, the phase check, A's and B's distance from V_P and V_N, the per-block currents and the power (about 20 minutes of CPU) |
+| `make sim` | builds, then runs the loop bench at tt through `signoff sim`: the whole timer for 36 output periods with the logic co-simulated, then the logic's transistors alone, and prints the frequency, the phase check, A's and B's distance from V_P and V_N, the per-block currents and the power (about 10 minutes of CPU) |
+| `make lock-state` | refines the lock state of each corner in benches/lock_state with a locked run of 24 output periods through `signoff sim` (about 8 minutes, three corners at once) |
 | `make miscount` | runs the shortest deck that shows the kit flip-flops mis-counting at the whole-timer step (outside CI) |
 | `make test` | builds, runs the measurement tests and `signoff run` on each configuration in signoff/, and prints signoff/pending |
 
@@ -110,14 +112,16 @@ that is not met yet, and every part not built yet, is listed in signoff/pending 
 reason.
 
 The whole-timer benches (loop, trim, drift, line, ripple, startup) are command benches in
-quotientclock/timerbench.py. Each run starts from the levels of a locked run at its corner,
-moved to the run's temperature, supply and expected frequency, passes the 12 VCO periods of
-the synchronised reset, and covers 52 output periods (the loop bench 64). Its figures are
-refused unless every output period holds exactly eight VCO periods, every phase switches on
-its own VCO edge, phi_R lasts one VCO period within 1% (0.02% on average), and a straight
-line through the last 24 output periods leaves under 0.02% to settle. A run that breaks the
+quotientclock/timerbench.py. Each run but start-up starts from the lock state of its corner
+(every analog node of the core, benches/lock_state), moved to the run's temperature, supply
+and expected frequency, passes the synchronised reset, and covers 30 output periods (the
+loop bench 36) at reltol 1e-4. Its figures are refused unless every output period holds
+exactly eight VCO periods, every phase switches on its own VCO edge, phi_R lasts one VCO
+period within 1% (0.02% on average), and a straight line through the last 16 output periods
+leaves under 0.02% to settle. The frequency is the mean of the last 8. A run that breaks the
 phase sequence prints its row figures as nan; one that cannot be judged or has not settled
-ends its bench with exit status 1.
+ends its bench with exit status 1. The lock states are generated files: `make lock-state`
+writes them, and each names its run.
 
 ## 5 Layout of the repository
 
