@@ -514,5 +514,6 @@ the slopes were refused with 1.1 to 9.4% still to come, and the mismatch samples
 start from the nominal state, with 0.04 to 12%. So the slopes carry the start no better
 than to a few percent, and the drift and line benches need lock states at their own
 temperatures and supplies. The sign-off run took 59.1 minutes on 8 cores, because most
-benches ended at their first refused run; with every run accepted it would take about 90
-minutes (an estimate from 125 s of CPU per simulated ms).
+benches ended at their first refused run. With every one of its 88 short runs accepted it
+would take about 110 minutes (an estimate from 125 s of CPU per simulated ms), so the runs
+must become shorter as the starts improve.
