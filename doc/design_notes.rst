@@ -517,3 +517,12 @@ temperatures and supplies. The sign-off run took 59.1 minutes on 8 cores, becaus
 benches ended at their first refused run. With every one of its 88 short runs accepted it
 would take about 110 minutes (an estimate from 125 s of CPU per simulated ms), so the runs
 must become shorter as the starts improve.
+
+Lock states at 27 C and 1.8 V for ss_cold and ff_hot were made after that run, each from its
+corner's state moved by the slopes. The first ff_hot run reset with V_C 19 mV off, which
+the acquisition current and not a locked reset had moved, so a move of V_C larger than
+5 mV now leaves every node as it stands. In a sign-off simulation of the trim bench with
+them, the untrimmed run at ff_hot settled at 10606.3 Hz (code 164), and its trimmed run,
+moved by the VCO gain for a 25% step, was refused with 0.032% still to come. The ss_cold
+state, made from a start away from lock before that rule, left its untrimmed run 0.32% from
+settled.

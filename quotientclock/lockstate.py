@@ -27,6 +27,7 @@ STATE_FOLDER = ROOT / "benches" / "lock_state"
 
 HOLD_DELAY = 50e-9      # after the clk_out rise, in the gap that follows phi2
 HELD_MOVE = 0.05        # a node that moves less over the reset holds its level
+LOCKED_MOVE = 5e-3      # V_C moves less over the reset of a locked timer
 CORE_PREFIX = "xcore."
 
 # Nodes that follow the threshold voltage rather than the supply; the others scale with it.
@@ -230,6 +231,11 @@ def snapshot(vectors: dict[str, np.ndarray], supply: float, compensate: bool) ->
     names = core_nodes(vectors)
     if "xcore.vc" not in names:
         raise StateError("the record holds no V_C")
+    # a larger move of V_C is the precharge or the acquisition current of a run that
+    # started away from lock, which a locked timer's reset does not repeat
+    control = vectors["v(xcore.vc)"]
+    if abs(sample(time, control, release) - float(control[0])) > LOCKED_MOVE:
+        compensate = False
     nodes = {}
     moves = {}
     for name in names:

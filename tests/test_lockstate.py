@@ -98,6 +98,15 @@ def test_snapshot_of_a_coarse_start_keeps_the_levels():
     assert start == pytest.approx(0.40029005, abs=1e-8)
 
 
+def test_snapshot_after_a_reset_far_from_lock_keeps_the_levels():
+    vectors, supply = record()
+    # V_C pulled 20 mV down before release, as the precharge does
+    vectors["v(xcore.vc)"] = vectors["v(xcore.vc)"] + np.where(vectors["time"] < 50e-6, 0.02, 0.0)
+    nodes, start, move = lockstate.snapshot(vectors, supply, compensate=True)
+    assert move == 0.0
+    assert start == pytest.approx(0.40029005, abs=1e-8)
+
+
 def test_snapshot_without_a_hold_or_release_fails():
     vectors, supply = record()
     held = dict(vectors, **{"v(rst)": np.full_like(vectors["time"], supply)})

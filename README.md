@@ -64,7 +64,7 @@ listed with their reasons in signoff/pending, which CI prints.
 | function | 5600 to 12000 Hz | 8019.7, 6622.0 and 10570.9 Hz at tt, ss_cold and ff_hot, met | loop bench, as above |
 | clock_swing | 95% or more | 100% at every corner, met | loop bench, as above |
 | power | 160 nW or less at tt | 126.2 nW, met | loop bench at tt: analog blocks 58.8 nA, logic alone 11.4 nA, at 1.8 V |
-| freq_trimmed | 7960 to 8040 Hz after trim | 7989.0 Hz at tt (8019.0 Hz before trim, code 82); no figure at ss_cold and ff_hot | trim bench at 27 C and 1.8 V: at ss_cold and ff_hot the untrimmed run starts from the corner's lock state at its own temperature and supply, moved by the slopes, and is refused by the settling rule (1.15% and 2.06% still to come) |
+| freq_trimmed | 7960 to 8040 Hz after trim | 7989.0 Hz at tt (8019.0 Hz before trim, code 82); no figure at ss_cold and ff_hot | trim bench at 27 C and 1.8 V. With lock states at 27 C and 1.8 V for ss_cold and ff_hot, added after that run (sign-off simulation of the trim bench), ff_hot reads 10606.3 Hz before trim (code 164) and its trimmed run is refused with 0.032% still to come; the untrimmed run at ss_cold is refused with 0.32% still to come |
 | mc_trimmed | 7960 to 8040 Hz after trim, 10 samples | no figure | trim bench at tt with mismatch: every untrimmed run is refused (0.04 to 0.24% still to come), because mismatch moves the lock away from the nominal state the samples start from |
 | drift_box | 1.0% or less | no figure | drift bench: the first temperature run is refused at every corner (1.1 to 3.6% still to come), as it starts from a state moved by the temperature slope |
 | line_sens | 1.5 %/V or less | no figure | line bench: the 1.62 V run is refused at all nine corner and temperature points (1.2 to 9.4% still to come) |
@@ -103,7 +103,7 @@ sky130A PDK under `$PDK_ROOT`, with Python 3, numpy, scipy and pytest.
 |---|---|
 | `make build` | netlists every xschem leaf cell, synthesises the logic onto sky130_fd_sc_hd, converts it to a kit-cell SPICE subcircuit and compiles its gate netlist for Icarus |
 | `make sim` | builds, then runs the loop bench at tt through `signoff sim`: the whole timer for 36 output periods with the logic co-simulated, then the logic's transistors alone, and prints the frequency, the phase check, A's and B's distance from V_P and V_N, the per-block currents and the power (about 10 minutes of CPU) |
-| `make lock-state` | refines the lock state of each corner in benches/lock_state with a locked run of 24 output periods through `signoff sim` (about 8 minutes, three corners at once) |
+| `make lock-state` | refines the lock states in benches/lock_state, each with a locked run of 24 output periods through `signoff sim` from the state before it (about 25 minutes) |
 | `make miscount` | runs the shortest deck that shows the kit flip-flops mis-counting at the whole-timer step (outside CI) |
 | `make test` | builds, runs the measurement tests and `signoff run` on each configuration in signoff/, and prints signoff/pending |
 
