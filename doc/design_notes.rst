@@ -524,5 +524,5 @@ the acquisition current and not a locked reset had moved, so a move of V_C large
 5 mV now leaves every node as it stands. In a sign-off simulation of the trim bench with
 them, the untrimmed run at ff_hot settled at 10606.3 Hz (code 164), and its trimmed run,
 moved by the VCO gain for a 25% step, was refused with 0.032% still to come. The ss_cold
-state, made from a start away from lock before that rule, left its untrimmed run 0.32% from
-settled.
+state took its reset correction (0.82 mV) from a run that started away from lock, and its
+untrimmed run was refused with 0.32% still to come; a refining run is the next step.
