@@ -525,4 +525,6 @@ the acquisition current and not a locked reset had moved, so a move of V_C large
 them, the untrimmed run at ff_hot settled at 10606.3 Hz (code 164), and its trimmed run,
 moved by the VCO gain for a 25% step, was refused with 0.032% still to come. The ss_cold
 state took its reset correction (0.82 mV) from a run that started away from lock, and its
-untrimmed run was refused with 0.32% still to come; a refining run is the next step.
+untrimmed run was refused with 0.32% still to come. A refining run from it started with
+gate_c 0.35 V, set off the acquisition current (fault T6 of the review) and overshot by 31%,
+so that state was not kept.
