@@ -403,7 +403,8 @@ mean wandered by 0.06% over a 90-period run, and the co-simulation logged about 
 reversals. At 1e-4 the scatter was 0.35 Hz, the mean held within 0.009% of its 1e-5 value,
 and no time reversal was logged, for 1.5 times the CPU. The loop bench runs at 1e-4 for 64
 output periods, and in the sign-off run it settled at every corner, where at 1e-3 the run
-at ss_cold had been refused after 100 periods. The other whole-timer benches stay at 1e-3.
+at ss_cold had been refused after 100 periods. The other whole-timer benches stayed at 1e-3
+until the lock states of section 4.17, since which every run but start-up is at 1e-4.
 With every run accepted, their CPU time at 1e-4 would put the sign-off run at about 2 hours
 on 8 cores, beyond the time CI allows (an estimate from the CPU times below, not a timed
 sign-off run).

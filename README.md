@@ -107,6 +107,10 @@ sky130A PDK under `$PDK_ROOT`, with Python 3, numpy, scipy and pytest.
 | `make miscount` | runs the shortest deck that shows the kit flip-flops mis-counting at the whole-timer step (outside CI) |
 | `make test` | builds, runs the measurement tests and `signoff run` on each configuration in signoff/, and prints signoff/pending |
 
+A deck run by hand outside the sign-off tool must see the kit's init file, as the tool's
+runs do: point SPICE_USERINIT_DIR at a folder whose .spiceinit holds `set ngbehavior=hsa`.
+Without it the loop locks about 1.2% higher (design notes, section 4.16).
+
 `make test` is the test command that CI runs (`.ci/run`). Every row of the specification
 that is not met yet, and every part not built yet, is listed in signoff/pending with its
 reason.
