@@ -231,17 +231,15 @@ def snapshot(vectors: dict[str, np.ndarray], supply: float, compensate: bool) ->
     names = core_nodes(vectors)
     if "xcore.vc" not in names:
         raise StateError("the record holds no V_C")
+    moves = {name: sample(time, vectors[f"v({name})"], release) - float(vectors[f"v({name})"][0])
+             for name in names}
     # a larger move of V_C is the precharge or the acquisition current of a run that
     # started away from lock, which a locked timer's reset does not repeat
-    control = vectors["v(xcore.vc)"]
-    if abs(sample(time, control, release) - float(control[0])) > LOCKED_MOVE:
+    if abs(moves["xcore.vc"]) > LOCKED_MOVE:
         compensate = False
     nodes = {}
-    moves = {}
     for name in names:
-        values = vectors[f"v({name})"]
-        moves[name] = sample(time, values, release) - float(values[0])
-        nodes[name] = sample(time, values, hold)
+        nodes[name] = sample(time, vectors[f"v({name})"], hold)
         if compensate and abs(moves[name]) < HELD_MOVE:
             nodes[name] -= moves[name]
     for name in CONTROL_NODES:

@@ -465,9 +465,10 @@ def ripple_bench() -> None:
     temperature, supply = corner()
     clean = simulate(Run("ripple_off", temperature, supply))
     rippled = simulate(Run("ripple_on", temperature, supply, ripple=True))
-    shift, remaining = measure.paired_shift(released_edges(rippled), released_edges(clean),
-                                            OUTPUT_PERIODS, SETTLE_PERIODS)
-    emit("ripple_off_freq_hz", measure.frequency(released_edges(clean), OUTPUT_PERIODS))
+    clean_edges = released_edges(clean)
+    shift, remaining = measure.paired_shift(released_edges(rippled), clean_edges, OUTPUT_PERIODS,
+                                            SETTLE_PERIODS)
+    emit("ripple_off_freq_hz", measure.frequency(clean_edges, OUTPUT_PERIODS))
     emit("shift_remaining_pct", 100 * remaining)
     if remaining > SETTLED_ERROR:
         raise MeasurementError(f"shift not settled: {remaining:.3%} still to come")
