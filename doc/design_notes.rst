@@ -529,3 +529,15 @@ state took its reset correction (0.82 mV) from a run that started away from lock
 untrimmed run was refused with 0.32% still to come. A refining run from it started with
 gate_c 0.35 V, set off the acquisition current (fault T6 of the review) and overshot by 31%,
 so that state was not kept.
+
+4.18 Ripple beats with the loop
+-------------------------------
+
+The ripple bench now judges the shift period by period against the run without ripple,
+which starts from the same lock state, so their common settling drops out. In a sign-off
+simulation of the ripple bench at tt (schematic, nominal codes, before trim, 26 output
+periods after release, from an earlier tt state) the ratio did not settle. The 20 mV,
+100 kHz square ripple beats with the loop and swings the period frequency from -0.73% to
++0.36% of the run without ripple over about 16 periods. In the sign-off run of commit
+4a88769 the shift was still moving by 0.15, 0.05 and 0.19% at tt, ss_cold and ff_hot. The
+mean shift needs several beat cycles, which no run covers yet; the row stays open.
