@@ -13,7 +13,7 @@ CELL_MODELS  := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/verilog
 
 export PYTHONPATH := $(CURDIR)$(if $(PYTHONPATH),:$(PYTHONPATH))
 
-.PHONY: build sim lock-state miscount test pytest signoff pending clean
+.PHONY: build sim miscount test pytest signoff pending clean
 
 # ------------------------------------------------------------------------------
 # Netlists
@@ -40,14 +40,6 @@ build/logic/qc_logic.vvp: build/logic/qc_logic.v
 # the logic's transistors alone. It prints frequency, power and the settling time.
 sim: build
 	$(SIGNOFF) sim signoff/quotientclock.toml loop --corner tt
-
-# Lock states that start the whole-timer runs, committed in benches/lock_state: a
-# locked run at each corner's own temperature and supply, and at ss_cold and ff_hot
-# also at 27 C and 1.8 V, where the trim runs, each from the state made before.
-lock-state: build
-	$(SIGNOFF) sim signoff/quotientclock.toml lockstate
-	$(SIGNOFF) sim signoff/quotientclock.toml lockstate --corner ss_cold --at temp=27 --at vdd=1.8
-	$(SIGNOFF) sim signoff/quotientclock.toml lockstate --corner ff_hot --at temp=27 --at vdd=1.8
 
 # The transistor netlist of qc_logic counting the squarer's own edges at the
 # whole-timer step, outside CI: the shortest deck that shows the kit flip-flops'

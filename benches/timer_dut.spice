@@ -3,7 +3,7 @@
 * ------------------------------------------------------------------------------
 * Needs node vdd and the parameter vsup. The macro is qc_top with its logic
 * co-simulated, and each block group draws through its own ammeter. The analog
-* blocks start at lock from the corner's lock state. Icarus cannot take a state
+* blocks start from the corner's typed levels. Icarus cannot take a state
 * from .ic, so the logic alone sees en low for its first 100 ns, which puts it in
 * the reset state that follows power-up.
 

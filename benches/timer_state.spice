@@ -1,7 +1,7 @@
 * ------------------------------------------------------------------------------
-* timer_state.spice   coarse levels of the references and reservoirs
+* timer_state.spice   typed levels of the references and reservoirs
 * ------------------------------------------------------------------------------
-* The start of the run that makes a corner's first lock state (make lock-state).
+* The start of every whole-timer run but start-up, from which the loop settles.
 * Needs the macro core at xcore and the parameters vsup, lock_vp, lock_vn,
 * lock_vc, lock_vcs, lock_gate_r and lock_gate_c, the levels of a locked run at the
 * corner. Each flying capacitor starts with the output level across it, as it

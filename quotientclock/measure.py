@@ -70,12 +70,12 @@ def transition_times(time: np.ndarray, values: np.ndarray, supply: float, edge: 
     return np.array(durations)
 
 
-def remaining_error(frequencies: np.ndarray, slowest_ratio: float = 0.85) -> float:
+def remaining_error(frequencies: np.ndarray, slowest_ratio: float) -> float:
     """Relative error still to settle after the last period.
 
     The mean step per period is the slope of a straight line fitted to the period frequencies,
     which averages out period-to-period noise.  A loop that settles by a ratio r each period
-    still has step r / (1 - r) to go, and r is taken at its slowest, a loop gain of 0.15.
+    still has step r / (1 - r) to go, and r is taken at the slowest that the loop allows.
     """
     frequencies = np.asarray(frequencies, dtype=float)
     if len(frequencies) < 4:
@@ -193,7 +193,8 @@ def shift_pct(value: float, reference: float) -> float:
     return 100.0 * (value / reference - 1.0)
 
 
-def paired_shift(edges, reference_edges, periods: int, judged: int) -> tuple[float, float]:
+def paired_shift(edges, reference_edges, periods: int, judged: int,
+                 slowest_ratio: float) -> tuple[float, float]:
     """Shift of one run's frequency from a reference run's, period by period, in %, and
     the share of the shift still to settle.
 
@@ -211,7 +212,7 @@ def paired_shift(edges, reference_edges, periods: int, judged: int) -> tuple[flo
         raise MeasurementError(f"{count} periods in both runs, {max(periods, judged)} needed")
     ratio = own[:count] / reference[:count]
     shift = 100.0 * (float(np.mean(ratio[-periods:])) - 1.0)
-    return shift, remaining_error(ratio[-judged:])
+    return shift, remaining_error(ratio[-judged:], slowest_ratio)
 
 
 def phase_margin(frequency_hz, real, imag) -> tuple[float, float]:

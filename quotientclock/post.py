@@ -44,13 +44,18 @@ def clock_edges(table: dict) -> tuple[np.ndarray, np.ndarray, float]:
     return time, measure.crossings(time, clock, 0.5 * supply, "rise"), supply
 
 
-def locked_frequency(table: dict) -> tuple[float, np.ndarray, float]:
-    """Frequency over the last whole output periods, refused if the loop is still moving."""
+def locked_frequency(table: dict, slowest_ratio: float) -> tuple[float, np.ndarray, float]:
+    """Frequency over the last whole output periods, refused if the loop is still moving.
+
+    slowest_ratio is the share of its error that the loop keeps from one output period to
+    the next, at its slowest.
+    """
     time, edges, supply = clock_edges(table)
     frequency = measure.frequency(edges, OUTPUT_PERIODS)
     if len(edges) < SETTLE_PERIODS + 1:
         raise MeasurementError(f"{len(edges) - 1} output periods, {SETTLE_PERIODS} needed to judge settling")
-    remaining = measure.remaining_error(measure.period_frequencies(edges[-(SETTLE_PERIODS + 1):]))
+    remaining = measure.remaining_error(measure.period_frequencies(edges[-(SETTLE_PERIODS + 1):]),
+                                        slowest_ratio)
     if remaining > SETTLED_ERROR:
         raise MeasurementError(f"not settled: {remaining:.3%} of the frequency still to come")
     return frequency, edges, remaining

@@ -23,13 +23,13 @@ from pathlib import Path
 
 import numpy as np
 
-from . import lockstate, logicbench, measure, phases, trim
+from . import logicbench, measure, phases, trim
 from .measure import MeasurementError
 from . import post
 from .post import (BLOCKS, OUTPUT_PERIODS, SETTLE_PERIODS, SETTLED_ERROR, START_PERIODS,
                    START_TOLERANCE, locked_frequency)
 from .trim import TrimError
-from .waveform import WaveformError, column, read_table, scale
+from .waveform import WaveformError, column, read_raw, read_table, scale
 
 ROOT = Path(__file__).resolve().parent.parent
 LEVELS = ("spice/qc_refgen.spice", "spice/qc_core.spice")
@@ -52,12 +52,12 @@ RIPPLE_FREQUENCY = 100e3
 RIPPLE_EDGE = 5e-9
 
 # Levels of a locked run at each corner at the nominal codes, which the runs start
-# from: the chain's outputs as shares of the supply, V_C and the follower gates in
-# volts, and the output frequency that sets each run's length. They come from
+# from (benches/timer_state.spice): the chain's outputs as shares of the supply, V_C
+# and the follower gates in volts, and the output frequency that sets each run's length. They come from
 # whole-timer runs of 5 to 6 ms at ftrim 97, with V_C and gate_r moved by the VCO
 # gain (vco bench) and M1's current to the 5.9% higher frequency of code 81. V_C at
 # tt is from an untrimmed trim run at code 81.
-LOCK_STATE = {
+LOCK_LEVELS = {
     "tt":      {"vp": 0.12403, "vn": 0.061928, "vc": 0.4191,
                 "gate_r": 0.4809, "gate_c": 0.4728, "freq": 8000.0},
     "ss_cold": {"vp": 0.12420, "vn": 0.062062, "vc": 0.4528,
@@ -67,7 +67,7 @@ LOCK_STATE = {
 }
 
 # VCO gain over frequency near 64 kHz (vco bench), which moves the start of V_C for
-# a run whose trim code sets another frequency than the lock state's
+# a run whose trim code sets another frequency than the typed levels
 VCO_GAIN_PER_V = {"tt": 19.5, "ss_cold": 21.3, "ff_hot": 16.9}
 
 # The VCO control and the follower gates follow the threshold voltage, so a run at
@@ -90,7 +90,14 @@ RESET_MS = 0.2
 
 # The loop bench gives the function, power and swing rows from one run a corner, so it
 # runs a few periods longer than the others.
-LOOP_PERIODS = 36
+LOOP_PERIODS = 32
+
+# Loop gain per output period at the nominal code, C_SW V_N K_out / (f_out C1). The VCO
+# is exponential in its control, so the gain grows with C_SW alone, and a run at another
+# code keeps 1 - gain x C_SW(code) / C_SW(nominal) of its error each period; the
+# settling rule extrapolates with that ratio. tt is the averaged loop's 0.386 (design
+# review, X4); ss_cold and ff_hot follow from it with their VCO gains and V_N.
+LOOP_GAIN = {"tt": 0.386, "ss_cold": 0.379, "ff_hot": 0.368}
 
 # At tt, reltol 1e-4 held f_out within 0.009% of its 1e-5 value and 1e-3 only within
 # 0.034%, with 2.6 Hz of scatter a period against 0.35 Hz (design review, W2). The
@@ -139,7 +146,6 @@ class Run:
     startup: bool = False
     currents: bool = False
     nodes: tuple[str, ...] = field(default=())
-    start: str = "state"               # lock state of the corner, or "coarse" reservoir levels
     raw: bool = False                  # every vector into a binary raw file
 
     def saved(self) -> list[str]:
@@ -206,7 +212,7 @@ def control_lines(run: Run, stop_ms: float) -> list[str]:
 
 def corner_name() -> str:
     name = setting("SIGNOFF_CORNER")
-    if name not in LOCK_STATE:
+    if name not in LOCK_LEVELS:
         raise BenchError(f"no lock levels for corner {name!r}")
     return name
 
@@ -215,7 +221,7 @@ def corner_state(temperature: float, supply: float) -> dict[str, float]:
     """Lock levels of the run's corner, moved to the run's temperature and supply;
     mismatch samples of a corner start from its own levels."""
     name = corner_name()
-    state = dict(LOCK_STATE[name])
+    state = dict(LOCK_LEVELS[name])
     heat = LEVEL_SLOPE_V_PER_K * (temperature - CORNER_TEMPERATURE[name])
     for level in ("vc", "gate_r", "gate_c"):
         supply_shift = LEVEL_SLOPE_V_PER_V[level] * (supply - CORNER_SUPPLY[name])
@@ -227,26 +233,15 @@ def run_stop_ms(expected_hz: float, periods: int = RUN_PERIODS) -> float:
     return RESET_MS + 1e3 * periods / expected_hz
 
 
-def coarse_start(run: Run) -> tuple[list[str], float]:
-    """Reservoir levels of benches/timer_state.spice, for a start with no lock state."""
+def typed_start(run: Run) -> tuple[list[str], float]:
+    """Levels of benches/timer_state.spice for the run's corner, temperature, supply and
+    expected frequency."""
     state = corner_state(run.temperature, run.supply)
     start_vc = state["vc"] + control_shift(run)
     lines = [f".param lock_vp = {{vsup*{state['vp']}}} lock_vn = {{vsup*{state['vn']}}}",
              f".param lock_vc = {start_vc:.5f} lock_vcs = {start_vc:.5f}",
              f".param lock_gate_r = {state['gate_r']} lock_gate_c = {state['gate_c']}"]
     return lines, state["freq"]
-
-
-def state_start(run: Run) -> tuple[list[str], float]:
-    """Every core node from the corner's lock state, moved to the run's conditions."""
-    name = corner_name()
-    state = lockstate.read_state(lockstate.nearest_state(name, run.temperature, run.supply))
-    if state.meta["corner"] != name:
-        raise BenchError(f"the lock state of {name} was made at {state.meta['corner']}")
-    levels = lockstate.start_levels(state, run.temperature, run.supply, control_shift(run),
-                                    LEVEL_SLOPE_V_PER_K, LEVEL_SLOPE_V_PER_V)
-    lines = [f".ic v({node})={value:.7g}" for node, value in sorted(levels.items())]
-    return lines, float(state.meta["freq_hz"])
 
 
 def timer_deck(run: Run, folder: Path) -> str:
@@ -261,19 +256,14 @@ def timer_deck(run: Run, folder: Path) -> str:
         lines.append(f".options reltol={run.reltol:g}")
     lines += supply_lines(run)
 
-    # The start-up run begins from nothing. The others start at lock, from the corner's
-    # lock state, or from the coarse reservoir levels that the lock state is made from.
+    # The start-up run begins from nothing; the others from the corner's typed levels
     if run.startup:
-        start, start_hz = [], LOCK_STATE[corner_name()]["freq"]
-    elif run.start == "state":
-        start, start_hz = state_start(run)
-    elif run.start == "coarse":
-        start, start_hz = coarse_start(run)
+        start, start_hz = [], LOCK_LEVELS[corner_name()]["freq"]
     else:
-        raise BenchError(f"unknown start {run.start!r}")
+        start, start_hz = typed_start(run)
     lines += start
     for part in PARTS:
-        if part.endswith("timer_state.spice") and (run.startup or run.start == "state"):
+        if part.endswith("timer_state.spice") and run.startup:
             continue
         lines.append(part_text(ROOT / part, folder))
 
@@ -318,10 +308,7 @@ def simulate(run: Run) -> Result:
     if "Unable to open" in text:
         raise BenchError(f"{log.name}: the co-simulated logic did not load")
 
-    try:
-        table = lockstate.read_raw(record) if run.raw else read_table(record)
-    except lockstate.StateError as error:
-        raise WaveformError(str(error)) from None
+    table = read_raw(record) if run.raw else read_table(record)
     time = scale(table, "time")
     supply = float(np.median(column(table, "v(vdd)")[time > 0.5 * time[-1]]))
     releases = measure.crossings(time, column(table, "v(rst)"), 0.5 * supply, "fall")
@@ -336,9 +323,17 @@ def simulate(run: Run) -> Result:
     return Result(table, supply, float(releases[0]), summary, reversals)
 
 
+def slowest_ratio(code: int) -> float:
+    """Share of its error that the loop keeps each output period at this trim code."""
+    gain = LOOP_GAIN[corner_name()] * trim.capacitance(code) / trim.capacitance(trim.NOMINAL_CODE)
+    if not 0 < gain < 1:
+        raise MeasurementError(f"loop gain {gain:.3g} a period at code {code} is outside 0 to 1")
+    return 1.0 - gain
+
+
 def locked_run(run: Run) -> tuple[float, Result]:
     result = simulate(run)
-    frequency, _, _ = locked_frequency(result.table)
+    frequency, _, _ = locked_frequency(result.table, slowest_ratio(run.ftrim))
     emit(f"{run.name}_freq_hz", frequency)
     return frequency, result
 
@@ -467,7 +462,7 @@ def ripple_bench() -> None:
     rippled = simulate(Run("ripple_on", temperature, supply, ripple=True))
     clean_edges = released_edges(clean)
     shift, remaining = measure.paired_shift(released_edges(rippled), clean_edges, OUTPUT_PERIODS,
-                                            SETTLE_PERIODS)
+                                            SETTLE_PERIODS, slowest_ratio(trim.NOMINAL_CODE))
     emit("ripple_off_freq_hz", measure.frequency(clean_edges, OUTPUT_PERIODS))
     emit("shift_remaining_pct", 100 * remaining)
     if remaining > SETTLED_ERROR:
@@ -510,8 +505,7 @@ ROW_FIGURES = {
 
 
 # a run that failed or could not be judged, which gives no figure
-RUN_ERRORS = (BenchError, WaveformError, MeasurementError, TrimError, lockstate.StateError,
-              logicbench.BenchError)
+RUN_ERRORS = (BenchError, WaveformError, MeasurementError, TrimError, logicbench.BenchError)
 
 
 def main(argv: list[str] | None = None) -> int:

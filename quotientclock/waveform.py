@@ -1,7 +1,8 @@
 # ------------------------------------------------------------------------------
-# waveform.py   reader for ngspice wrdata tables
+# waveform.py   readers for ngspice tables and raw files
 # ------------------------------------------------------------------------------
-"""Tables written by ngspice ``wrdata`` with ``wr_singlescale`` and ``wr_vecnames``."""
+"""Tables written by ngspice ``wrdata`` with ``wr_singlescale`` and ``wr_vecnames``, and binary
+raw files written by ``write``."""
 
 from __future__ import annotations
 
@@ -56,3 +57,43 @@ def scale(table: dict[str, np.ndarray], name: str) -> np.ndarray:
     if np.any(np.diff(values) <= 0):
         raise WaveformError(f"column {name!r} does not rise strictly")
     return values
+
+
+def read_raw(path: str | Path) -> dict[str, np.ndarray]:
+    """Vectors of a real ngspice binary raw file, under their names in lower case."""
+    path = Path(path)
+    if not path.is_file():
+        raise WaveformError(f"{path}: no such raw file")
+    data = path.read_bytes()
+    marker = data.find(b"Binary:\n")
+    if marker < 0:
+        raise WaveformError(f"{path}: not a binary raw file")
+    header = data[:marker].decode("latin-1").splitlines()
+
+    variables = points = None
+    names: list[str] = []
+    listing = False
+    for line in header:
+        if line.startswith("No. Variables:"):
+            variables = int(line.split(":", 1)[1])
+        elif line.startswith("No. Points:"):
+            points = int(line.split(":", 1)[1])
+        elif line.startswith("Flags:") and "complex" in line:
+            raise WaveformError(f"{path}: complex data")
+        elif line.startswith("Variables:"):
+            listing = True
+        elif listing:
+            fields = line.split()
+            if len(fields) >= 3:
+                names.append(fields[1])
+    if variables is None or points is None or len(names) != variables or points < 1:
+        raise WaveformError(f"{path}: header does not give the variables and points")
+
+    body = data[marker + len(b"Binary:\n"):]
+    if len(body) < 8 * variables * points:
+        raise WaveformError(f"{path}: {len(body)} bytes of data, {8 * variables * points} expected")
+    values = np.frombuffer(body[:8 * variables * points], dtype="<f8").reshape(points, variables)
+    if not np.all(np.isfinite(values)):
+        raise WaveformError(f"{path}: a value is not finite")
+
+    return {name.lower(): values[:, index] for index, name in enumerate(names)}

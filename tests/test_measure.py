@@ -52,22 +52,34 @@ def test_remaining_error_of_a_geometric_approach():
     frequencies = 8000.0 * (1 + 0.01 * 0.5 ** k)
     slope = np.polyfit(k, frequencies, 1)[0]
     expected = abs(slope) * 0.85 / 0.15 / frequencies.mean()
-    assert measure.remaining_error(frequencies) == pytest.approx(expected, rel=1e-9)
-    assert measure.remaining_error(frequencies) > 1e-4
+    assert measure.remaining_error(frequencies, 0.85) == pytest.approx(expected, rel=1e-9)
+    assert measure.remaining_error(frequencies, 0.85) > 1e-4
+
+
+def test_remaining_error_follows_the_slowest_ratio():
+    k = np.arange(16)
+    frequencies = 8000.0 * (1 + 0.01 * 0.5 ** k)
+    slow = measure.remaining_error(frequencies, 0.85)
+    fast = measure.remaining_error(frequencies, 0.6)
+    # r / (1 - r) is 5.667 at 0.85 and 1.5 at 0.6
+    assert slow / fast == pytest.approx(5.6667 / 1.5, rel=1e-4)
+    for ratio in (0.0, 1.0, -0.2, 1.3):
+        with pytest.raises(MeasurementError):
+            measure.remaining_error(frequencies, ratio)
 
 
 def test_remaining_error_keeps_its_size_from_below():
     k = np.arange(12)
-    above = measure.remaining_error(8000.0 * (1 + 0.02 * 0.7 ** k))
-    below = measure.remaining_error(8000.0 * (1 - 0.02 * 0.7 ** k))
+    above = measure.remaining_error(8000.0 * (1 + 0.02 * 0.7 ** k), 0.85)
+    below = measure.remaining_error(8000.0 * (1 - 0.02 * 0.7 ** k), 0.85)
     assert below == pytest.approx(above, rel=2e-2)
-    assert measure.remaining_error(8000.0 * (1 + 0.01 * 0.7 ** k)) == pytest.approx(above / 2, rel=1e-2)
+    assert measure.remaining_error(8000.0 * (1 + 0.01 * 0.7 ** k), 0.85) == pytest.approx(above / 2, rel=1e-2)
 
 
 def test_remaining_error_of_a_settled_loop_is_small():
-    assert measure.remaining_error(np.full(12, 8000.0)) < 1e-12
+    assert measure.remaining_error(np.full(12, 8000.0), 0.85) < 1e-12
     noise = np.random.default_rng(7).normal(0.0, 1e-5, 12)
-    assert measure.remaining_error(8000.0 * (1 + noise)) < 2e-4
+    assert measure.remaining_error(8000.0 * (1 + noise), 0.85) < 2e-4
 
 
 def test_settle_time_of_a_known_step():
@@ -219,25 +231,25 @@ def settling(count, shift=0.0):
 
 
 def test_paired_shift_cancels_the_common_settling():
-    shift, remaining = measure.paired_shift(edges_of(settling(28, 1e-3)), edges_of(settling(28)), 8, 16)
+    shift, remaining = measure.paired_shift(edges_of(settling(28, 1e-3)), edges_of(settling(28)), 8, 16, 0.85)
     assert shift == pytest.approx(0.1, abs=1e-6)
     assert remaining < 1e-9
     # the other order gives the opposite sign, and a lone run would read 0.01% high
-    back, _ = measure.paired_shift(edges_of(settling(28)), edges_of(settling(28, 2e-3)), 8, 16)
+    back, _ = measure.paired_shift(edges_of(settling(28)), edges_of(settling(28, 2e-3)), 8, 16, 0.85)
     assert back == pytest.approx(-100 * (1 - 1 / 1.002), abs=1e-6)
 
 
 def test_paired_shift_that_still_moves_is_not_settled():
     k = np.arange(28)
     moving = 8000.0 * (1 + 1e-3 + 6e-3 * 0.9 ** k)
-    _, remaining = measure.paired_shift(edges_of(moving), edges_of(settling(28)), 8, 16)
+    _, remaining = measure.paired_shift(edges_of(moving), edges_of(settling(28)), 8, 16, 0.85)
     assert remaining > 2e-4
 
 
 def test_paired_shift_needs_periods_and_rising_edges():
     with pytest.raises(MeasurementError, match="needed"):
-        measure.paired_shift(edges_of(settling(10)), edges_of(settling(28)), 8, 16)
+        measure.paired_shift(edges_of(settling(10)), edges_of(settling(28)), 8, 16, 0.85)
     garbled = edges_of(settling(28))
     garbled[5] = garbled[4]
     with pytest.raises(MeasurementError, match="rise"):
-        measure.paired_shift(garbled, edges_of(settling(28)), 8, 16)
+        measure.paired_shift(garbled, edges_of(settling(28)), 8, 16, 0.85)

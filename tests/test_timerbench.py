@@ -6,19 +6,8 @@ import re
 import numpy as np
 import pytest
 
-from quotientclock import lockstate, timerbench
+from quotientclock import timerbench
 from quotientclock.measure import MeasurementError
-
-
-def write_states(folder):
-    folder.mkdir()
-    for corner, temperature, supply, frequency in (("tt", 27.0, 1.8, 8019.6), ("ff_hot", 70.0, 1.98, 10571.0)):
-        meta = {"corner": corner, "temperature": temperature, "supply": supply, "ftrim": 81,
-                "tctrim": 10, "freq_hz": frequency, "reset_drift_v": 4e-4}
-        nodes = {"xcore.vc": 0.40, "xcore.vcs": 0.40, "xcore.xint.m2d": 0.40, "xcore.gate_r": 0.45,
-                 "xcore.gate_c": 0.44, "xcore.a": supply / 8, "xcore.b": supply / 16}
-        path = folder / lockstate.state_path(corner, temperature, supply).name
-        lockstate.write_state(path, lockstate.State(meta, nodes), "a test")
 
 
 @pytest.fixture
@@ -35,8 +24,6 @@ def signoff_env(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_DIR", str(run_folder))
     monkeypatch.setenv("SIGNOFF_CORNER", "ff_hot")
     monkeypatch.setattr(timerbench, "LOGIC_MODEL", model)
-    write_states(tmp_path / "states")
-    monkeypatch.setattr(lockstate, "STATE_FOLDER", tmp_path / "states")
     return run_folder
 
 
@@ -49,7 +36,7 @@ def deck_of(run, folder):
 # ------------------------------------------------------------------------------
 
 def test_loop_deck(signoff_env):
-    run = timerbench.Run("loop", 70.0, 1.98, currents=True, nodes=timerbench.RESERVOIR_NODES, start="coarse")
+    run = timerbench.Run("loop", 70.0, 1.98, currents=True, nodes=timerbench.RESERVOIR_NODES)
     deck = deck_of(run, signoff_env)
     assert deck.splitlines()[0] == "* loop"
     assert f".include {signoff_env.parent / 'header.spice'}" in deck
@@ -78,55 +65,58 @@ def test_trimmed_run_length_follows_the_target(signoff_env):
 def test_levels_follow_the_run_temperature(signoff_env):
     # ff_hot's levels are for 70 C; at 27 C the VCO control sits 45.2 mV higher,
     # where V_C and V_CS start
-    deck = deck_of(timerbench.Run("untrimmed", 27.0, 1.98, start="coarse"), signoff_env)
+    deck = deck_of(timerbench.Run("untrimmed", 27.0, 1.98), signoff_env)
     assert ".param lock_vc = 0.41825 lock_vcs = 0.41825" in deck
-    hot = deck_of(timerbench.Run("untrimmed", 70.0, 1.98, start="coarse"), signoff_env)
+    hot = deck_of(timerbench.Run("untrimmed", 70.0, 1.98), signoff_env)
     assert ".param lock_vc = 0.37310 lock_vcs = 0.37310" in hot
 
 
 def test_levels_follow_the_run_supply(signoff_env):
     # ff_hot's levels are for 1.98 V; at 1.782 V the control sits 0.198 V x 51 mV/V
     # lower and gate_r 0.198 V x 0.124 lower
-    deck = deck_of(timerbench.Run("line_low", 70.0, 1.782, start="coarse"), signoff_env)
+    deck = deck_of(timerbench.Run("line_low", 70.0, 1.782), signoff_env)
     assert ".param lock_vc = 0.36300 lock_vcs = 0.36300" in deck
     assert ".param lock_gate_r = 0.39805 lock_gate_c = 0.40172" in deck
-    high = deck_of(timerbench.Run("line_high", 70.0, 2.178, start="coarse"), signoff_env)
+    high = deck_of(timerbench.Run("line_high", 70.0, 2.178), signoff_env)
     assert ".param lock_vc = 0.38320 lock_vcs = 0.38320" in high
 
 
 def test_loop_runs_longer(signoff_env):
     deck = deck_of(timerbench.Run("loop", 70.0, 1.98, periods=timerbench.LOOP_PERIODS), signoff_env)
     stop = re.search(r"^tran 0\.1u ([0-9.]+)m$", deck, re.M)
-    assert float(stop.group(1)) == pytest.approx(0.2 + timerbench.LOOP_PERIODS / 10.571, rel=1e-3)
+    assert float(stop.group(1)) == pytest.approx(0.2 + timerbench.LOOP_PERIODS / 10.68, rel=1e-3)
 
 
-def test_run_starts_from_the_corner_lock_state(signoff_env):
-    deck = deck_of(timerbench.Run("untrimmed", 27.0, 1.98), signoff_env)
-    # ff_hot's state is for 70 C: V_C 43 mV higher at 27 C, A scaled with the supply
-    assert ".ic v(xcore.vc)=0.44515" in deck and ".ic v(xcore.vcs)=0.44515" in deck
-    assert f".ic v(xcore.a)={1.98 / 8:.7g}" in deck
-    assert ".param lock_vc" not in deck and "{lock_vc}" not in deck
-    # run length from the state's 10571 Hz
+def test_run_starts_from_the_typed_levels(signoff_env):
+    deck = deck_of(timerbench.Run("untrimmed", 70.0, 1.98), signoff_env)
+    assert ".param lock_vp = {vsup*0.12372} lock_vn = {vsup*0.061722}" in deck
+    assert ".ic v(xcore.a)={lock_vp} v(xcore.b)={lock_vn}" in deck
+    # run length from ff_hot's typed 10680 Hz
     stop = re.search(r"^tran 0\.1u ([0-9.]+)m$", deck, re.M)
-    assert float(stop.group(1)) == pytest.approx(0.2 + timerbench.RUN_PERIODS / 10.571, rel=1e-3)
+    assert float(stop.group(1)) == pytest.approx(0.2 + timerbench.RUN_PERIODS / 10.68, rel=1e-3)
 
 
-def test_run_without_a_lock_state_fails(signoff_env, monkeypatch, capsys):
-    monkeypatch.setattr(lockstate, "STATE_FOLDER", signoff_env / "none")
-    with pytest.raises(lockstate.StateError, match="make lock-state"):
-        deck_of(timerbench.Run("untrimmed", 70.0, 1.98), signoff_env)
-    monkeypatch.setenv("SIGNOFF_TEMP", "70")
-    monkeypatch.setenv("SIGNOFF_VDD", "1.98")
-    assert timerbench.main(["trim"]) == 1
-    assert "make lock-state" in capsys.readouterr().err
+def test_startup_deck_types_no_level(signoff_env):
+    deck = deck_of(timerbench.Run("startup", 70.0, 1.98, startup=True, reltol=None), signoff_env)
+    assert not re.search(r"^\.ic ", deck, re.M) and "lock_vc" not in deck
 
 
-def test_lock_state_of_another_corner_fails(signoff_env, monkeypatch):
-    monkeypatch.setenv("SIGNOFF_CORNER", "tt")
-    (lockstate.STATE_FOLDER / "tt_27c_1p8v.spice").write_text(
-        (lockstate.STATE_FOLDER / "ff_hot_70c_1p98v.spice").read_text())
-    with pytest.raises(timerbench.BenchError, match="made at ff_hot"):
-        deck_of(timerbench.Run("untrimmed", 27.0, 1.8), signoff_env)
+def test_settling_ratio_follows_the_trim_code(signoff_env, monkeypatch):
+    monkeypatch.setattr(timerbench, "LOOP_GAIN", {"tt": 0.4, "ss_cold": 0.3, "ff_hot": 0.5})
+    nominal = timerbench.slowest_ratio(timerbench.trim.NOMINAL_CODE)
+    assert nominal == pytest.approx(0.5)
+    # code 0 has 3.50 pF against 5.12 pF at code 81, so less gain and a slower ratio
+    assert timerbench.slowest_ratio(0) == pytest.approx(1 - 0.5 * 3.50 / 5.12, rel=1e-6)
+    assert timerbench.slowest_ratio(255) == pytest.approx(1 - 0.5 * 8.60 / 5.12, rel=1e-6)
+    monkeypatch.setenv("SIGNOFF_CORNER", "ss_cold")
+    assert timerbench.slowest_ratio(timerbench.trim.NOMINAL_CODE) == pytest.approx(0.7)
+
+
+def test_settling_ratio_outside_a_first_order_loop_fails(signoff_env, monkeypatch):
+    monkeypatch.setattr(timerbench, "LOOP_GAIN", {"tt": 0.4, "ss_cold": 0.3, "ff_hot": 0.7})
+    # ff_hot at code 255 would take 0.7 x 8.60 / 5.12 = 1.18 of its error a period
+    with pytest.raises(MeasurementError, match="outside"):
+        timerbench.slowest_ratio(255)
 
 
 def test_unknown_corner_fails(signoff_env, monkeypatch):
@@ -263,7 +253,7 @@ def test_every_bench_names_its_row_figures():
 
 def test_trimmed_run_moves_the_start_of_vc_by_the_vco_gain(signoff_env, monkeypatch):
     monkeypatch.setenv("SIGNOFF_CORNER", "tt")
-    faster = timerbench.Run("trimmed", 27.0, 1.8, expected_hz=8000.0, start_hz=6608.5, start="coarse")
+    faster = timerbench.Run("trimmed", 27.0, 1.8, expected_hz=8000.0, start_hz=6608.5)
     slower = timerbench.Run("trimmed", 27.0, 1.8, expected_hz=8000.0, start_hz=10604.6)
     # ln(8000 / 6608.5) / 19.5 per V and ln(8000 / 10604.6) / 19.5 per V
     assert timerbench.control_shift(faster) == pytest.approx(9.799e-3, rel=1e-3)
