@@ -13,7 +13,7 @@ CELL_MODELS  := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/verilog
 
 export PYTHONPATH := $(CURDIR)$(if $(PYTHONPATH),:$(PYTHONPATH))
 
-.PHONY: build sim miscount test pytest signoff pending clean
+.PHONY: build sim settle-record miscount test pytest signoff pending clean
 
 # ------------------------------------------------------------------------------
 # Netlists
@@ -40,6 +40,15 @@ build/logic/qc_logic.vvp: build/logic/qc_logic.v
 # the logic's transistors alone. It prints frequency, power and the settling time.
 sim: build
 	$(SIGNOFF) sim signoff/quotientclock.toml loop --corner tt
+
+# Settling from typed starts off lock at each corner, outside CI: the final frequencies
+# from 3% above and below lock, periods to settle and the fitted slowest mode.
+settle-record: build
+	@mkdir -p build/records
+	for corner in tt ss_cold ff_hot; do \
+	    $(SIGNOFF) sim signoff/quotientclock.toml settle --corner $$corner --samples 0 \
+	        | tee build/records/settle_$$corner.log || exit 1; \
+	done
 
 # The transistor netlist of qc_logic counting the squarer's own edges at the
 # whole-timer step, outside CI: the shortest deck that shows the kit flip-flops'

@@ -23,7 +23,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import logicbench, measure, phases, trim
+from . import logicbench, loopfit, measure, phases, trim
 from .measure import MeasurementError
 from . import post
 from .post import (BLOCKS, OUTPUT_PERIODS, SETTLE_PERIODS, SETTLED_ERROR, START_PERIODS,
@@ -470,6 +470,36 @@ def ripple_bench() -> None:
     emit("shift_pct", shift)
 
 
+# Starts off lock for the settling record, outside CI: V_C typed this far from its lock
+# level in frequency, by the VCO gain
+SETTLE_STARTS = {"up3": 0.03, "down3": -0.03, "down5": -0.05}
+
+
+def settle_figures(edges: np.ndarray) -> dict[str, float]:
+    """Start, final frequency, periods to settle within the settling rule's band and the
+    slowest mode of the fitted per-period model, from the clock edges after release."""
+    frequencies = measure.period_frequencies(edges)
+    final = measure.frequency(edges, OUTPUT_PERIODS)
+    model = loopfit.fit(frequencies[1:], 2)
+    return {"start_pct": 100 * (frequencies[0] / final - 1), "final_hz": final,
+            "settle_periods": loopfit.settle_periods(frequencies, final, SETTLED_ERROR),
+            "slowest_pole": model.slowest, "model_final_hz": model.final_hz}
+
+
+def settle_bench() -> None:
+    temperature, supply = corner()
+    lock_hz = LOCK_LEVELS[corner_name()]["freq"]
+    finals = {}
+    for tag, offset in SETTLE_STARTS.items():
+        result = simulate(Run(f"settle_{tag}", temperature, supply, expected_hz=lock_hz * (1 + offset),
+                              start_hz=lock_hz, nodes=RESERVOIR_NODES))
+        figures = settle_figures(released_edges(result))
+        for name, value in figures.items():
+            emit(f"{tag}_{name}", value)
+        finals[tag] = figures["final_hz"]
+    emit("up_down_pct", 100 * (finals["up3"] / finals["down3"] - 1))
+
+
 def startup_figures(table: dict, supply: float) -> dict[str, float]:
     time = scale(table, "time")
     edges = measure.crossings(time, column(table, "v(clk_out)"), 0.5 * supply, "rise")
@@ -491,6 +521,7 @@ def startup_bench() -> None:
 BENCHES = {
     "loop": loop_bench, "trim": trim_bench, "drift": drift_bench,
     "line": line_bench, "ripple": ripple_bench, "startup": startup_bench,
+    "settle": settle_bench,
 }
 
 # figures that specification rows judge, printed as nan when a run breaks the sequence
@@ -501,6 +532,7 @@ ROW_FIGURES = {
     "line":    ("sens_pct_per_v",),
     "ripple":  ("shift_pct",),
     "startup": ("settle_ms", "lock_margin_ms"),
+    "settle":  (),
 }
 
 

@@ -266,3 +266,15 @@ def test_trimmed_run_moves_the_start_of_vc_by_the_vco_gain(signoff_env, monkeypa
 def test_start_of_vc_needs_positive_frequencies(signoff_env):
     with pytest.raises(MeasurementError):
         timerbench.control_shift(timerbench.Run("trimmed", 27.0, 1.8, expected_hz=8000.0, start_hz=0.0))
+
+
+def test_settle_figures_of_a_known_approach():
+    k = np.arange(30)
+    frequencies = 8000.0 * (1 - 0.05 * 0.55 ** k)
+    edges = 0.3e-3 + np.concatenate([[0.0], np.cumsum(1.0 / frequencies)])
+    figures = timerbench.settle_figures(edges)
+    assert figures["start_pct"] == pytest.approx(-5.0, abs=1e-3)
+    assert figures["slowest_pole"] == pytest.approx(0.55, abs=1e-6)
+    assert figures["final_hz"] == pytest.approx(8000.0, rel=1e-6)
+    # 0.05 x 0.55^k stays above 2e-4 up to k = 9
+    assert figures["settle_periods"] == 10
