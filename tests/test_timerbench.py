@@ -52,8 +52,9 @@ def test_loop_deck(signoff_env):
     assert ".ic v(xcore.vc)" in deck
     assert "V_ripple" not in deck
     assert ".options reltol=0.0001" in deck.splitlines()
+    assert ".options klu" in deck.splitlines()
     loose = deck_of(timerbench.Run("loop", 70.0, 1.98, reltol=None), signoff_env)
-    assert ".options" not in loose
+    assert not any(line.startswith(".options reltol") for line in loose.splitlines())
 
 
 def test_trimmed_run_length_follows_the_target(signoff_env):
