@@ -106,6 +106,7 @@ RUN_RELTOL = 1e-4
 
 PHASE_NODES = ("clk", "phi_r", "phi_c", "phi_z", "phi_s", "chop", "phi1", "phi2", "clk_out", "rst")
 RESERVOIR_NODES = ("xcore.a", "xcore.b", "xcore.vp", "xcore.vn")
+LEVEL_NODES = ("xcore.vc", "xcore.gate_r", "xcore.gate_c")
 
 
 class BenchError(RuntimeError):
@@ -370,7 +371,8 @@ def reservoir_errors(result: Result, settle_s: float = 0.5e-3) -> dict[str, floa
 
 def loop_bench() -> None:
     temperature, supply = corner()
-    run = Run("loop", temperature, supply, currents=True, nodes=RESERVOIR_NODES, periods=LOOP_PERIODS)
+    run = Run("loop", temperature, supply, currents=True, nodes=RESERVOIR_NODES + LEVEL_NODES,
+              periods=LOOP_PERIODS)
     frequency, result = locked_run(run)
     table, time = result.table, scale(result.table, "time")
     edges = measure.crossings(time, column(table, "v(clk_out)"), 0.5 * result.supply, "rise")
@@ -381,6 +383,11 @@ def loop_bench() -> None:
     errors = reservoir_errors(result)
     emit("a_error_mv", 1e3 * errors["a"])
     emit("b_error_mv", 1e3 * errors["b"])
+
+    # levels at lock, from which the typed levels of the corner are kept
+    for node in LEVEL_NODES:
+        level = measure.mean_value(time, column(table, f"v({node})"), start, stop)
+        emit(f"{node.split('.')[-1]}_v", level)
 
     supply_wave = column(table, "v(vdd)")
     analog = 0.0
