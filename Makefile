@@ -13,7 +13,7 @@ CELL_MODELS  := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/verilog
 
 export PYTHONPATH := $(CURDIR)$(if $(PYTHONPATH),:$(PYTHONPATH))
 
-.PHONY: build sim settle-record miscount test pytest signoff pending clean
+.PHONY: build sim settle-record mismatch-record miscount test pytest signoff pending clean
 
 # ------------------------------------------------------------------------------
 # Netlists
@@ -48,6 +48,15 @@ settle-record: build
 	for corner in tt ss_cold ff_hot; do \
 	    $(SIGNOFF) sim signoff/quotientclock.toml settle --corner $$corner --samples 0 \
 	        | tee build/records/settle_$$corner.log || exit 1; \
+	done
+
+# The mismatch samples of the trim and line benches, which the sign-off run refuses for
+# its time: ten fixed seeds at tt.
+mismatch-record: build
+	@mkdir -p build/records
+	for bench in trim line; do \
+	    QC_MISMATCH_RUNS=1 $(SIGNOFF) sim signoff/quotientclock.toml $$bench --corner tt --samples 10 \
+	        --out build/signoff/mismatch_$$bench | tee build/records/mismatch_$$bench.log || exit 1; \
 	done
 
 # The transistor netlist of qc_logic counting the squarer's own edges at the

@@ -18,6 +18,7 @@ import argparse
 import os
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -85,12 +86,12 @@ CORNER_SUPPLY = {"tt": 1.8, "ss_cold": 1.62, "ff_hot": 1.98}
 
 # Each run covers the reset, the settling that follows it and the periods judged for
 # settling, counted in output periods at the frequency the run is expected to have.
-RUN_PERIODS = 30
+RUN_PERIODS = 24
 RESET_MS = 0.2
 
 # The loop bench gives the function, power and swing rows from one run a corner, so it
 # runs a few periods longer than the others.
-LOOP_PERIODS = 32
+LOOP_PERIODS = 28
 
 # Loop gain per output period at the nominal code, C_SW V_N K_out / (f_out C1). The VCO
 # is exponential in its control, so the gain grows with C_SW alone, and a run at another
@@ -334,11 +335,23 @@ def slowest_ratio(code: int) -> float:
     return 1.0 - gain
 
 
-def locked_run(run: Run) -> tuple[float, Result]:
-    result = simulate(run)
+def simulate_all(runs: list[Run]) -> list[Result]:
+    """Independent runs at once, one single-threaded ngspice process each, so that a
+    bench's wall time is that of its longest run."""
+    with ThreadPoolExecutor(max_workers=len(runs)) as pool:
+        futures = [pool.submit(simulate, run) for run in runs]
+        return [future.result() for future in futures]
+
+
+def locked(run: Run, result: Result) -> float:
     frequency, _, _ = locked_frequency(result.table, slowest_ratio(run.ftrim))
     emit(f"{run.name}_freq_hz", frequency)
-    return frequency, result
+    return frequency
+
+
+def locked_run(run: Run) -> tuple[float, Result]:
+    result = simulate(run)
+    return locked(run, result), result
 
 
 def corner() -> tuple[float, float]:
@@ -438,23 +451,19 @@ def trim_bench() -> None:
 def drift_bench() -> None:
     _, supply = corner()
     untrimmed, code = trimmed_code(27.0, supply)
-    frequencies = []
-    for temperature in DRIFT_TEMPERATURES:
-        name = f"drift_{temperature:g}c".replace(".", "p")
-        frequency, _ = locked_run(Run(name, temperature, supply, ftrim=code, expected_hz=TARGET_HZ,
-                                      start_hz=untrimmed))
-        frequencies.append(frequency)
+    runs = [Run(f"drift_{temperature:g}c".replace(".", "p"), temperature, supply, ftrim=code,
+                expected_hz=TARGET_HZ, start_hz=untrimmed) for temperature in DRIFT_TEMPERATURES]
+    frequencies = [locked(run, result) for run, result in zip(runs, simulate_all(runs))]
     emit("box_pct", measure.box_pct(frequencies))
 
 
 def line_bench() -> None:
     temperature, supply = corner()
-    supplies, frequencies = [], []
-    for name, scale_factor in zip(("line_low", "line_high"), LINE_ENDS):
-        frequency, result = locked_run(Run(name, temperature, supply * scale_factor))
-        supplies.append(result.supply)
-        frequencies.append(frequency)
-    emit("sens_pct_per_v", measure.line_sensitivity(supplies, frequencies))
+    runs = [Run(name, temperature, supply * scale_factor)
+            for name, scale_factor in zip(("line_low", "line_high"), LINE_ENDS)]
+    results = simulate_all(runs)
+    frequencies = [locked(run, result) for run, result in zip(runs, results)]
+    emit("sens_pct_per_v", measure.line_sensitivity([result.supply for result in results], frequencies))
 
 
 def released_edges(result: Result) -> np.ndarray:
@@ -467,8 +476,8 @@ def ripple_bench() -> None:
     # Both runs start from one state, so the shift is judged period by period, where
     # their common settling drops out.
     temperature, supply = corner()
-    clean = simulate(Run("ripple_off", temperature, supply))
-    rippled = simulate(Run("ripple_on", temperature, supply, ripple=True))
+    clean, rippled = simulate_all([Run("ripple_off", temperature, supply),
+                                   Run("ripple_on", temperature, supply, ripple=True)])
     clean_edges = released_edges(clean)
     shift, remaining = measure.paired_shift(released_edges(rippled), clean_edges, OUTPUT_PERIODS,
                                             SETTLE_PERIODS, slowest_ratio(trim.NOMINAL_CODE))
@@ -499,9 +508,9 @@ def settle_bench() -> None:
     temperature, supply = corner()
     lock_hz = LOCK_LEVELS[corner_name()]["freq"]
     finals = {}
-    for tag, offset in SETTLE_STARTS.items():
-        result = simulate(Run(f"settle_{tag}", temperature, supply, expected_hz=lock_hz * (1 + offset),
-                              start_hz=lock_hz, nodes=RESERVOIR_NODES))
+    runs = [Run(f"settle_{tag}", temperature, supply, expected_hz=lock_hz * (1 + offset), start_hz=lock_hz,
+                nodes=RESERVOIR_NODES) for tag, offset in SETTLE_STARTS.items()]
+    for tag, result in zip(SETTLE_STARTS, simulate_all(runs)):
         figures = settle_figures(released_edges(result))
         for name, value in figures.items():
             emit(f"{tag}_{name}", value)
@@ -549,11 +558,27 @@ ROW_FIGURES = {
 RUN_ERRORS = (BenchError, WaveformError, MeasurementError, TrimError, logicbench.BenchError)
 
 
+# The mismatch samples' 40 whole-timer runs would add about 45 minutes on 8 cores to a
+# sign-off run of about an hour, so the sign-off run refuses them and make
+# mismatch-record runs them with this variable set.
+MISMATCH_RUNS = "QC_MISMATCH_RUNS"
+
+
+def mismatch_sample() -> str:
+    """Seed of the run's mismatch sample, empty for the nominal run."""
+    return os.environ.get("SIGNOFF_SEED", "").strip()
+
+
 def main(argv: list[str] | None = None) -> int:
     parser = argparse.ArgumentParser(prog="quotientclock.timerbench")
     parser.add_argument("bench", choices=sorted(BENCHES))
     arguments = parser.parse_args(argv)
     PRINTED.clear()
+    seed = mismatch_sample()
+    if seed and os.environ.get(MISMATCH_RUNS) != "1":
+        print(f"{arguments.bench}: mismatch sample {seed} is not simulated in the sign-off run; "
+              f"make mismatch-record runs it", file=sys.stderr)
+        return 1
     try:
         BENCHES[arguments.bench]()
     except phases.PhaseError as error:

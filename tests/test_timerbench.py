@@ -10,6 +10,12 @@ from quotientclock import timerbench
 from quotientclock.measure import MeasurementError
 
 
+@pytest.fixture(autouse=True)
+def nominal_sample(monkeypatch):
+    monkeypatch.delenv("SIGNOFF_SEED", raising=False)
+    monkeypatch.delenv(timerbench.MISMATCH_RUNS, raising=False)
+
+
 @pytest.fixture
 def signoff_env(tmp_path, monkeypatch):
     header = tmp_path / "header.spice"
@@ -279,3 +285,46 @@ def test_settle_figures_of_a_known_approach():
     assert figures["final_hz"] == pytest.approx(8000.0, rel=1e-6)
     # 0.05 x 0.55^k stays above 2e-4 up to k = 9
     assert figures["settle_periods"] == 10
+
+
+def test_mismatch_sample_is_refused_unless_asked_for(monkeypatch, capsys):
+    ran = []
+    monkeypatch.setitem(timerbench.BENCHES, "trim", lambda: ran.append("trim"))
+    monkeypatch.setenv("SIGNOFF_SEED", "3")
+    assert timerbench.main(["trim"]) == 1
+    assert "mismatch sample 3" in capsys.readouterr().err and ran == []
+    monkeypatch.setenv(timerbench.MISMATCH_RUNS, "1")
+    assert timerbench.main(["trim"]) == 0 and ran == ["trim"]
+    # the nominal run has an empty seed
+    monkeypatch.setenv("SIGNOFF_SEED", "")
+    monkeypatch.delenv(timerbench.MISMATCH_RUNS)
+    assert timerbench.main(["trim"]) == 0 and ran == ["trim", "trim"]
+
+
+def test_runs_are_simulated_together_and_kept_in_order(monkeypatch):
+    import threading
+    started = []
+    together = threading.Barrier(3, timeout=5)
+
+    def fake(run):
+        started.append(run.name)
+        together.wait()
+        return run.name
+
+    monkeypatch.setattr(timerbench, "simulate", fake)
+    runs = [timerbench.Run(name, 27.0, 1.8) for name in ("first", "second", "third")]
+    # the barrier passes only if all three run at once
+    assert timerbench.simulate_all(runs) == ["first", "second", "third"]
+    assert sorted(started) == ["first", "second", "third"]
+
+
+def test_a_failed_run_among_several_fails_the_bench(monkeypatch):
+    def fake(run):
+        if run.name == "second":
+            raise timerbench.BenchError("ngspice failed on second.sp")
+        return run.name
+
+    monkeypatch.setattr(timerbench, "simulate", fake)
+    runs = [timerbench.Run(name, 27.0, 1.8) for name in ("first", "second")]
+    with pytest.raises(timerbench.BenchError, match="second"):
+        timerbench.simulate_all(runs)
