@@ -87,6 +87,7 @@ let freq_low = 0
 let freq_high = 0
 let c1 = 0
 let csw = 0
+let loop_gain = 0
 let loop_bw = 0
 let valid = 1
 let steps = 0
@@ -219,7 +220,8 @@ if valid = 1 and freq_low > 0 and freq_high > freq_low and c1 > 0 and csw > 0
   * the spectrum is the plot made just before the integrated noise
   setplot previous
   let loop_bw_hz = 0*onoise_spectrum + loop_bw
-  wrdata jitter_noise.dat onoise_spectrum loop_bw_hz
+  let loop_gain_period = 0*onoise_spectrum + loop_gain
+  wrdata jitter_noise.dat onoise_spectrum loop_bw_hz loop_gain_period
 else
   echo "FAIL no loop bandwidth"
 end

@@ -49,7 +49,7 @@ xload6 l5    l6    0 sky130_fd_pr__res_high_po W=1.41 L=5668.8
 xload7 l6    l7    0 sky130_fd_pr__res_high_po W=1.41 L=5668.8
 xload8 l7    vnl   0 sky130_fd_pr__res_high_po W=1.41 L=5668.8
 xota1  vp a gate_r ib_ota1 chop vdd 0 qc_ota
-xbr    gate_r a bq phi_r tc0 tc1 tc2 tc3 rst vdd 0 qc_rbranch
+xbr    gate_r a bq phi_r tc0 tc1 tc2 tc3 rst ib_ota1 vdd 0 qc_rbranch
 vbq    bq    0     {vdd/16}
 
 * ------------------------------------------------------------------------------

@@ -45,7 +45,7 @@ vtc1   tc1   0     {vdd}
 vtc2   tc2   0     0
 vtc3   tc3   0     {vdd}
 xota   vp a gate_r ib_ota1 chop vdd 0 qc_ota
-xbr    gate_r a b phi_r tc0 tc1 tc2 tc3 rst vdd 0 qc_rbranch
+xbr    gate_r a b phi_r tc0 tc1 tc2 tc3 rst ib_ota1 vdd 0 qc_rbranch
 
 .control
 set num_threads=1

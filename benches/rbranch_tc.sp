@@ -10,8 +10,8 @@ rbranch_tc G_net temperature slope against TC code
 * ------------------------------------------------------------------------------
 * Branch held at lock levels with phi_r closed
 * ------------------------------------------------------------------------------
-* a and b are held at V_P and V_N, and M1 is off so that the source at a
-* carries only the R_hp current.
+* a and b are held at V_P and V_N, and M1 and the local loop are off (ib at VDD)
+* so that the source at a carries only the R_hp current.
 vdd   vdd   0  {vdd}
 va    a     0  {vdd/8}
 vb    b     0  {vdd/16}
@@ -22,7 +22,7 @@ vtc1  tc1   0  0
 vtc2  tc2   0  0
 vtc3  tc3   0  0
 vrst  rst   0  0
-xdut  gate a b phi_r tc0 tc1 tc2 tc3 rst vdd 0 qc_rbranch
+xdut  gate a b phi_r tc0 tc1 tc2 tc3 rst vdd vdd 0 qc_rbranch
 
 .control
 set num_threads=1

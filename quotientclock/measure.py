@@ -133,6 +133,14 @@ def mean_value(time: np.ndarray, values: np.ndarray, start: float, stop: float) 
     return float(np.sum(0.5 * (v[1:] + v[:-1]) * np.diff(t)) / (t[-1] - t[0]))
 
 
+def interval_means(time: np.ndarray, values: np.ndarray, starts, stops) -> np.ndarray:
+    """Time average of values over each interval from starts[i] to stops[i]."""
+    starts, stops = np.asarray(starts, dtype=float), np.asarray(stops, dtype=float)
+    if starts.shape != stops.shape or starts.ndim != 1 or len(starts) == 0:
+        raise MeasurementError("intervals need as many starts as stops")
+    return np.array([mean_value(time, values, start, stop) for start, stop in zip(starts, stops)])
+
+
 def supply_power(time: np.ndarray, voltage: np.ndarray, current: np.ndarray, start: float, stop: float) -> float:
     """Mean power drawn from a supply; current flows into the circuit."""
     power = mean_value(time, np.asarray(voltage) * np.asarray(current), start, stop)
@@ -236,6 +244,24 @@ def phase_margin(frequency_hz, real, imag) -> tuple[float, float]:
     crossover = float(np.exp(x0 + share * (x1 - x0)))
     phase_at = phase[k - 1] + share * (phase[k] - phase[k - 1])
     return 180.0 + float(phase_at), crossover
+
+
+def corner_frequency(frequency_hz, real, imag) -> float:
+    """First frequency at which a response falls 3 dB below its value at the lowest frequency."""
+    frequency_hz = np.asarray(frequency_hz, dtype=float)
+    magnitude = np.abs(np.asarray(real, dtype=float) + 1j * np.asarray(imag, dtype=float))
+    if len(magnitude) < 3 or np.any(np.diff(frequency_hz) <= 0):
+        raise MeasurementError("the sweep needs rising frequencies")
+    if not magnitude[0] > 0:
+        raise MeasurementError("no response at the lowest frequency")
+    level = magnitude[0] / np.sqrt(2.0)
+    below = np.nonzero(magnitude < level)[0]
+    if len(below) == 0 or below[0] == 0:
+        raise MeasurementError("the response never falls 3 dB")
+    k = below[0]
+    x0, x1 = np.log(frequency_hz[k - 1]), np.log(frequency_hz[k])
+    y0, y1 = np.log(magnitude[k - 1]), np.log(magnitude[k])
+    return float(np.exp(x0 + (np.log(level) - y0) / (y1 - y0) * (x1 - x0)))
 
 
 # ------------------------------------------------------------------------------

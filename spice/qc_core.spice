@@ -14,7 +14,7 @@ Xref   vp vn phi1 phi2 vdd_ref VSS                                 qc_refgen
 
 * resistor branch, A held at VDD/8
 Xota1  vp a gate_r ib_ota1 chop vdd_ota VSS                        qc_ota
-Xrbr   gate_r a b phi_r tc0 tc1 tc2 tc3 rst vdd_rbranch VSS        qc_rbranch
+Xrbr   gate_r a b phi_r tc0 tc1 tc2 tc3 rst ib_ota1 vdd_rbranch VSS qc_rbranch
 
 * summing node B, held at VDD/16
 Xcbr   b phi_c phi_z f0 f1 f2 f3 f4 f5 f6 f7 vdd_cbranch VSS       qc_cbranch
