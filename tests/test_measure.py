@@ -241,3 +241,31 @@ def test_paired_shift_needs_periods_and_rising_edges():
     garbled[5] = garbled[4]
     with pytest.raises(MeasurementError, match="rise"):
         measure.paired_shift(garbled, edges_of(settling(28)), 8, 16)
+
+
+# ------------------------------------------------------------------------------
+# Interval means and corner frequency
+# ------------------------------------------------------------------------------
+
+def test_interval_means_of_a_ramp():
+    time = np.linspace(0.0, 10.0, 10001)
+    means = measure.interval_means(time, 2.0 * time, [0.0, 4.0], [2.0, 10.0])
+    assert means == pytest.approx([2.0, 14.0], rel=1e-6)
+
+
+def test_interval_means_refuse_unpaired_intervals():
+    time = np.linspace(0.0, 1.0, 101)
+    with pytest.raises(MeasurementError):
+        measure.interval_means(time, time, [0.0, 0.5], [0.4])
+
+
+def test_corner_frequency_of_one_pole():
+    frequency = np.logspace(0, 6, 241)
+    response = 50.0 / (1 + 1j * frequency / 2e3)
+    assert measure.corner_frequency(frequency, response.real, response.imag) == pytest.approx(2e3, rel=0.01)
+
+
+def test_corner_frequency_refuses_a_flat_response():
+    frequency = np.logspace(0, 6, 241)
+    with pytest.raises(MeasurementError):
+        measure.corner_frequency(frequency, np.ones_like(frequency), np.zeros_like(frequency))

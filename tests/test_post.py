@@ -201,3 +201,35 @@ def test_jitter_refuses_a_missing_bandwidth(tmp_path, capsys):
     jitter_tables(tmp_path, loop_bw=0.0)
     assert post.main(["jitter", "--dir", str(tmp_path)]) == 1
     assert "loop bandwidth" in capsys.readouterr().err
+
+
+# ------------------------------------------------------------------------------
+# chop_current: OTA2's input currents over whole output periods
+# ------------------------------------------------------------------------------
+
+def chop_table(folder, periods=34, from_b=-4.5e-12, from_vn=1.5e-12, drop="none"):
+    time = np.arange(0.0, periods * OUTPUT_PERIOD, 0.05e-6)
+    offset = time % OUTPUT_PERIOD
+    phase = np.where((offset >= 1e-6) & (offset < 1e-6 + VCO_PERIOD), 1.8, 0.0)
+    # spikes at the chop edges that cancel within each period, on the steady currents
+    spikes = 1e-9 * np.sin(2 * np.pi * 2 * time / OUTPUT_PERIOD)
+    columns = {"time": time, "v(phi_r)": phase, "v(b)": np.full_like(time, 0.1125),
+               "v(vn)": np.full_like(time, 0.1125), "i(vam_b)": from_b + spikes,
+               "i(vam_n)": from_vn - spikes}
+    if drop != "none":
+        del columns[drop]
+    write_table(folder / "chop_current.dat", columns)
+
+
+def test_chop_current_means(tmp_path, capsys):
+    chop_table(tmp_path)
+    printed = figures(capsys, "chop_current", tmp_path)
+    assert printed["i_b_pa"] == pytest.approx(-4.5, abs=0.05)
+    assert printed["i_vn_pa"] == pytest.approx(1.5, abs=0.05)
+    assert printed["i_b_before_pa"] == pytest.approx(-4.5, abs=0.05)
+
+
+@pytest.mark.parametrize("periods, drop", [(20, "none"), (34, "i(vam_n)")])
+def test_chop_current_refuses_short_or_incomplete_runs(tmp_path, capsys, periods, drop):
+    chop_table(tmp_path, periods=periods, drop=drop)
+    assert post.main(["chop_current", "--dir", str(tmp_path)]) == 1

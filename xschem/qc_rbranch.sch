@@ -20,13 +20,14 @@ C {devices/ipin.sym} -1700 -1040 0 0 {name=p12 lab=ib}
 C {devices/iopin.sym} -1700 -980 0 0 {name=p9 lab=VDD}
 C {devices/iopin.sym} -1700 -940 0 0 {name=p10 lab=VSS}
 T {Follower and reservoir} -1200 -900 0 0 0.4 0.4 {}
-C {sky130_fd_pr/nfet_01v8.sym} -1200 -800 0 0 {name=M1 L=1 W=10 nf=1 mult=15 ad=2.9 as=2.9 pd=20.58 ps=20.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} -1200 -800 0 0 {name=M1 L=0.5 W=10 nf=1 mult=15 ad=2.9 as=2.9 pd=20.58 ps=20.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} -1180 -830 0 1 {name=l1 sig_type=std_logic lab=shift}
 C {devices/lab_pin.sym} -1220 -800 0 0 {name=l2 sig_type=std_logic lab=gate}
 C {devices/lab_pin.sym} -1180 -770 0 1 {name=l3 sig_type=std_logic lab=a}
 C {devices/lab_pin.sym} -1180 -800 0 1 {name=l4 sig_type=std_logic lab=VSS}
-T {same type as M2 and the OTA mirror; 150 um so that
-gate sits at the mirror diode level at the M_src current} -1140 -775 0 0 0.2 0.2 {}
+T {same type as M2 and the OTA mirror; 150/0.5 puts gate at
+the mirror diode level at the M_src current, and L=1 would
+move the OTA errors more with temperature at ss} -1140 -775 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} -780 -800 0 0 {name=C_A model=cap_mim_m3_1 W=30 L=30 MF=55 spiceprefix=X}
 C {devices/lab_pin.sym} -780 -830 0 1 {name=l5 sig_type=std_logic lab=a}
 C {devices/lab_pin.sym} -780 -770 0 1 {name=l6 sig_type=std_logic lab=VSS}
