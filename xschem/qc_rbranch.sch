@@ -20,12 +20,12 @@ C {devices/ipin.sym} -1700 -1040 0 0 {name=p12 lab=ib}
 C {devices/iopin.sym} -1700 -980 0 0 {name=p9 lab=VDD}
 C {devices/iopin.sym} -1700 -940 0 0 {name=p10 lab=VSS}
 T {Follower and reservoir} -1200 -900 0 0 0.4 0.4 {}
-C {sky130_fd_pr/nfet_01v8.sym} -1200 -800 0 0 {name=M1 L=0.5 W=10 nf=1 mult=15 ad=2.9 as=2.9 pd=20.58 ps=20.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} -1200 -800 0 0 {name=M1 L=0.5 W=10 nf=1 mult=20 ad=2.9 as=2.9 pd=20.58 ps=20.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} -1180 -830 0 1 {name=l1 sig_type=std_logic lab=shift}
 C {devices/lab_pin.sym} -1220 -800 0 0 {name=l2 sig_type=std_logic lab=gate}
 C {devices/lab_pin.sym} -1180 -770 0 1 {name=l3 sig_type=std_logic lab=a}
 C {devices/lab_pin.sym} -1180 -800 0 1 {name=l4 sig_type=std_logic lab=VSS}
-T {same type as M2 and the OTA mirror; 150/0.5 puts gate at
+T {same type as M2 and the OTA mirror; 200/0.5 puts gate at
 the mirror diode level at the M_src current, and L=1 would
 move the OTA errors more with temperature at ss} -1140 -775 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} -780 -800 0 0 {name=C_A model=cap_mim_m3_1 W=30 L=30 MF=55 spiceprefix=X}
@@ -57,12 +57,12 @@ C {devices/lab_pin.sym} 1020 -770 0 1 {name=l82 sig_type=std_logic lab=shift}
 C {devices/lab_pin.sym} 1020 -800 0 1 {name=l83 sig_type=std_logic lab=VSS}
 T {level shift; keeps the M1 drain
 capacitance off shunt} 1060 -775 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_hvt.sym} 1400 -800 0 0 {name=M_src[2:0] L=8 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
-C {devices/lab_pin.sym} 1420 -830 0 1 {name=l84 sig_type=std_logic lab=VDD,src[2:1]}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 1400 -800 0 0 {name=M_src[1:0] L=8 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
+C {devices/lab_pin.sym} 1420 -830 0 1 {name=l84 sig_type=std_logic lab=VDD,src}
 C {devices/lab_pin.sym} 1380 -800 0 0 {name=l85 sig_type=std_logic lab=ib}
-C {devices/lab_pin.sym} 1420 -770 0 1 {name=l86 sig_type=std_logic lab=src[2:1],shunt}
+C {devices/lab_pin.sym} 1420 -770 0 1 {name=l86 sig_type=std_logic lab=src,shunt}
 C {devices/lab_pin.sym} 1420 -800 0 1 {name=l87 sig_type=std_logic lab=VDD}
-T {three in series on the OTA1 bias, about 2.2 nA:
+T {two in series on the OTA1 bias, about 2.9 nA:
 M1 runs at this current, the rest of the load
 comes from M_shunt} 1460 -775 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1800 -800 0 0 {name=M_load L=0.5 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -72,13 +72,13 @@ C {devices/lab_pin.sym} 1820 -770 0 1 {name=l90 sig_type=std_logic lab=shunt}
 C {devices/lab_pin.sym} 1820 -800 0 1 {name=l91 sig_type=std_logic lab=VDD}
 T {diode load of shunt; takes the M1 current
 above M_src and sets the shunt pole} 1860 -775 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2200 -800 0 0 {name=M_shunt L=0.5 W=0.42 nf=1 mult=50 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 2200 -800 0 0 {name=M_shunt L=0.5 W=0.42 nf=1 mult=42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2220 -830 0 1 {name=l92 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 2180 -800 0 0 {name=l93 sig_type=std_logic lab=shunt}
 C {devices/lab_pin.sym} 2220 -770 0 1 {name=l94 sig_type=std_logic lab=a}
 C {devices/lab_pin.sym} 2220 -800 0 1 {name=l95 sig_type=std_logic lab=VDD}
-T {50 x M_load: a sees about 50 g_m(M1), 4 uS;
-more gain rings at half the output rate} 2260 -775 0 0 0.2 0.2 {}
+T {42 x M_load: a sees about 42 g_m(M1), 4 uS;
+more fingers cost phase margin at the shunt pole} 2260 -775 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 1000 -500 0 0 {name=M_ref[7:0] L=8 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
 C {devices/lab_pin.sym} 1020 -530 0 1 {name=l96 sig_type=std_logic lab=VDD,ref[7:1]}
 C {devices/lab_pin.sym} 980 -500 0 0 {name=l97 sig_type=std_logic lab=ib}
@@ -91,12 +91,12 @@ C {devices/lab_pin.sym} 1380 -500 0 0 {name=l101 sig_type=std_logic lab=sink_gat
 C {devices/lab_pin.sym} 1420 -470 0 1 {name=l102 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1420 -500 0 1 {name=l103 sig_type=std_logic lab=VSS}
 T {diode of the sink} 1460 -475 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1800 -500 0 0 {name=M_sink L=8 W=1 nf=1 mult=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1800 -500 0 0 {name=M_sink L=8 W=1 nf=1 mult=5 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1820 -530 0 1 {name=l104 sig_type=std_logic lab=a}
 C {devices/lab_pin.sym} 1780 -500 0 0 {name=l105 sig_type=std_logic lab=sink_gate}
 C {devices/lab_pin.sym} 1820 -470 0 1 {name=l106 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1820 -500 0 1 {name=l107 sig_type=std_logic lab=VSS}
-T {4 x M_mirror, 3.4 nA: above M_src, so M_shunt
+T {5 x M_mirror, 4.3 nA: above M_src, so M_shunt
 stays on between windows and a does not ring
 from one period to the next} 1860 -475 0 0 0.2 0.2 {}
 C {devices/capa.sym} 2200 -500 0 0 {name=C_wire_shunt value=10f m=1}
