@@ -7,7 +7,7 @@ chop_current OTA2 input currents in a running loop
 .param fout=8020
 .param tvco={1/(8*fout)} edge=0.3n
 .param vc_lock=0.42 vpre_level=0.38
-.csparam tstop={34/fout}
+.csparam tstop={35/fout}
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 .include ../build/netlists/qc_bias.spice

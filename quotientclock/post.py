@@ -176,12 +176,15 @@ def chop_current(folder: Path) -> None:
     time = scale(table, "time")
     phase = column(table, "v(phi_r)")
     rises = measure.crossings(time, phase, 0.5 * float(np.max(phase)), "rise")
-    if len(rises) < 2 * CHOP_PERIODS + 1:
-        raise MeasurementError(f"{len(rises) - 1} output periods, {2 * CHOP_PERIODS} needed")
+    if len(rises) < 2 * CHOP_PERIODS + 2:
+        raise MeasurementError(f"{len(rises) - 1} output periods, {2 * CHOP_PERIODS + 1} needed")
+    # A chop edge falls on every phi_r rise, and its spike would count in or out of a
+    # period by where the samples fall, so the periods start half a count later.
+    starts = rises[:-1] + np.mean(np.diff(rises)) / 16
     for name, column_name in (("b", "i(vam_b)"), ("vn", "i(vam_n)")):
         current = column(table, column_name)
-        last = measure.mean_value(time, current, rises[-CHOP_PERIODS - 1], rises[-1])
-        before = measure.mean_value(time, current, rises[-2 * CHOP_PERIODS - 1], rises[-CHOP_PERIODS - 1])
+        last = measure.mean_value(time, current, starts[-CHOP_PERIODS - 1], starts[-1])
+        before = measure.mean_value(time, current, starts[-2 * CHOP_PERIODS - 1], starts[-CHOP_PERIODS - 1])
         emit(f"i_{name}_pa", 1e12 * last)
         emit(f"i_{name}_before_pa", 1e12 * before)
 
