@@ -398,7 +398,7 @@ def loop_bench() -> None:
     emit("b_error_mv", 1e3 * errors["b"])
 
     # levels at lock, from which the typed levels of the corner are kept
-    for node in LEVEL_NODES:
+    for node in LEVEL_NODES + ("xcore.vp", "xcore.vn"):
         level = measure.mean_value(time, column(table, f"v({node})"), start, stop)
         emit(f"{node.split('.')[-1]}_v", level)
 
