@@ -116,6 +116,74 @@ point is right at every corner. The stab_c bench also lost its forced sequencer 
 ngspice fell back to gmin or source stepping, which drops nodesets, so both stability
 benches solve the operating point by direct Newton only and refuse any other state.
 
+2.8 A sagged with the window length
+------------------------------------
+
+A 5% longer phi_R window moved A's period mean by -0.72 mV at 0 C and -0.81 mV at 70 C at
+tt, and -0.36 and -0.42 mV were still there 8 output periods later (rbranch_window bench,
+base design with M1 as a plain follower). The frequency loop then settles only as fast as
+OTA1 restores A, the mode of about 26 output periods that the whole-timer runs showed.
+A is now held by a local loop at M1: M1 (200/0.5 um) feeds a diode load through a level
+shift, and the node between them drives a shunt PMOS of 42 fingers that supplies A's load,
+while OTA1 sets only A's slow level through M1's gate. The same bench now reads -0.053,
+-0.086 and -0.040 mV at tt, ss_cold and ff_hot, and -0.011 mV or less after 8 periods.
+
+The first cuts failed in four ways, each seen in that bench:
+
+* With nothing loading A between windows the shunt PMOS was off at the operating point, A
+  slewed to about 0.5 V and relaxed over 11 periods. A sink of 4.3 nA, more than M1's
+  current, now keeps the shunt on.
+* The shunt node alone was of high impedance and slewed by up to 0.7 V a window. The diode
+  load gives it a defined gain and sets its pole.
+* Without the sink, and again with 100 shunt fingers, A overshot by about 6 mV after each
+  window and held it to the next, a slowly decaying mode of two periods. 42 fingers with the
+  sink remove it.
+* Biased from the ib node, M1's drain had no headroom at ss_cold and A sat 53 mV low. The
+  diode-connected level shift M_shift now sets M1's drain.
+
+M1 at L = 1 um fed from the bias current let its gate follow temperature apart from the OTA
+mirror diode, and the two OTAs' systematic errors then moved f_out by -0.13% over 0 to 70 C
+at ss (ota_systematic, limit 0.1%). At L = 0.5 um they move it by -0.080% (ss_cold),
+-0.024% (tt) and +0.022% (ff_hot); over 1.62 to 1.98 V by +0.046 to +0.049%. M1 is fed
+from two series sources (2.9 nA) to keep the loop gain at L = 0.5 um. stab_r reads the local
+loop from the impedance at A (51.6 to 51.9 degrees at 3.9 to 6.5 kHz) and the OTA1 loop
+from its broken loop (86.8 to 87.1 degrees at 286 to 482 Hz). The local loop costs about
+4.8 nA at tt (about 8.7 nW, an estimate from the stab_r operating point).
+
+2.9 The window dip moves with the supply
+----------------------------------------
+
+The local loop refills C_A within about 30 us of each window, so A's mean over phi_R now sits
+about 2 mV below its period mean, which OTA1 holds at V_P (rbranch_window: -2.06, -0.81 and
+-4.40 mV at tt, ss_cold and ff_hot, against about -0.5 mV before). The refill follows the
+shunt's current, which follows VDD: the dip as a share of V_P moves by 0.24% over 1.62 to
+1.98 V at tt (-1.61 and -2.56 mV, 0.03% before) and by 0.08% over 0 to 70 C. At 2.1% of f_out
+per mV of A this is an estimated 1.1% of f_out over the supply range, about 3.1 %/V against
+the 1.5 %/V limit, and about 0.4% over temperature. This is the project's fault T2, and it
+is open; the line bench judges it. A loop whose refill does not follow the load current, or
+a loop that is stiff below about 2 kHz and slow within a period, is the next step.
+
+2.10 B loop with its switched load
+----------------------------------
+
+stab_c now loads B with the averaged conductance of its switched branches: R_hp and R_gp
+drawn eight times longer in the same poly, for their duty of one period in eight, and C_SW
+at the nominal code as the res_high_po of its f_out C_SW conductance, about 195 nS at tt.
+With that load B is the dominant pole at about 300 Hz and the loop's DC gain is about 11 dB.
+With M2 at I_b the margin is 75.0, 80.6 and 69.0 degrees at 672, 517 and 889 Hz (tt,
+ss_cold, ff_hot); with M2 at 3 I_b, as in an overshoot, 44.1, 48.4 and 39.9 degrees at
+1366, 1091 and 1733 Hz, below 45 at tt and ff_hot. OTA2's output pole lies at 919, 858 and
+1003 Hz, so the crossover is not below half of it, and at ss_cold the B loop crosses below
+the frequency loop's 526 Hz. The bench judges the worse of the two margins, so the
+stability_c row fails; it is open.
+
+2.11 Averaging OTA2's input currents over a chop edge
+-----------------------------------------------------
+
+A chop edge falls on every phi_R rise, and its microampere spike counted in or out of a
+per-period mean by where the samples fell (-19 against -9.5 pA from one record of the
+chop_current deck). The periods of that mean now start half a count after each phi_R rise.
+
 3 Oscillator and logic
 ======================
 
