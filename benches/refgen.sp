@@ -3,7 +3,11 @@ qc_refgen V_N/V_P ratio against supply
 * refgen.sp   reference chain ratio at three supplies
 * ------------------------------------------------------------------------------
 
-.param vdd=1.8 tvco=15.625u edge=0.3n gate=0.5
+.param vdd=1.8
+.param tvco=15.625u
+.param edge=0.3n
+.param gate=0.5
+.csparam chain_period={4*tvco}
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 .include ../build/netlists/qc_sc2to1.spice
@@ -79,7 +83,6 @@ let supply_list = vector(3)
 compose supply_list values 1.62 1.8 1.98
 let error_list = vector(3)
 let valid = 1
-let chain_period = 4*15.625u
 let t_stop = 24*chain_period
 let t_last = t_stop - chain_period
 let t_prev = t_stop - 2*chain_period

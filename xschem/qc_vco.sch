@@ -5,7 +5,7 @@ V {}
 S {}
 E {}
 T {* ------------------------------------------------------------------------------
-* qc_vco.sch   current-starved ring VCO with squarer, written by scripts/schematics/qc_vco.py
+* qc_vco.sch   current-starved ring VCO with squarer
 * ------------------------------------------------------------------------------} -1200 -1500 0 0 0.4 0.4 {}
 C {devices/ipin.sym} -1200 -1300 0 0 {name=p1 lab=vcs}
 C {devices/iopin.sym} -1200 -1260 0 0 {name=p2 lab=ib}
@@ -18,20 +18,20 @@ T {bias and enable} -800 -1400 0 0 0.4 0.4 {}
 C {sky130_fd_pr/pfet_01v8.sym} -800 -1300 0 0 {name=MPIB L=2 W=0.5 nf=1 mult=2 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} -780 -1270 0 1 {name=l1 sig_type=std_logic lab=ib}
 C {devices/lab_pin.sym} -820 -1300 0 0 {name=l2 sig_type=std_logic lab=ib}
-C {devices/lab_pin.sym} -780 -1330 0 1 {name=l3 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} -780 -1300 0 1 {name=l4 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} -780 -1330 0 1 {name=l3 sig_type=std_logic lab=vddf}
+C {devices/lab_pin.sym} -780 -1300 0 1 {name=l4 sig_type=std_logic lab=vddf}
 T {two units, receives the 1 nA from qc_bias} -740 -1275 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} -400 -1300 0 0 {name=MPFL L=2 W=0.5 nf=1 mult=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} -380 -1270 0 1 {name=l5 sig_type=std_logic lab=nfloor_on}
 C {devices/lab_pin.sym} -420 -1300 0 0 {name=l6 sig_type=std_logic lab=ib}
-C {devices/lab_pin.sym} -380 -1330 0 1 {name=l7 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} -380 -1300 0 1 {name=l8 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} -380 -1330 0 1 {name=l7 sig_type=std_logic lab=vddf}
+C {devices/lab_pin.sym} -380 -1300 0 1 {name=l8 sig_type=std_logic lab=vddf}
 T {one unit, 0.5 nA floor} -340 -1275 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} -800 -1150 0 0 {name=MPFS L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} -780 -1120 0 1 {name=l9 sig_type=std_logic lab=nfloor}
 C {devices/lab_pin.sym} -820 -1150 0 0 {name=l10 sig_type=std_logic lab=en_b}
 C {devices/lab_pin.sym} -780 -1180 0 1 {name=l11 sig_type=std_logic lab=nfloor_on}
-C {devices/lab_pin.sym} -780 -1150 0 1 {name=l12 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} -780 -1150 0 1 {name=l12 sig_type=std_logic lab=vddf}
 T {switch} -740 -1125 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} -400 -1150 0 0 {name=MNFD L=2 W=0.5 nf=1 mult=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} -380 -1180 0 1 {name=l13 sig_type=std_logic lab=nfloor}
@@ -46,23 +46,27 @@ C {devices/lab_pin.sym} -780 -970 0 1 {name=l19 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} -780 -1000 0 1 {name=l20 sig_type=std_logic lab=VSS}
 T {floor off while disabled, long L for low leakage} -740 -975 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} -400 -1000 0 0 {name=MPPR L=2 W=0.5 nf=1 mult=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} -380 -970 0 1 {name=l21 sig_type=std_logic lab=vpre_on}
+C {devices/lab_pin.sym} -380 -970 0 1 {name=l21 sig_type=std_logic lab=vpre_mid}
 C {devices/lab_pin.sym} -420 -1000 0 0 {name=l22 sig_type=std_logic lab=ib}
-C {devices/lab_pin.sym} -380 -1030 0 1 {name=l23 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} -380 -1000 0 1 {name=l24 sig_type=std_logic lab=VDD}
-T {one unit, 0.5 nA into the replica} -340 -975 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} -380 -1030 0 1 {name=l23 sig_type=std_logic lab=vddf}
+C {devices/lab_pin.sym} -380 -1000 0 1 {name=l24 sig_type=std_logic lab=vddf}
+T {with MPPR2, two units in series, about 0.3 nA into the replica} -340 -975 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} -800 -850 0 0 {name=MPPS L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} -780 -820 0 1 {name=l25 sig_type=std_logic lab=vpre}
 C {devices/lab_pin.sym} -820 -850 0 0 {name=l26 sig_type=std_logic lab=en_b}
 C {devices/lab_pin.sym} -780 -880 0 1 {name=l27 sig_type=std_logic lab=vpre_on}
-C {devices/lab_pin.sym} -780 -850 0 1 {name=l28 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} -780 -850 0 1 {name=l28 sig_type=std_logic lab=vddf}
 T {switch} -740 -825 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} -400 -850 0 0 {name=MNPR1 L=2 W=0.5 nf=1 mult=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} -380 -880 0 1 {name=l29 sig_type=std_logic lab=vpre}
 C {devices/lab_pin.sym} -420 -850 0 0 {name=l30 sig_type=std_logic lab=vpre}
 C {devices/lab_pin.sym} -380 -820 0 1 {name=l31 sig_type=std_logic lab=vpre_1}
 C {devices/lab_pin.sym} -380 -850 0 1 {name=l32 sig_type=std_logic lab=VSS}
-T {three MNS units in series, so one MNS passes 1.5 nA at vpre} -340 -825 0 0 0.2 0.2 {}
+T {four MNS units in series on two PMOS units in series, which puts
+vpre 10 mV below three on one unit, so that vcs = vpre runs about
+0.88 of lock at ss_cold (1.08 before); tt and ff_hot fall to about
+0.66 and 0.49, because the lock frequency follows R_SW C_SW and vpre
+does not} -340 -825 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} -800 -700 0 0 {name=MNPR2 L=2 W=0.5 nf=1 mult=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} -780 -730 0 1 {name=l33 sig_type=std_logic lab=vpre_1}
 C {devices/lab_pin.sym} -820 -700 0 0 {name=l34 sig_type=std_logic lab=vpre}
@@ -72,7 +76,7 @@ T {replica unit} -740 -675 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} -400 -700 0 0 {name=MNPR3 L=2 W=0.5 nf=1 mult=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} -380 -730 0 1 {name=l37 sig_type=std_logic lab=vpre_2}
 C {devices/lab_pin.sym} -420 -700 0 0 {name=l38 sig_type=std_logic lab=vpre}
-C {devices/lab_pin.sym} -380 -670 0 1 {name=l39 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} -380 -670 0 1 {name=l39 sig_type=std_logic lab=vpre_3}
 C {devices/lab_pin.sym} -380 -700 0 1 {name=l40 sig_type=std_logic lab=VSS}
 T {replica unit} -340 -675 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} -800 -550 0 0 {name=MNPH L=1 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -84,8 +88,8 @@ T {defined low while disabled, long L for low leakage} -740 -525 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} -400 -550 0 0 {name=MPEI L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} -380 -520 0 1 {name=l45 sig_type=std_logic lab=en_b}
 C {devices/lab_pin.sym} -420 -550 0 0 {name=l46 sig_type=std_logic lab=en}
-C {devices/lab_pin.sym} -380 -580 0 1 {name=l47 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} -380 -550 0 1 {name=l48 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} -380 -580 0 1 {name=l47 sig_type=std_logic lab=vddf}
+C {devices/lab_pin.sym} -380 -550 0 1 {name=l48 sig_type=std_logic lab=vddf}
 T {static, minimum size} -340 -525 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} -800 -400 0 0 {name=MNEI L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} -780 -430 0 1 {name=l49 sig_type=std_logic lab=en_b}
@@ -97,14 +101,14 @@ T {reference branch} 100 -1400 0 0 0.4 0.4 {}
 C {sky130_fd_pr/pfet_01v8.sym} 100 -1300 0 0 {name=MPR L=1 W=0.5 nf=1 mult=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 120 -1270 0 1 {name=l53 sig_type=std_logic lab=pbias}
 C {devices/lab_pin.sym} 80 -1300 0 0 {name=l54 sig_type=std_logic lab=pbias}
-C {devices/lab_pin.sym} 120 -1330 0 1 {name=l55 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 120 -1300 0 1 {name=l56 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 120 -1330 0 1 {name=l55 sig_type=std_logic lab=vddf}
+C {devices/lab_pin.sym} 120 -1300 0 1 {name=l56 sig_type=std_logic lab=vddf}
 T {one unit, the stages use two} 160 -1275 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 500 -1300 0 0 {name=MPRH L=1 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 520 -1270 0 1 {name=l57 sig_type=std_logic lab=pbias}
 C {devices/lab_pin.sym} 480 -1300 0 0 {name=l58 sig_type=std_logic lab=en}
-C {devices/lab_pin.sym} 520 -1330 0 1 {name=l59 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 520 -1300 0 1 {name=l60 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 520 -1330 0 1 {name=l59 sig_type=std_logic lab=vddf}
+C {devices/lab_pin.sym} 520 -1300 0 1 {name=l60 sig_type=std_logic lab=vddf}
 T {starve devices off while disabled, long L for low leakage} 560 -1275 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 100 -1150 0 0 {name=MNRS L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 120 -1180 0 1 {name=l61 sig_type=std_logic lab=pbias}
@@ -144,20 +148,64 @@ C {devices/capa.sym} 900 -1150 0 0 {name=C_wire_vcs value=5f m=1}
 C {devices/lab_pin.sym} 900 -1180 0 1 {name=l83 sig_type=std_logic lab=vcs}
 C {devices/lab_pin.sym} 900 -1120 0 1 {name=l84 sig_type=std_logic lab=VSS}
 T {estimated wire load} 960 -1125 0 0 0.2 0.2 {}
+T {supply filter} 1300 -1400 0 0 0.4 0.4 {}
+T {At fixed vcs the ring runs about 20% fast at 1.62 V against 1.8 V, so everything but
+the last two squarer stages runs from vddf. R_F C_F = 100 us at tt (75 to 130 us over
+the res and cap corners) leaves about 0.5 mV of a 20 mV, 100 kHz square ripple. The
+ring, squarer and replica draw 5 to 20 nA through R_F, a drop of 20 to 70 mV.} 1300 -1360 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1300 -1200 0 0 {name=R_F1 W=0.35 L=880 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1300 -1230 0 1 {name=l277 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 1300 -1170 0 1 {name=l278 sig_type=std_logic lab=vddf_1}
+C {devices/lab_pin.sym} 1280 -1200 0 0 {name=l279 sig_type=std_logic lab=VSS}
+T {R_F = 3.5 MOhm in four
+segments of 0.88 MOhm} 1360 -1205 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1300 -1050 0 0 {name=R_F2 W=0.35 L=880 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1300 -1080 0 1 {name=l280 sig_type=std_logic lab=vddf_1}
+C {devices/lab_pin.sym} 1300 -1020 0 1 {name=l281 sig_type=std_logic lab=vddf_2}
+C {devices/lab_pin.sym} 1280 -1050 0 0 {name=l282 sig_type=std_logic lab=VSS}
+T {segment} 1360 -1055 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1300 -900 0 0 {name=R_F3 W=0.35 L=880 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1300 -930 0 1 {name=l283 sig_type=std_logic lab=vddf_2}
+C {devices/lab_pin.sym} 1300 -870 0 1 {name=l284 sig_type=std_logic lab=vddf_3}
+C {devices/lab_pin.sym} 1280 -900 0 0 {name=l285 sig_type=std_logic lab=VSS}
+T {segment} 1360 -905 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1300 -750 0 0 {name=R_F4 W=0.35 L=880 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1300 -780 0 1 {name=l286 sig_type=std_logic lab=vddf_3}
+C {devices/lab_pin.sym} 1300 -720 0 1 {name=l287 sig_type=std_logic lab=vddf}
+C {devices/lab_pin.sym} 1280 -750 0 0 {name=l288 sig_type=std_logic lab=VSS}
+T {segment} 1360 -755 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1300 -600 0 0 {name=C_F model=cap_mim_m3_1 W=30 L=30 MF=16 spiceprefix=X}
+C {devices/lab_pin.sym} 1300 -630 0 1 {name=l289 sig_type=std_logic lab=vddf}
+C {devices/lab_pin.sym} 1300 -570 0 1 {name=l290 sig_type=std_logic lab=VSS}
+T {C_F = 29 pF, 14400 um2; also carries
+the ring's edge current} 1360 -605 0 0 0.2 0.2 {}
+T {replica extension} 1700 -1400 0 0 0.4 0.4 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1700 -1200 0 0 {name=MPPR2 L=2 W=0.5 nf=1 mult=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1720 -1170 0 1 {name=l291 sig_type=std_logic lab=vpre_on}
+C {devices/lab_pin.sym} 1680 -1200 0 0 {name=l292 sig_type=std_logic lab=ib}
+C {devices/lab_pin.sym} 1720 -1230 0 1 {name=l293 sig_type=std_logic lab=vpre_mid}
+C {devices/lab_pin.sym} 1720 -1200 0 1 {name=l294 sig_type=std_logic lab=vddf}
+T {replica current unit} 1760 -1175 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1700 -1050 0 0 {name=MNPR4 L=2 W=0.5 nf=1 mult=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1720 -1080 0 1 {name=l295 sig_type=std_logic lab=vpre_3}
+C {devices/lab_pin.sym} 1680 -1050 0 0 {name=l296 sig_type=std_logic lab=vpre}
+C {devices/lab_pin.sym} 1720 -1020 0 1 {name=l297 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1720 -1050 0 1 {name=l298 sig_type=std_logic lab=VSS}
+T {replica unit} 1760 -1025 0 0 0.2 0.2 {}
 T {ring} -800 -100 0 0 0.4 0.4 {}
 T {Stage 1 is a NAND with en. While en is low every node is held at the
 level its own stage would drive, so no stage fights a hold device.} -800 -40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} -800 100 0 0 {name=MPS1 L=1 W=0.5 nf=1 mult=2 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} -780 130 0 1 {name=l85 sig_type=std_logic lab=ps1}
 C {devices/lab_pin.sym} -820 100 0 0 {name=l86 sig_type=std_logic lab=pbias}
-C {devices/lab_pin.sym} -780 70 0 1 {name=l87 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} -780 100 0 1 {name=l88 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} -780 70 0 1 {name=l87 sig_type=std_logic lab=vddf}
+C {devices/lab_pin.sym} -780 100 0 1 {name=l88 sig_type=std_logic lab=vddf}
 T {two MPR units, twice the reference current} -740 125 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} -800 250 0 0 {name=MPI1 L=0.5 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} -780 280 0 1 {name=l89 sig_type=std_logic lab=o1}
 C {devices/lab_pin.sym} -820 250 0 0 {name=l90 sig_type=std_logic lab=o5}
 C {devices/lab_pin.sym} -780 220 0 1 {name=l91 sig_type=std_logic lab=ps1}
-C {devices/lab_pin.sym} -780 250 0 1 {name=l92 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} -780 250 0 1 {name=l92 sig_type=std_logic lab=vddf}
 T {L sets the node capacitance} -740 275 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} -800 400 0 0 {name=MNI1 L=0.5 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} -780 370 0 1 {name=l93 sig_type=std_logic lab=o1}
@@ -186,20 +234,20 @@ T {floor, runs the ring at vcs = 0} -740 875 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} -800 1000 0 0 {name=MPH1 L=1 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} -780 1030 0 1 {name=l109 sig_type=std_logic lab=o1}
 C {devices/lab_pin.sym} -820 1000 0 0 {name=l110 sig_type=std_logic lab=en}
-C {devices/lab_pin.sym} -780 970 0 1 {name=l111 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} -780 1000 0 1 {name=l112 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} -780 970 0 1 {name=l111 sig_type=std_logic lab=vddf}
+C {devices/lab_pin.sym} -780 1000 0 1 {name=l112 sig_type=std_logic lab=vddf}
 T {hold high while disabled, long L for low leakage} -740 1025 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} -350 100 0 0 {name=MPS2 L=1 W=0.5 nf=1 mult=2 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} -330 130 0 1 {name=l113 sig_type=std_logic lab=ps2}
 C {devices/lab_pin.sym} -370 100 0 0 {name=l114 sig_type=std_logic lab=pbias}
-C {devices/lab_pin.sym} -330 70 0 1 {name=l115 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} -330 100 0 1 {name=l116 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} -330 70 0 1 {name=l115 sig_type=std_logic lab=vddf}
+C {devices/lab_pin.sym} -330 100 0 1 {name=l116 sig_type=std_logic lab=vddf}
 T {two MPR units, twice the reference current} -290 125 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} -350 250 0 0 {name=MPI2 L=0.5 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} -330 280 0 1 {name=l117 sig_type=std_logic lab=o2}
 C {devices/lab_pin.sym} -370 250 0 0 {name=l118 sig_type=std_logic lab=o1}
 C {devices/lab_pin.sym} -330 220 0 1 {name=l119 sig_type=std_logic lab=ps2}
-C {devices/lab_pin.sym} -330 250 0 1 {name=l120 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} -330 250 0 1 {name=l120 sig_type=std_logic lab=vddf}
 T {L sets the node capacitance} -290 275 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} -350 400 0 0 {name=MNI2 L=0.5 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} -330 370 0 1 {name=l121 sig_type=std_logic lab=o2}
@@ -228,14 +276,14 @@ T {hold low while disabled, long L for low leakage} -290 875 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 100 100 0 0 {name=MPS3 L=1 W=0.5 nf=1 mult=2 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 120 130 0 1 {name=l137 sig_type=std_logic lab=ps3}
 C {devices/lab_pin.sym} 80 100 0 0 {name=l138 sig_type=std_logic lab=pbias}
-C {devices/lab_pin.sym} 120 70 0 1 {name=l139 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 120 100 0 1 {name=l140 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 120 70 0 1 {name=l139 sig_type=std_logic lab=vddf}
+C {devices/lab_pin.sym} 120 100 0 1 {name=l140 sig_type=std_logic lab=vddf}
 T {two MPR units, twice the reference current} 160 125 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 100 250 0 0 {name=MPI3 L=0.5 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 120 280 0 1 {name=l141 sig_type=std_logic lab=o3}
 C {devices/lab_pin.sym} 80 250 0 0 {name=l142 sig_type=std_logic lab=o2}
 C {devices/lab_pin.sym} 120 220 0 1 {name=l143 sig_type=std_logic lab=ps3}
-C {devices/lab_pin.sym} 120 250 0 1 {name=l144 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 120 250 0 1 {name=l144 sig_type=std_logic lab=vddf}
 T {L sets the node capacitance} 160 275 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 100 400 0 0 {name=MNI3 L=0.5 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 120 370 0 1 {name=l145 sig_type=std_logic lab=o3}
@@ -258,20 +306,20 @@ T {floor, runs the ring at vcs = 0} 160 725 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 100 850 0 0 {name=MPH3 L=1 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 120 880 0 1 {name=l157 sig_type=std_logic lab=o3}
 C {devices/lab_pin.sym} 80 850 0 0 {name=l158 sig_type=std_logic lab=en}
-C {devices/lab_pin.sym} 120 820 0 1 {name=l159 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 120 850 0 1 {name=l160 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 120 820 0 1 {name=l159 sig_type=std_logic lab=vddf}
+C {devices/lab_pin.sym} 120 850 0 1 {name=l160 sig_type=std_logic lab=vddf}
 T {hold high while disabled, long L for low leakage} 160 875 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 550 100 0 0 {name=MPS4 L=1 W=0.5 nf=1 mult=2 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 570 130 0 1 {name=l161 sig_type=std_logic lab=ps4}
 C {devices/lab_pin.sym} 530 100 0 0 {name=l162 sig_type=std_logic lab=pbias}
-C {devices/lab_pin.sym} 570 70 0 1 {name=l163 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 570 100 0 1 {name=l164 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 570 70 0 1 {name=l163 sig_type=std_logic lab=vddf}
+C {devices/lab_pin.sym} 570 100 0 1 {name=l164 sig_type=std_logic lab=vddf}
 T {two MPR units, twice the reference current} 610 125 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 550 250 0 0 {name=MPI4 L=0.5 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 570 280 0 1 {name=l165 sig_type=std_logic lab=o4}
 C {devices/lab_pin.sym} 530 250 0 0 {name=l166 sig_type=std_logic lab=o3}
 C {devices/lab_pin.sym} 570 220 0 1 {name=l167 sig_type=std_logic lab=ps4}
-C {devices/lab_pin.sym} 570 250 0 1 {name=l168 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 570 250 0 1 {name=l168 sig_type=std_logic lab=vddf}
 T {L sets the node capacitance} 610 275 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 550 400 0 0 {name=MNI4 L=0.5 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 570 370 0 1 {name=l169 sig_type=std_logic lab=o4}
@@ -300,14 +348,14 @@ T {hold low while disabled, long L for low leakage} 610 875 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1000 100 0 0 {name=MPS5 L=1 W=0.5 nf=1 mult=2 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1020 130 0 1 {name=l185 sig_type=std_logic lab=ps5}
 C {devices/lab_pin.sym} 980 100 0 0 {name=l186 sig_type=std_logic lab=pbias}
-C {devices/lab_pin.sym} 1020 70 0 1 {name=l187 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 1020 100 0 1 {name=l188 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 1020 70 0 1 {name=l187 sig_type=std_logic lab=vddf}
+C {devices/lab_pin.sym} 1020 100 0 1 {name=l188 sig_type=std_logic lab=vddf}
 T {two MPR units, twice the reference current} 1060 125 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1000 250 0 0 {name=MPI5 L=0.5 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1020 280 0 1 {name=l189 sig_type=std_logic lab=o5}
 C {devices/lab_pin.sym} 980 250 0 0 {name=l190 sig_type=std_logic lab=o4}
 C {devices/lab_pin.sym} 1020 220 0 1 {name=l191 sig_type=std_logic lab=ps5}
-C {devices/lab_pin.sym} 1020 250 0 1 {name=l192 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 1020 250 0 1 {name=l192 sig_type=std_logic lab=vddf}
 T {L sets the node capacitance} 1060 275 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1000 400 0 0 {name=MNI5 L=0.5 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1020 370 0 1 {name=l193 sig_type=std_logic lab=o5}
@@ -330,8 +378,8 @@ T {floor, runs the ring at vcs = 0} 1060 725 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1000 850 0 0 {name=MPH5 L=1 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1020 880 0 1 {name=l205 sig_type=std_logic lab=o5}
 C {devices/lab_pin.sym} 980 850 0 0 {name=l206 sig_type=std_logic lab=en}
-C {devices/lab_pin.sym} 1020 820 0 1 {name=l207 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 1020 850 0 1 {name=l208 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 1020 820 0 1 {name=l207 sig_type=std_logic lab=vddf}
+C {devices/lab_pin.sym} 1020 850 0 1 {name=l208 sig_type=std_logic lab=vddf}
 T {hold high while disabled, long L for low leakage} 1060 875 0 0 0.2 0.2 {}
 T {squarer} -800 1300 0 0 0.4 0.4 {}
 T {The first two stages are starved at 4 and 32 times the ring current to
@@ -340,14 +388,14 @@ stages narrows the input range in which both devices conduct.} -800 1360 0 0 0.2
 C {sky130_fd_pr/pfet_01v8.sym} -800 1500 0 0 {name=MPQS1 L=1 W=0.5 nf=1 mult=8 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} -780 1530 0 1 {name=l209 sig_type=std_logic lab=qp1}
 C {devices/lab_pin.sym} -820 1500 0 0 {name=l210 sig_type=std_logic lab=pbias}
-C {devices/lab_pin.sym} -780 1470 0 1 {name=l211 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} -780 1500 0 1 {name=l212 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} -780 1470 0 1 {name=l211 sig_type=std_logic lab=vddf}
+C {devices/lab_pin.sym} -780 1500 0 1 {name=l212 sig_type=std_logic lab=vddf}
 T {8 MPR units, 4 stage currents} -740 1525 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} -800 1650 0 0 {name=MPQ1 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} -780 1680 0 1 {name=l213 sig_type=std_logic lab=q1}
 C {devices/lab_pin.sym} -820 1650 0 0 {name=l214 sig_type=std_logic lab=o5}
 C {devices/lab_pin.sym} -780 1620 0 1 {name=l215 sig_type=std_logic lab=qp1}
-C {devices/lab_pin.sym} -780 1650 0 1 {name=l216 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} -780 1650 0 1 {name=l216 sig_type=std_logic lab=vddf}
 T {minimum gate load on o5} -740 1675 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} -800 1800 0 0 {name=MNQ1 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} -780 1770 0 1 {name=l217 sig_type=std_logic lab=q1}
@@ -376,14 +424,14 @@ T {hold low while disabled, long L for low leakage} -740 2275 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} -300 1500 0 0 {name=MPQS2 L=1 W=0.5 nf=1 mult=64 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} -280 1530 0 1 {name=l233 sig_type=std_logic lab=qp2}
 C {devices/lab_pin.sym} -320 1500 0 0 {name=l234 sig_type=std_logic lab=pbias}
-C {devices/lab_pin.sym} -280 1470 0 1 {name=l235 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} -280 1500 0 1 {name=l236 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} -280 1470 0 1 {name=l235 sig_type=std_logic lab=vddf}
+C {devices/lab_pin.sym} -280 1500 0 1 {name=l236 sig_type=std_logic lab=vddf}
 T {64 MPR units, 32 stage currents} -240 1525 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} -300 1650 0 0 {name=MPQ2 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} -280 1680 0 1 {name=l237 sig_type=std_logic lab=q2}
 C {devices/lab_pin.sym} -320 1650 0 0 {name=l238 sig_type=std_logic lab=q1}
 C {devices/lab_pin.sym} -280 1620 0 1 {name=l239 sig_type=std_logic lab=qp2}
-C {devices/lab_pin.sym} -280 1650 0 1 {name=l240 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} -280 1650 0 1 {name=l240 sig_type=std_logic lab=vddf}
 T {minimum} -240 1675 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} -300 1800 0 0 {name=MNQ2 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} -280 1770 0 1 {name=l241 sig_type=std_logic lab=q2}
@@ -406,15 +454,17 @@ T {32 MNF units} -240 2125 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} -300 2250 0 0 {name=MPQH2 L=1 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} -280 2280 0 1 {name=l253 sig_type=std_logic lab=q2}
 C {devices/lab_pin.sym} -320 2250 0 0 {name=l254 sig_type=std_logic lab=en}
-C {devices/lab_pin.sym} -280 2220 0 1 {name=l255 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} -280 2250 0 1 {name=l256 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} -280 2220 0 1 {name=l255 sig_type=std_logic lab=vddf}
+C {devices/lab_pin.sym} -280 2250 0 1 {name=l256 sig_type=std_logic lab=vddf}
 T {hold high while disabled, long L for low leakage} -240 2275 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 200 1500 0 0 {name=MPQ3 L=1 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
 C {devices/lab_pin.sym} 220 1530 0 1 {name=l257 sig_type=std_logic lab=q3}
 C {devices/lab_pin.sym} 180 1500 0 0 {name=l258 sig_type=std_logic lab=q2}
 C {devices/lab_pin.sym} 220 1470 0 1 {name=l259 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 220 1500 0 1 {name=l260 sig_type=std_logic lab=VDD}
-T {long L limits crowbar on the 100 ns edge} 260 1525 0 0 0.2 0.2 {}
+T {on raw VDD with MPQ4 so that clk swings to the logic's rail;
+hvt keeps it off with q2 high at the filter drop below VDD;
+long L limits crowbar on the 100 ns edge} 260 1525 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 200 1650 0 0 {name=MNQ3 L=1 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 220 1620 0 1 {name=l261 sig_type=std_logic lab=q3}
 C {devices/lab_pin.sym} 180 1650 0 0 {name=l262 sig_type=std_logic lab=q2}
@@ -426,7 +476,7 @@ C {devices/lab_pin.sym} 720 1530 0 1 {name=l265 sig_type=std_logic lab=clk}
 C {devices/lab_pin.sym} 680 1500 0 0 {name=l266 sig_type=std_logic lab=q3}
 C {devices/lab_pin.sym} 720 1470 0 1 {name=l267 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 720 1500 0 1 {name=l268 sig_type=std_logic lab=VDD}
-T {drives three flip-flop clocks in about 2 ns} 760 1525 0 0 0.2 0.2 {}
+T {on raw VDD; drives three flip-flop clocks in about 2 ns} 760 1525 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 700 1650 0 0 {name=MNQ4 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 720 1620 0 1 {name=l269 sig_type=std_logic lab=clk}
 C {devices/lab_pin.sym} 680 1650 0 0 {name=l270 sig_type=std_logic lab=q3}
