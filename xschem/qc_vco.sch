@@ -64,8 +64,8 @@ C {devices/lab_pin.sym} -380 -820 0 1 {name=l31 sig_type=std_logic lab=vpre_1}
 C {devices/lab_pin.sym} -380 -850 0 1 {name=l32 sig_type=std_logic lab=VSS}
 T {four MNS units in series on two PMOS units in series, which puts
 vpre 10 mV below three on one unit, so that vcs = vpre runs about
-0.88 of lock at ss_cold (1.08 before); tt and ff_hot fall to about
-0.66 and 0.49, because the lock frequency follows R_SW C_SW and vpre
+0.89 of lock at ss_cold (1.08 before); tt and ff_hot fall to about
+0.67 and 0.50, because the lock frequency follows R_SW C_SW and vpre
 does not} -340 -825 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} -800 -700 0 0 {name=MNPR2 L=2 W=0.5 nf=1 mult=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} -780 -730 0 1 {name=l33 sig_type=std_logic lab=vpre_1}
@@ -152,7 +152,7 @@ T {supply filter} 1300 -1400 0 0 0.4 0.4 {}
 T {At fixed vcs the ring runs about 20% fast at 1.62 V against 1.8 V, so everything but
 the last two squarer stages runs from vddf. R_F C_F = 100 us at tt (75 to 130 us over
 the res and cap corners) leaves about 0.5 mV of a 20 mV, 100 kHz square ripple. The
-ring, squarer and replica draw 5 to 20 nA through R_F, a drop of 20 to 70 mV.} 1300 -1360 0 0 0.2 0.2 {}
+ring, squarer and replica draw 4 to 30 nA through R_F, a drop of 14 to 105 mV.} 1300 -1360 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 1300 -1200 0 0 {name=R_F1 W=0.35 L=880 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1300 -1230 0 1 {name=l277 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 1300 -1170 0 1 {name=l278 sig_type=std_logic lab=vddf_1}
