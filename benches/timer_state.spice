@@ -3,8 +3,8 @@
 * ------------------------------------------------------------------------------
 * The start of every whole-timer run but start-up, from which the loop settles.
 * Needs the macro core at xcore and the parameters vsup, lock_vp, lock_vn,
-* lock_vc, lock_vcs, lock_gate_r and lock_gate_c, the levels of a locked run at the
-* corner. Each flying capacitor starts with the output level across it, as it
+* lock_vc, lock_vcs, lock_gate_r, lock_gate_c and lock_vddf_drop, the levels of a
+* locked run at the corner. Each flying capacitor starts with the output level across it, as it
 * is once the chain has settled. The bias starts running with bias_ok high,
 * from its typical levels.
 *
@@ -44,6 +44,9 @@
 * follower gates, integrator and VCO control
 .ic v(xcore.gate_r)={lock_gate_r} v(xcore.gate_c)={lock_gate_c}
 .ic v(xcore.vc)={lock_vc} v(xcore.vcs)={lock_vcs}
+
+* filtered ring supply, which a still ring would leave a filter drop too high
+.ic v(xcore.xvco.vddf)={vsup - lock_vddf_drop}
 
 * bias core and its start-up and bias_ok timers
 .ic v(xcore.xbias.core_n)=0.40 v(xcore.xbias.core_p)={vsup-0.925}

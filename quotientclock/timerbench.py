@@ -53,23 +53,21 @@ RIPPLE_FREQUENCY = 100e3
 RIPPLE_EDGE = 5e-9
 
 # Levels of a locked run at each corner at the nominal codes, which the runs start
-# from (benches/timer_state.spice): the chain's outputs as shares of the supply, V_C
-# and the follower gates in volts, and the output frequency that sets each run's length. They come from
-# whole-timer runs of 5 to 6 ms at ftrim 97, with V_C and gate_r moved by the VCO
-# gain (vco bench) and M1's current to the 5.9% higher frequency of code 81. V_C at
-# tt is from an untrimmed trim run at code 81.
+# from (benches/timer_state.spice): the chain's outputs as shares of the supply, V_C,
+# the follower gates and the drop of the ring's supply filter in volts, and the output
+# frequency that sets each run's length. They are the loop bench's levels at lock.
 LOCK_LEVELS = {
-    "tt":      {"vp": 0.12403, "vn": 0.061928, "vc": 0.4191,
-                "gate_r": 0.4809, "gate_c": 0.4728, "freq": 8000.0},
-    "ss_cold": {"vp": 0.12420, "vn": 0.062062, "vc": 0.4528,
-                "gate_r": 0.5123, "gate_c": 0.5150, "freq": 6685.0},
-    "ff_hot":  {"vp": 0.12372, "vn": 0.061722, "vc": 0.3731,
-                "gate_r": 0.4226, "gate_c": 0.4140, "freq": 10680.0},
+    "tt":      {"vp": 0.12403, "vn": 0.061928, "vc": 0.4143, "gate_r": 0.4808,
+                "gate_c": 0.4732, "vddf_drop": 0.0506, "freq": 7772.0},
+    "ss_cold": {"vp": 0.12420, "vn": 0.062062, "vc": 0.4499, "gate_r": 0.5181,
+                "gate_c": 0.5137, "vddf_drop": 0.0274, "freq": 6451.0},
+    "ff_hot":  {"vp": 0.12372, "vn": 0.061722, "vc": 0.3638, "gate_r": 0.4161,
+                "gate_c": 0.4143, "vddf_drop": 0.1046, "freq": 10336.0},
 }
 
 # VCO gain over frequency near 64 kHz (vco bench), which moves the start of V_C for
 # a run whose trim code sets another frequency than the typed levels
-VCO_GAIN_PER_V = {"tt": 19.5, "ss_cold": 21.3, "ff_hot": 16.9}
+VCO_GAIN_PER_V = {"tt": 19.95, "ss_cold": 20.40, "ff_hot": 18.38}
 
 # The VCO control and the follower gates follow the threshold voltage, so a run at
 # another temperature than its corner's starts from levels moved by this slope. The
@@ -242,7 +240,8 @@ def typed_start(run: Run) -> tuple[list[str], float]:
     start_vc = state["vc"] + control_shift(run)
     lines = [f".param lock_vp = {{vsup*{state['vp']}}} lock_vn = {{vsup*{state['vn']}}}",
              f".param lock_vc = {start_vc:.5f} lock_vcs = {start_vc:.5f}",
-             f".param lock_gate_r = {state['gate_r']} lock_gate_c = {state['gate_c']}"]
+             f".param lock_gate_r = {state['gate_r']} lock_gate_c = {state['gate_c']}",
+             f".param lock_vddf_drop = {state['vddf_drop']}"]
     return lines, state["freq"]
 
 

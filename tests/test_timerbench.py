@@ -30,6 +30,15 @@ def signoff_env(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_DIR", str(run_folder))
     monkeypatch.setenv("SIGNOFF_CORNER", "ff_hot")
     monkeypatch.setattr(timerbench, "LOGIC_MODEL", model)
+    # levels of the tests' known answers, apart from the ones the benches keep
+    monkeypatch.setattr(timerbench, "LOCK_LEVELS", {
+        "tt":      {"vp": 0.12403, "vn": 0.061928, "vc": 0.4191, "gate_r": 0.4809,
+                    "gate_c": 0.4728, "vddf_drop": 0.05, "freq": 8000.0},
+        "ss_cold": {"vp": 0.12420, "vn": 0.062062, "vc": 0.4528, "gate_r": 0.5123,
+                    "gate_c": 0.5150, "vddf_drop": 0.03, "freq": 6685.0},
+        "ff_hot":  {"vp": 0.12372, "vn": 0.061722, "vc": 0.3731, "gate_r": 0.4226,
+                    "gate_c": 0.4140, "vddf_drop": 0.10, "freq": 10680.0}})
+    monkeypatch.setattr(timerbench, "VCO_GAIN_PER_V", {"tt": 19.5, "ss_cold": 21.3, "ff_hot": 16.9})
     return run_folder
 
 
@@ -98,6 +107,7 @@ def test_run_starts_from_the_typed_levels(signoff_env):
     deck = deck_of(timerbench.Run("untrimmed", 70.0, 1.98), signoff_env)
     assert ".param lock_vp = {vsup*0.12372} lock_vn = {vsup*0.061722}" in deck
     assert ".ic v(xcore.a)={lock_vp} v(xcore.b)={lock_vn}" in deck
+    assert ".param lock_vddf_drop = 0.1" in deck and ".ic v(xcore.xvco.vddf)={vsup - lock_vddf_drop}" in deck
     # run length from ff_hot's typed 10680 Hz
     stop = re.search(r"^tran 0\.1u ([0-9.]+)m$", deck, re.M)
     assert float(stop.group(1)) == pytest.approx(0.2 + timerbench.RUN_PERIODS / 10.68, rel=1e-3)
