@@ -21,13 +21,14 @@ vpre  vpre  0  0.6
 vphis phi_s 0  {vdd}
 vrst  rst   0  0
 vrun  run   0  {vdd}
+vacq  acq_en 0 0
 iib   ib    0  1n
 hgate servo 0  vvc 1e11
 vgoff gate  servo 0.45
-xdut  gate b vn vc vcs vpre phi_s rst run ib vdd 0 qc_integ
+xdut  gate b vn vc vcs vpre phi_s rst run acq_en slow pre_ok ib vdd 0 qc_integ
 
-* sequencer in its locked state (acquisition over)
-.nodeset v(xdut.arm)=0 v(xdut.det_d)={vdd/16} v(xdut.det)={vdd}
+* detector in its locked state
+.nodeset v(slow)=0 v(xdut.det_d)={vdd/16} v(xdut.det)={vdd}
 
 * ngspice puts gmin across every junction, which reads as about 1 pA/V of
 * leakage at these nodes. Lower it so that the figures are the devices' own.

@@ -54,7 +54,7 @@ V_vc       vc       0         {vc_level} ac 1
 V_gate     gate     0         0.43
 V_b        b        0         {vdd/16}
 V_vn       vn       0         {vdd/16}
-Xinteg     gate b vn vc vcs_sampled vpre vdd 0 vdd ib_integ vdd 0 qc_integ
+Xinteg     gate b vn vc vcs_sampled vpre vdd 0 vdd 0 slow pre_ok ib_integ vdd 0 qc_integ
 
 * ------------------------------------------------------------------------------
 * C1 and C_SW for the loop gain
@@ -62,7 +62,7 @@ Xinteg     gate b vn vc vcs_sampled vpre vdd 0 vdd ib_integ vdd 0 qc_integ
 * C1 as vc sees it with the sampler open; C_SW at the nominal code 97 as the
 * difference between C_SW connected to b and parked on VSS.
 V_c1       vc_c1    0         {vc_level} ac 1
-Xinteg_c1  gate b vn vc_c1 vcs_c1 vpre 0 0 vdd ib_ota2 vdd 0 qc_integ
+Xinteg_c1  gate b vn vc_c1 vcs_c1 vpre 0 0 vdd 0 slow_c1 pre_ok_c1 ib_ota2 vdd 0 qc_integ
 
 V_csw_on   b_on     0         {vdd/16} ac 1
 Xcsw_on    b_on vdd 0 vdd 0 0 0 0 vdd vdd 0 vdd 0 qc_cbranch

@@ -55,20 +55,20 @@ vbq    bq    0     {vdd/16}
 * ------------------------------------------------------------------------------
 * OTA2 loop at lock
 * ------------------------------------------------------------------------------
-* C_SW is parked on VSS and the acquisition latch is in its locked state, as in
+* C_SW is parked on VSS and the acquisition detector is in its locked state, as in
 * the stab_c bench.
 vvc    vc    0     0.6
 vpre   vpre  0     0.5
+vacq   acq_en 0    0
 vphis  phi_s 0     0
 vphic  phi_c 0     0
 vphiz  phi_z 0     {vdd}
 vcode  fhi   0     {vdd}
 xota2  vn b gate_c ib_ota2 chop vdd 0 qc_ota
-xint   gate_c b vn vc vcs vpre phi_s rst run ib_integ vdd 0 qc_integ
+xint   gate_c b vn vc vcs vpre phi_s rst run acq_en slow pre_ok ib_integ vdd 0 qc_integ
 xcb    b phi_c phi_z 0 0 fhi 0 0 0 fhi 0 vdd 0 qc_cbranch
 
-.nodeset v(xint.arm)=0 v(xint.det_d)={vdd/16} v(xint.det)={vdd}
-.nodeset v(xint.acq_en)=0 v(xint.acq_en_n)={vdd}
+.nodeset v(slow)=0 v(xint.det_d)={vdd/16} v(xint.det)={vdd}
 .nodeset v(xbias.core_n)=0.41 v(xbias.core_p)=0.85 v(ib_ota1)=0.8 v(ib_ota2)=0.8 v(ib_integ)=1.1
 .nodeset v(xota1.tail)=1.16 v(xota2.tail)=1.05 v(xota1.mirror)=0.48 v(xota2.mirror)=0.48
 .nodeset v(gate_r)=0.48 v(gate_c)=0.48 v(a)={vdd/8} v(b)={vdd/16}
@@ -118,7 +118,7 @@ while k < 5
     foreach limit 5000 100 1000 20000
       option itl1=$limit
       op
-      if (v(xint.arm) < 0.9) & (abs(v(b) - v(vn)) < 0.005) & (abs(v(a) - v(vp)) < 0.005)
+      if (v(slow) < 0.9) & (abs(v(b) - v(vn)) < 0.005) & (abs(v(a) - v(vp)) < 0.005)
         let ok = 1
         break
       end

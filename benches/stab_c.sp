@@ -29,7 +29,7 @@ xd4    ib_vco  ib_vco  vdd vdd sky130_fd_pr__pfet_01v8_hvt L=8 W=1 nf=1 ad=0.29 
 * Loop at lock
 * ------------------------------------------------------------------------------
 * vc is held where the loop keeps it, C_SW is parked on VSS (phi_z high), rst is
-* low, run is high and the detector is in its locked state (det high, arm low),
+* low, run is high and the detector is in its locked state (det high, slow low),
 * so b carries M2, M_det pinned at I_b/3, C_B and the sink. The operating point
 * is solved without gmin or source stepping, which drop the nodesets, and the
 * deck refuses any other state.
@@ -38,16 +38,16 @@ vpre   vpre  0     0.5
 vphis  phi_s 0     0
 vrst   rst   0     0
 vrun   run   0     {vdd}
+vacq   acq_en 0    0
 vphic  phi_c 0     0
 vphiz  phi_z 0     {vdd}
 vcode  fhi   0     {vdd}
 vchop  chop  0     0
 xota   vn inn gate ib_ota2 chop vdd 0 qc_ota
-xint   gate b vn vc vcs vpre phi_s rst run ib_integ vdd 0 qc_integ
+xint   gate b vn vc vcs vpre phi_s rst run acq_en slow pre_ok ib_integ vdd 0 qc_integ
 xcb    b phi_c phi_z 0 0 fhi 0 0 0 fhi 0 vdd 0 qc_cbranch
 
-.nodeset v(xint.arm)=0 v(xint.det_d)={vdd/16} v(xint.det)={vdd}
-.nodeset v(xint.acq_en)=0 v(xint.acq_en_n)={vdd}
+.nodeset v(slow)=0 v(xint.det_d)={vdd/16} v(xint.det)={vdd}
 .nodeset v(xbias.core_n)=0.41 v(xbias.core_p)=0.85 v(ib_ota2)=0.8 v(ib_integ)=1.1
 .nodeset v(xota.tail)=1.05 v(xota.mirror)=0.48 v(gate)=0.48 v(b)={vdd/16}
 .nodeset v(xint.ng)=0.34 v(xint.x)={vdd/16}
@@ -68,7 +68,7 @@ foreach limit 5000 100 1000 20000
   option itl1=$limit
   op
   let b_error_mv = 1000*(v(b) - v(vn))
-  if (v(xint.arm) < 0.9) & (abs(b_error_mv) < 5)
+  if (v(slow) < 0.9) & (abs(b_error_mv) < 5)
     break
   end
 end
@@ -77,13 +77,12 @@ end
 let i_m2_pa = 1e12*@m.xint.xm2.msky130_fd_pr__nfet_01v8[id]
 let i_sink_pa = 1e12*@m.xint.xm_sink.msky130_fd_pr__nfet_01v8[id]
 let i_ota_tail_na = 1e9*@m.xota.xm_tail.msky130_fd_pr__pfet_01v8_hvt[id]
-let arm = v(xint.arm)
-let acq_en = v(xint.acq_en)
+let slow = v(slow)
 let det = v(xint.det)
-print v(b) v(vn) b_error_mv v(gate) v(xota.mirror) arm acq_en det
+print v(b) v(vn) b_error_mv v(gate) v(xota.mirror) slow det
 print i_m2_pa i_sink_pa i_ota_tail_na
-if arm > 0.9
-  echo "stab_c: the sequencer is not in its locked state, no loop gain written"
+if slow > 0.9
+  echo "stab_c: the detector is not in its locked state, no loop gain written"
   quit 1
 end
 if abs(b_error_mv) > 5

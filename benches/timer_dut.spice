@@ -21,8 +21,8 @@ V_en_logic  en_logic_drive 0 PWL(0 0 100n 0 110n {vsup})
 R_en_logic  en_logic_drive en_logic 10k
 
 Xcore  en f0 f1 f2 f3 f4 f5 f6 f7 tc0 tc1 tc2 tc3
-+      phi_r phi_c phi_z phi_s chop phi1 phi2 rst run clk bias_ok
++      phi_r phi_c phi_z phi_s chop phi1 phi2 rst run clk bias_ok acq_en slow pre_ok
 +      vdd_bias vdd_ref vdd_ota vdd_rbranch vdd_cbranch vdd_integ vdd_vco 0 qc_core
-Xlogic clk en_logic bias_ok phi_r phi_c phi_z phi_s chop phi1 phi2 rst clk_out lock run
-+      vdd 0 qc_logic_events
+Xlogic clk en_logic bias_ok slow pre_ok phi_r phi_c phi_z phi_s chop phi1 phi2 rst clk_out lock
++      run acq_en vdd 0 qc_logic_events
 

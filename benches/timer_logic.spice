@@ -6,20 +6,22 @@
 * the kit's functional cell models through d_cosim; the transistor netlist of
 * qc_logic is simulated alone by the loop bench. Ports are those of qc_logic.
 
-.subckt qc_logic_events clk en bias_ok phi_r phi_c phi_z phi_s chop phi1 phi2
-+ rst clk_out lock run VDD VSS
+.subckt qc_logic_events clk en bias_ok slow pre_ok phi_r phi_c phi_z phi_s chop
++ phi1 phi2 rst clk_out lock run acq_en VDD VSS
 
 * input pins of the kit cells
 C_clk      clk      VSS  2.1f
 C_en       en       VSS  12.3f
 C_bias_ok  bias_ok  VSS  1.5f
+C_slow     slow     VSS  1.5f
+C_pre_ok   pre_ok   VSS  1.5f
 
-A_in   [clk en bias_ok] [clk_d en_d bias_ok_d] logic_in
-A_gate [clk_d en_d bias_ok_d]
-+      [phi_r_d phi_c_d phi_z_d phi_s_d chop_d phi1_d phi2_d rst_d clk_out_d lock_d run_d]
+A_in   [clk en bias_ok slow pre_ok] [clk_d en_d bias_ok_d slow_d pre_ok_d] logic_in
+A_gate [clk_d en_d bias_ok_d slow_d pre_ok_d]
++      [phi_r_d phi_c_d phi_z_d phi_s_d chop_d phi1_d phi2_d rst_d clk_out_d lock_d run_d acq_en_d]
 +      logic_gates
-A_out  [phi_r_d phi_c_d phi_z_d phi_s_d chop_d phi1_d phi2_d rst_d clk_out_d lock_d run_d]
-+      [phi_r phi_c phi_z phi_s chop phi1 phi2 rst clk_out lock run] logic_out
+A_out  [phi_r_d phi_c_d phi_z_d phi_s_d chop_d phi1_d phi2_d rst_d clk_out_d lock_d run_d acq_en_d]
++      [phi_r phi_c phi_z phi_s chop phi1 phi2 rst clk_out lock run acq_en] logic_out
 
 .model logic_in    adc_bridge(in_low={0.5*vsup} in_high={0.5*vsup} rise_delay=100p fall_delay=100p)
 .model logic_gates d_cosim simulation="ivlng" sim_args=["$ROOT/build/logic/qc_logic.vvp"]

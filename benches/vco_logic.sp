@@ -37,8 +37,14 @@ Xdiode1   ib_ota1 ib_ota1 vdd_bias vdd_bias sky130_fd_pr__pfet_01v8_hvt L=8 W=1 
 Xdiode2   ib_ota2 ib_ota2 vdd_bias vdd_bias sky130_fd_pr__pfet_01v8_hvt L=8 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xdiode3   ib_integ ib_integ vdd_bias vdd_bias sky130_fd_pr__pfet_01v8_hvt L=8 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xvco      vcs ib_vco run clk vpre vdd_vco 0 qc_vco
-Xlogic    clk en bias_ok phi_r phi_c phi_z phi_s chop phi1 phi2 rst clk_out lock run
-+         vdd_logic 0 qc_logic
+Xlogic    clk en bias_ok slow pre_ok phi_r phi_c phi_z phi_s chop phi1 phi2 rst clk_out lock
++         run acq_en vdd_logic 0 qc_logic
+
+* qc_integ's levels from a start at lock
+Vslow     slow_src  0         0
+Rslow     slow_src  slow      10k
+Vpre_ok   pre_ok_src 0        pwl(0 0 5u 0 5.005u {vdd})
+Rpre_ok   pre_ok_src pre_ok   10k
 
 * switch gates on each phase in the timer; clk_out and lock leave the macro
 Cphi_r    phi_r     0         7.1f
@@ -51,6 +57,7 @@ Cphi2     phi2      0         37.9f
 Crst      rst       0         28f
 Cclk_out  clk_out   0         50f
 Clock     lock      0         50f
+Cacq_en   acq_en    0         2.2f
 Cvpre     vpre      0         20f
 
 .control

@@ -24,9 +24,10 @@ from . import measure, phases
 from .measure import MeasurementError
 from .waveform import WaveformError, column, read_table
 
-PORTS = ("clk", "en", "bias_ok", "phi_r", "phi_c", "phi_z", "phi_s", "chop", "phi1", "phi2",
-         "rst", "clk_out", "lock", "run", "VDD", "VSS")
-OUTPUTS = ("phi_r", "phi_c", "phi_z", "phi_s", "chop", "phi1", "phi2", "rst", "clk_out", "lock", "run")
+PORTS = ("clk", "en", "bias_ok", "slow", "pre_ok", "phi_r", "phi_c", "phi_z", "phi_s", "chop", "phi1",
+         "phi2", "rst", "clk_out", "lock", "run", "acq_en", "VDD", "VSS")
+OUTPUTS = ("phi_r", "phi_c", "phi_z", "phi_s", "chop", "phi1", "phi2", "rst", "clk_out", "lock", "run",
+           "acq_en")
 
 # ------------------------------------------------------------------------------
 # Loads in the timer
@@ -44,6 +45,7 @@ LOADS_FF = {
     "phi2":    37.9,   # as phi1
     "rst":     28.0,   # qc_integ, three L = 2 reset switches, precharge switch and inverter
     "run":     21.9,   # qc_vco enable gates, four of them L = 1
+    "acq_en":  2.2,    # qc_integ, the acquisition switch, L = 0.5
     "clk_out": 50.0,   # pin load
     "lock":    50.0,   # pin load
 }
@@ -142,6 +144,12 @@ def deck(header: str | Path, netlist: str | Path, frequency: float, supply: floa
         f"V_bias_ok bias_ok_drive 0 PWL(0 0 {enable:.9g} 0 {enable + CLOCK_EDGE:.9g} {supply:g})",
         f"R_bias_ok bias_ok_drive bias_ok {ENABLE_OHMS:g}",
         "",
+        "* qc_integ's levels from a start at lock: V_CS already at vpre, M2 conducting",
+        f"V_pre_ok pre_ok_drive 0 PWL(0 0 {enable:.9g} 0 {enable + CLOCK_EDGE:.9g} {supply:g})",
+        f"R_pre_ok pre_ok_drive pre_ok {ENABLE_OHMS:g}",
+        "V_slow slow_drive 0 0",
+        f"R_slow slow_drive slow {ENABLE_OHMS:g}",
+        "",
         "Xlogic " + " ".join(list(PORTS[:-2]) + ["vdd", "0"]) + " qc_logic",
         "",
         "* loads in the timer",
@@ -215,7 +223,7 @@ def reset_sequence(table: dict, supply: float) -> float:
             raise MeasurementError(f"{event} at {phases.at(actual)}, not with the edge at {phases.at(due)}")
     locked = measure.crossings(time, signals["lock"], level, "rise")
     if len(locked):
-        raise MeasurementError(f"lock rises at {phases.at(locked[0])}, long before 72 output periods")
+        raise MeasurementError(f"lock rises at {phases.at(locked[0])}, long before 32 output periods")
     return release
 
 

@@ -488,7 +488,8 @@ def startup_figures(table: dict, supply: float) -> dict[str, float]:
 
 def startup_bench() -> None:
     temperature, supply = corner()
-    result = simulate(Run("startup", temperature, supply, startup=True, reltol=None))
+    result = simulate(Run("startup", temperature, supply, startup=True, reltol=None,
+                          nodes=("xcore.vc", "xcore.vpre", "slow", "pre_ok", "acq_en")))
     for name, value in startup_figures(result.table, result.supply).items():
         emit(name, value)
 

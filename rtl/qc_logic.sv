@@ -6,6 +6,8 @@ module qc_logic (
     input  logic clk,
     input  logic en,
     input  logic bias_ok,
+    input  logic slow,
+    input  logic pre_ok,
     output logic phi_r,
     output logic phi_c,
     output logic phi_z,
@@ -16,10 +18,11 @@ module qc_logic (
     output logic rst,
     output logic clk_out,
     output logic lock,
-    output logic run
+    output logic run,
+    output logic acq_en
 );
 
-    localparam int LOCK_PERIODS = 72;
+    localparam int LOCK_PERIODS = 32;
 
     // At ff_hot the squarer's falling edge takes about 4.8 ns, more than the 1.5 ns
     // that the flip-flops' clock pins allow, so the VCO clock gets a buffer of its own.
@@ -85,9 +88,11 @@ module qc_logic (
     assign phi_s = count_7 | rst;
 
     // Reset synchroniser on clk_out
-    // run also starts the VCO, so that nothing toggles while the bias settles,
-    // and ends the precharge of vc, which therefore holds through the
-    // synchronised reset.
+    // run also starts the VCO and the replica behind vpre, so that nothing
+    // toggles while the bias settles. vc and vcs are precharged to vpre while
+    // rst and run are both high, and the release waits for pre_ok, so the
+    // ring's floor rate does not set the precharge window. The first stage
+    // holds once set, because qc_integ drops pre_ok when the precharge ends.
     logic [1:0] release_sync;
 
     assign run = en & bias_ok;
@@ -96,22 +101,53 @@ module qc_logic (
         if (!run) begin
             release_sync <= 2'b00;
         end else begin
-            release_sync <= {release_sync[0], 1'b1};
+            release_sync <= {release_sync[0], release_sync[0] | pre_ok};
         end
     end
 
     assign rst = ~release_sync[1];
 
+    // Acquisition current
+    // Armed at most once a reset, and only from a far start (slow: M2 under
+    // I_b/30), then held for two output periods. slow is sampled by the
+    // arming flip-flop alone, so a late resolution only moves the arming by
+    // one period.
+    logic acq_done;
+    logic acq_second;
+    logic arming;
+
+    assign arming = slow & ~acq_en & ~acq_done;
+
+    always_ff @(posedge out_clock or posedge rst) begin
+        if (rst) begin
+            acq_en     <= 1'b0;
+            acq_done   <= 1'b0;
+            acq_second <= 1'b0;
+        end else if (acq_en) begin
+            acq_second <= 1'b1;
+            if (acq_second) begin
+                acq_en   <= 1'b0;
+                acq_done <= 1'b1;
+            end
+        end else if (arming) begin
+            acq_en <= 1'b1;
+        end
+    end
+
     // Lock counter on clk_out
-    logic [6:0] periods;
+    // Restarts whenever the acquisition current arms or is on.
+    logic [4:0] periods;
 
     always_ff @(posedge out_clock or posedge rst) begin
         if (rst) begin
             periods <= '0;
             lock    <= 1'b0;
+        end else if (arming | acq_en) begin
+            periods <= '0;
+            lock    <= 1'b0;
         end else if (!lock) begin
-            periods <= periods + 7'd1;
-            lock    <= (periods == 7'(LOCK_PERIODS - 1));
+            periods <= periods + 5'd1;
+            lock    <= (periods == 5'(LOCK_PERIODS - 1));
         end
     end
 

@@ -5,7 +5,7 @@
 * qc_top joins them. The phases come from qc_logic, which qc_top places beside it.
 
 .subckt qc_core en f0 f1 f2 f3 f4 f5 f6 f7 tc0 tc1 tc2 tc3
-+ phi_r phi_c phi_z phi_s chop phi1 phi2 rst run clk bias_ok
++ phi_r phi_c phi_z phi_s chop phi1 phi2 rst run clk bias_ok acq_en slow pre_ok
 + vdd_bias vdd_ref vdd_ota vdd_rbranch vdd_cbranch vdd_integ vdd_vco VSS
 
 * bias and references
@@ -19,7 +19,8 @@ Xrbr   gate_r a b phi_r tc0 tc1 tc2 tc3 rst vdd_rbranch VSS        qc_rbranch
 * summing node B, held at VDD/16
 Xcbr   b phi_c phi_z f0 f1 f2 f3 f4 f5 f6 f7 vdd_cbranch VSS       qc_cbranch
 Xota2  vn b gate_c ib_ota2 chop vdd_ota VSS                        qc_ota
-Xint   gate_c b vn vc vcs vpre phi_s rst run ib_integ vdd_integ VSS qc_integ
+Xint   gate_c b vn vc vcs vpre phi_s rst run acq_en slow pre_ok ib_integ vdd_integ VSS
++      qc_integ
 
 * oscillator
 Xvco   vcs ib_vco run clk vpre vdd_vco VSS                         qc_vco

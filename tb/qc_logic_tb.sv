@@ -7,17 +7,25 @@
 module qc_logic_tb;
 
     localparam real CLK_PERIOD   = 15625.0;  // 64 kHz VCO
-    localparam int  LOCK_PERIODS = 72;
+    localparam int  LOCK_PERIODS = 32;
+    localparam int  ACQ_PERIODS  = 2;
 
     logic clk = 1'b0;
     logic en;
     logic bias_ok;
-    logic phi_r, phi_c, phi_z, phi_s, chop, phi1, phi2, rst, clk_out, lock;
+    logic slow;
+    logic precharged;
+    logic pre_ok;
+    logic phi_r, phi_c, phi_z, phi_s, chop, phi1, phi2, rst, clk_out, lock, run, acq_en;
+
+    // qc_integ drives pre_ok only while the precharge runs
+    assign pre_ok = precharged & rst & en & bias_ok;
 
     qc_logic dut (
-        .clk(clk), .en(en), .bias_ok(bias_ok),
+        .clk(clk), .en(en), .bias_ok(bias_ok), .slow(slow), .pre_ok(pre_ok),
         .phi_r(phi_r), .phi_c(phi_c), .phi_z(phi_z), .phi_s(phi_s), .chop(chop),
-        .phi1(phi1), .phi2(phi2), .rst(rst), .clk_out(clk_out), .lock(lock)
+        .phi1(phi1), .phi2(phi2), .rst(rst), .clk_out(clk_out), .lock(lock),
+        .run(run), .acq_en(acq_en)
     );
 
     always #(CLK_PERIOD / 2) clk = ~clk;
@@ -26,10 +34,14 @@ module qc_logic_tb;
     // reference model
     // ------------------------------------------------------------------------
     int  count = 0;           // binary count of VCO periods, 0..7
-    int  release_edges = 0;   // clk_out rising edges seen while en and bias_ok are high
-    int  locked_edges = 0;    // clk_out rising edges since the reset release
+    int  locked_edges = 0;    // clk_out rising edges without the acquisition current
+    int  acq_edges = 0;       // clk_out rising edges with the acquisition current on
+    bit  precharge_seen = 1'b0;
     bit  expect_rst = 1'b1;
     bit  expect_lock = 1'b0;
+    bit  expect_acq = 1'b0;
+    bit  acq_over = 1'b0;
+    int  arm_count = 0;
 
     always @(posedge clk or negedge en) begin
         if (!en) begin
@@ -41,27 +53,43 @@ module qc_logic_tb;
 
     // clk_out rises where the count goes from 3 to 4
     always @(posedge clk) begin
-        if (en && count == 3) begin
-            if (en && bias_ok) begin
-                release_edges = release_edges + 1;
-            end
+        if (en && bias_ok && count == 3) begin
             if (!expect_rst) begin
-                locked_edges = locked_edges + 1;
-                if (locked_edges == LOCK_PERIODS) begin
-                    expect_lock = 1'b1;
+                if (expect_acq) begin
+                    acq_edges = acq_edges + 1;
+                    locked_edges = 0;
+                    if (acq_edges == ACQ_PERIODS) begin
+                        expect_acq = 1'b0;
+                        acq_over = 1'b1;
+                    end
+                end else if (slow && !acq_over) begin
+                    expect_acq = 1'b1;
+                    expect_lock = 1'b0;
+                    acq_edges = 0;
+                    locked_edges = 0;
+                    arm_count = arm_count + 1;
+                end else if (!expect_lock) begin
+                    locked_edges = locked_edges + 1;
+                    if (locked_edges == LOCK_PERIODS) begin
+                        expect_lock = 1'b1;
+                    end
                 end
             end
-            if (release_edges == 2) begin
+            if (precharge_seen) begin
                 expect_rst = 1'b0;
             end
+            precharge_seen = precharge_seen | pre_ok;
         end
     end
 
     always @(negedge en or negedge bias_ok) begin
-        release_edges = 0;
+        precharge_seen = 1'b0;
         locked_edges = 0;
+        acq_edges = 0;
         expect_rst = 1'b1;
         expect_lock = 1'b0;
+        expect_acq = 1'b0;
+        acq_over = 1'b0;
     end
 
     // ------------------------------------------------------------------------
@@ -94,6 +122,8 @@ module qc_logic_tb;
         check("clk_out", clk_out, count >= 4);
         check("rst",     rst,     in_reset);
         check("lock",    lock,    expect_lock);
+        check("acq_en",  acq_en,  expect_acq);
+        check("run",     run,     en && bias_ok);
     endtask
 
     // outputs are compared in the middle of every VCO period
@@ -104,11 +134,11 @@ module qc_logic_tb;
     // no output may ever be unknown once en has been low
     bit watch_unknown = 1'b0;
 
-    always @(phi_r, phi_c, phi_z, phi_s, chop, phi1, phi2, rst, clk_out, lock) begin
-        if (watch_unknown && (^{phi_r, phi_c, phi_z, phi_s, chop, phi1, phi2, rst, clk_out, lock}) === 1'bx) begin
+    always @(phi_r, phi_c, phi_z, phi_s, chop, phi1, phi2, rst, clk_out, lock, run, acq_en) begin
+        if (watch_unknown && (^{phi_r, phi_c, phi_z, phi_s, chop, phi1, phi2, rst, clk_out, lock, run, acq_en}) === 1'bx) begin
             failures = failures + 1;
             if (failures <= 20) begin
-                $display("FAIL %t: unknown output %b", $time, {phi_r, phi_c, phi_z, phi_s, chop, phi1, phi2, rst, clk_out, lock});
+                $display("FAIL %t: unknown output %b", $time, {phi_r, phi_c, phi_z, phi_s, chop, phi1, phi2, rst, clk_out, lock, run, acq_en});
             end
         end
     end
@@ -118,6 +148,7 @@ module qc_logic_tb;
         #1;
         check("rst at once", rst, 1'b1);
         check("lock at once", lock, 1'b0);
+        check("acq_en at once", acq_en, 1'b0);
         check("phi_r in reset", phi_r, 1'b0);
         check("phi_c in reset", phi_c, 1'b0);
         check("phi_z in reset", phi_z, 1'b1);
@@ -134,6 +165,12 @@ module qc_logic_tb;
     int release_time;
     int lock_time;
 
+    // an edge that never comes must fail, not hang
+    initial begin
+        #(2500 * 8 * CLK_PERIOD);
+        $fatal(1, "qc_logic_tb: FAILED, timed out with %0d failures", failures);
+    end
+
     initial begin
         $timeformat(-9, 0, " ns", 12);
 
@@ -142,6 +179,8 @@ module qc_logic_tb;
         #10;
         en = 1'b0;
         bias_ok = 1'b0;
+        slow = 1'b1;
+        precharged = 1'b0;
 
         // disabled, with the clock still running
         #(3.3 * CLK_PERIOD);
@@ -153,39 +192,67 @@ module qc_logic_tb;
         #(2.7 * CLK_PERIOD) en = 1'b1;
         wait_out_periods(5);
 
-        // bias good at an odd time: release after two clk_out edges
+        // bias good at an odd time, precharge still running: no release
         #(0.37 * CLK_PERIOD) bias_ok = 1'b1;
+        #(0.2 * CLK_PERIOD) slow = 1'b0;
+        wait_out_periods(6);
+        check("held for the precharge", rst, 1'b1);
+
+        // precharge done: release after two clk_out edges, no acquisition
+        #(0.29 * CLK_PERIOD) precharged = 1'b1;
         @(negedge rst);
         release_time = $time;
         @(posedge lock);
         lock_time = $time;
         check("lock delay", (lock_time - release_time) > (LOCK_PERIODS - 1) * 8 * CLK_PERIOD, 1'b1);
         check("lock delay", (lock_time - release_time) < (LOCK_PERIODS + 1) * 8 * CLK_PERIOD, 1'b1);
-        wait_out_periods(20);
+        check("no acquisition near lock", arm_count == 0, 1'b1);
+        wait_out_periods(4);
 
-        // bias drops mid-period
+        // a far start after lock: arms once, two periods, lock again 32 later
+        #(0.53 * CLK_PERIOD) slow = 1'b1;
+        wait_out_periods(12);
+        check("armed once", arm_count == 1, 1'b1);
+        #(0.41 * CLK_PERIOD) slow = 1'b0;
+        wait_out_periods(6);
+        #(0.66 * CLK_PERIOD) slow = 1'b1;
+        wait_out_periods(3);
+        #(0.12 * CLK_PERIOD) slow = 1'b0;
+        check("off until reset", arm_count == 1, 1'b1);
+        wait_out_periods(40);
+
+        // bias drops mid-period with the ring far below lock
         #(0.61 * CLK_PERIOD) bias_ok = 1'b0;
         check_async_reset();
+        slow = 1'b1;
         wait_out_periods(3);
         #(0.2 * CLK_PERIOD) bias_ok = 1'b1;
-        wait_out_periods(80);
+        wait_out_periods(50);
+        check("armed after the release", arm_count == 2, 1'b1);
+        slow = 1'b0;
 
         // en drops: counter and reset clear at once
         #(0.43 * CLK_PERIOD) en = 1'b0;
         check_async_reset();
         check("counter cleared", clk_out, 1'b0);
         check("phi1 cleared", phi1, 1'b0);
+        check("run cleared", run, 1'b0);
         wait_out_periods(2);
 
         // en returns with the bias already good
         #(0.19 * CLK_PERIOD) en = 1'b1;
-        wait_out_periods(90);
+        wait_out_periods(40);
 
-        // short bias dropout, shorter than a VCO period
+        // short bias dropout, shorter than a VCO period, precharge slow this time
+        precharged = 1'b0;
         #(0.3 * CLK_PERIOD) bias_ok = 1'b0;
         check_async_reset();
         #(0.1 * CLK_PERIOD) bias_ok = 1'b1;
-        wait_out_periods(76);
+        wait_out_periods(4);
+        check("held for the second precharge", rst, 1'b1);
+        precharged = 1'b1;
+        wait_out_periods(40);
+        check("no arming without slow", arm_count == 2, 1'b1);
 
         $display("qc_logic_tb: %0d checks, %0d failures", checks, failures);
         if (checks < 100 || failures != 0) begin

@@ -71,8 +71,12 @@ def test_deck_places_the_logic_with_its_supply_and_inputs():
     assert lines[0].startswith("*")
     assert ".include /models/header.spice" in lines and ".include /cells/netlist.spice" in lines
     placed = next(line for line in lines if line.startswith("Xlogic")).split()
-    assert placed[1:] == ["clk", "en", "bias_ok", "phi_r", "phi_c", "phi_z", "phi_s", "chop", "phi1",
-                          "phi2", "rst", "clk_out", "lock", "run", "vdd", "0", "qc_logic"]
+    assert placed[1:] == ["clk", "en", "bias_ok", "slow", "pre_ok", "phi_r", "phi_c", "phi_z", "phi_s",
+                          "chop", "phi1", "phi2", "rst", "clk_out", "lock", "run", "acq_en", "vdd", "0",
+                          "qc_logic"]
+    assert "V_slow slow_drive 0 0" in lines
+    precharged = next(line for line in lines if line.startswith("V_pre_ok"))
+    assert "PWL(0 0 " in precharged and precharged.endswith("1.62)")
     assert "V_supply supply 0 1.62" in lines and "V_logic  supply vdd 0" in lines
     assert "set num_threads=1" in lines
     assert any(line.startswith("R_clk clk_drive clk") for line in lines)
@@ -99,6 +103,7 @@ def logic_table(path, judged, changes=None):
     clock = columns["v(clk)"] / SUPPLY
     columns["i(v_logic)"] = LEAKAGE + CLOCKED * clock
     columns["v(lock)"] = np.zeros(len(clock))
+    columns["v(acq_en)"] = np.zeros(len(clock))
     columns["v(run)"] = SUPPLY * np.clip((columns["time"] - 0.5 * PERIOD) / RAMP + 0.5, 0.0, 1.0)
     if changes:
         changes(record, columns)
