@@ -352,14 +352,16 @@ C {devices/lab_pin.sym} -1220 2100 0 0 {name=l128 sig_type=std_logic lab=acq_en}
 C {devices/lab_pin.sym} -1180 2130 0 1 {name=l129 sig_type=std_logic lab=vc}
 C {devices/lab_pin.sym} -1180 2100 0 1 {name=l130 sig_type=std_logic lab=VSS}
 T {enabled by qc_logic for two output periods at most} -1140 2125 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} -780 2100 0 0 {name=M_det L=3.8 W=0.42 nf=1 mult=10 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} -780 2100 0 0 {name=M_det L=1 W=2.4 nf=1 mult=1 ad=0.696 as=0.696 pd=5.38 ps=5.38 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} -760 2070 0 1 {name=l131 sig_type=std_logic lab=det_s}
 C {devices/lab_pin.sym} -800 2100 0 0 {name=l132 sig_type=std_logic lab=gate}
 C {devices/lab_pin.sym} -760 2130 0 1 {name=l133 sig_type=std_logic lab=b}
 C {devices/lab_pin.sym} -760 2100 0 1 {name=l134 sig_type=std_logic lab=VSS}
-T {ten M2 units against the I_b/3 load, so slow rises only
-while M2 carries under I_b/30; near lock M_det stays
-pinned at I_b/3 and the sink at b is still 4/3 I_b} -720 2125 0 0 0.2 0.2 {}
+T {W/L 21 x M2 against the I_b/3 load: slow rises only while
+M2 carries under about I_b/17 (I_b/8 with equal L, which the
+halo implants weaken). Near lock M_det stays pinned at I_b/3,
+so the sink at b is still 4/3 I_b. Wider would take the
+b-loop margin at ff_hot under 45 degrees} -720 2125 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} -360 2100 0 0 {name=Msw_det L=0.5 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} -340 2070 0 1 {name=l135 sig_type=std_logic lab=det_d}
 C {devices/lab_pin.sym} -380 2100 0 0 {name=l136 sig_type=std_logic lab=run}
