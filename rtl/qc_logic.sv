@@ -87,25 +87,39 @@ module qc_logic (
     assign phi_z = count_3to6 | rst;
     assign phi_s = count_7 | rst;
 
-    // Reset synchroniser on clk_out
+    // Reset release on clk_out
     // run also starts the VCO and the replica behind vpre, so that nothing
     // toggles while the bias settles. vc and vcs are precharged to vpre while
-    // rst and run are both high, and the release waits for pre_ok, so the
-    // ring's floor rate does not set the precharge window. The first stage
-    // holds once set, because qc_integ drops pre_ok when the precharge ends.
-    logic [1:0] release_sync;
+    // rst and run are both high, so the ring already runs near lock, and the
+    // release waits for pre_ok and then SETTLE_PERIODS more output periods.
+    // The wait lets the reference chain, clocked near its lock rate, and the
+    // reservoirs A and B reach their levels first; released earlier, M2 drains
+    // vc into a B that is still chasing V_N. pre_ok is sampled by the first
+    // flip-flop alone and held there, because qc_integ drops it once the
+    // precharge ends.
+    localparam int SETTLE_PERIODS = 16;
+
+    logic       precharged;
+    logic [4:0] settle_count;
+    logic       released;
 
     assign run = en & bias_ok;
 
     always_ff @(posedge out_clock or negedge run) begin
         if (!run) begin
-            release_sync <= 2'b00;
+            precharged   <= 1'b0;
+            settle_count <= '0;
+            released     <= 1'b0;
         end else begin
-            release_sync <= {release_sync[0], release_sync[0] | pre_ok};
+            precharged <= precharged | pre_ok;
+            if (precharged && !released) begin
+                settle_count <= settle_count + 5'd1;
+                released     <= (settle_count == 5'(SETTLE_PERIODS - 1));
+            end
         end
     end
 
-    assign rst = ~release_sync[1];
+    assign rst = ~released;
 
     // Acquisition current
     // Armed at most once a reset, and only from a far start (slow: M2 under

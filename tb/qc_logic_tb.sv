@@ -9,6 +9,7 @@ module qc_logic_tb;
     localparam real CLK_PERIOD   = 15625.0;  // 64 kHz VCO
     localparam int  LOCK_PERIODS = 32;
     localparam int  ACQ_PERIODS  = 2;
+    localparam int  SETTLE_PERIODS = 16;
 
     logic clk = 1'b0;
     logic en;
@@ -37,6 +38,7 @@ module qc_logic_tb;
     int  locked_edges = 0;    // clk_out rising edges without the acquisition current
     int  acq_edges = 0;       // clk_out rising edges with the acquisition current on
     bit  precharge_seen = 1'b0;
+    int  settle_edges = 0;
     bit  expect_rst = 1'b1;
     bit  expect_lock = 1'b0;
     bit  expect_acq = 1'b0;
@@ -75,8 +77,11 @@ module qc_logic_tb;
                     end
                 end
             end
-            if (precharge_seen) begin
-                expect_rst = 1'b0;
+            if (precharge_seen && expect_rst) begin
+                settle_edges = settle_edges + 1;
+                if (settle_edges == SETTLE_PERIODS) begin
+                    expect_rst = 1'b0;
+                end
             end
             precharge_seen = precharge_seen | pre_ok;
         end
@@ -84,6 +89,7 @@ module qc_logic_tb;
 
     always @(negedge en or negedge bias_ok) begin
         precharge_seen = 1'b0;
+        settle_edges = 0;
         locked_edges = 0;
         acq_edges = 0;
         expect_rst = 1'b1;
@@ -198,7 +204,7 @@ module qc_logic_tb;
         wait_out_periods(6);
         check("held for the precharge", rst, 1'b1);
 
-        // precharge done: release after two clk_out edges, no acquisition
+        // precharge done: release after the settling wait, no acquisition
         #(0.29 * CLK_PERIOD) precharged = 1'b1;
         @(negedge rst);
         release_time = $time;
@@ -250,8 +256,13 @@ module qc_logic_tb;
         #(0.1 * CLK_PERIOD) bias_ok = 1'b1;
         wait_out_periods(4);
         check("held for the second precharge", rst, 1'b1);
+
+        // pre_ok seen once and then lost while the references settle
         precharged = 1'b1;
+        wait_out_periods(2);
+        precharged = 1'b0;
         wait_out_periods(40);
+        check("released after a brief pre_ok", rst, 1'b0);
         check("no arming without slow", arm_count == 2, 1'b1);
 
         $display("qc_logic_tb: %0d checks, %0d failures", checks, failures);

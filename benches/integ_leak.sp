@@ -1,0 +1,68 @@
+integ_leak off-state currents of qc_integ at its loop nodes
+* ------------------------------------------------------------------------------
+* integ_leak.sp   leakage into vc, vcs and b after release
+* ------------------------------------------------------------------------------
+* qc_integ after release, with the sampler open and the acquisition current
+* off. vc, vcs and b are held at their lock levels by sources, and the current
+* of every switch that is off at each node is printed, with the junction and
+* gate currents that the model gives. Run at ff_hot for the worst case.
+
+.param vdd=1.8
+.param vc_level=0.373
+.param vn_level={vdd/16}
+.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.include ../build/netlists/qc_bias.spice
+.include ../build/netlists/qc_integ.spice
+.temp 27
+
+vdd    vdd    0  {vdd}
+ven    en_s   0  {vdd}
+ren    en_s   en 10k
+vvn    vn     0  {vn_level}
+vb     b      0  {vn_level}
+vvc    vc     0  {vc_level}
+vvcs   vcs    0  {vc_level}
+vpre   vpre   0  {vc_level - 0.02}
+vphis  phi_s  0  0
+vrst   rst    0  0
+vrun   run    0  {vdd}
+vacq   acq_en 0  0
+vgate  gate   0  0.40
+xbias  ib_ota1 ib_ota2 ib_integ ib_vco bias_ok en vdd 0 qc_bias
+xd1    ib_ota1 ib_ota1 vdd vdd sky130_fd_pr__pfet_01v8_hvt L=8 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xd2    ib_ota2 ib_ota2 vdd vdd sky130_fd_pr__pfet_01v8_hvt L=8 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xd4    ib_vco  ib_vco  vdd vdd sky130_fd_pr__pfet_01v8_hvt L=8 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xint   gate b vn vc vcs vpre phi_s rst run acq_en slow pre_ok ib_integ vdd 0 qc_integ
+
+.control
+set num_threads=1
+option gmin=1e-15
+op
+
+* ------------------------------------------------------------------------------
+* Off switches at each node, source or drain on the node (pA)
+* ------------------------------------------------------------------------------
+
+let vc_precharge = 1e12*@m.xint.xmsw_vc.msky130_fd_pr__nfet_01v8[id]
+let vc_acquisition = 1e12*@m.xint.xmsw_acq.msky130_fd_pr__nfet_01v8[id]
+let vcs_sampler = 1e12*@m.xint.xmsw_s.msky130_fd_pr__nfet_01v8[id]
+let b_parking = 1e12*@m.xint.xm_pre.msky130_fd_pr__nfet_01v8[id]
+let vc_total = vc_precharge + vc_acquisition - vcs_sampler
+print vc_precharge vc_acquisition vcs_sampler b_parking vc_total
+
+* ------------------------------------------------------------------------------
+* Whole-node currents from the holding sources (pA)
+* ------------------------------------------------------------------------------
+* vc also carries I_b from Mp_src and M2's current; vn carries only gate
+* and junction current inside qc_integ.
+
+let i_vc = 1e12*i(vvc)
+let i_vcs = 1e12*i(vvcs)
+let i_vn = 1e12*i(vvn)
+let i_src = abs(1e12*@m.xint.xmp_src.msky130_fd_pr__pfet_01v8[id])
+let i_m2 = 1e12*@m.xint.xm2.msky130_fd_pr__nfet_01v8[id]
+let vc_rest = i_vc - i_src + i_m2
+print i_vc i_src i_m2 vc_rest i_vcs i_vn
+.endc
+
+.end
