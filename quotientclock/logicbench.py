@@ -60,7 +60,8 @@ CLOCK_OHMS      = 3e3      # about the squarer's output inverter
 ENABLE_OHMS     = 10e3
 ENABLE_AT       = 1.75     # VCO periods of reset; en rises mid-way between clock edges
 JUDGED_PERIODS  = 16       # whole output periods after release
-RELEASE_EDGES   = 12       # VCO edges from en to release: two clk_out edges
+SETTLE_PERIODS  = 16       # output periods that qc_logic waits after pre_ok
+RELEASE_EDGES   = 4 + 8 * SETTLE_PERIODS   # VCO edges from en to release
 TRAN_STEP       = 100e-9
 TABLE           = "logic.dat"
 
@@ -201,7 +202,8 @@ def reset_sequence(table: dict, supply: float) -> float:
     """Release time, refused unless the reset and the count start as the logic intends.
 
     The counter leaves 000 on the first VCO edge after run rises, so clk_out first rises on
-    the fourth, and release comes with the second clk_out edge. lock must stay low.
+    the fourth. pre_ok is high from the start, so the first clk_out edge takes it and
+    release comes SETTLE_PERIODS clk_out edges later. lock must stay low.
     """
     time = phases.timescale(table)
     level = 0.5 * supply
@@ -214,10 +216,10 @@ def reset_sequence(table: dict, supply: float) -> float:
     rises = measure.crossings(time, signals["clk_out"], level, "rise")
     rises = rises[rises > started[0]]
     release = phases.release_time(table, supply)
-    if len(vco) < 4 or len(rises) < 2:
+    if len(vco) < 4 or len(rises) < SETTLE_PERIODS + 1:
         raise MeasurementError("the run ends before release")
 
-    expected = {"clk_out first rises": (rises[0], vco[3]), "rst falls": (release, rises[1])}
+    expected = {"clk_out first rises": (rises[0], vco[3]), "rst falls": (release, rises[SETTLE_PERIODS])}
     for event, (actual, due) in expected.items():
         if not due - phases.EDGE_LEAD_LIMIT <= actual <= due + DELAY_LIMIT:
             raise MeasurementError(f"{event} at {phases.at(actual)}, not with the edge at {phases.at(due)}")

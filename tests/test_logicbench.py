@@ -12,7 +12,7 @@ from quotientclock.logicbench import BenchError
 from quotientclock.measure import MeasurementError, crossings
 
 from conftest import write_table
-from test_phases import FIRST_JUDGED, FREQUENCY, PERIOD, RAMP, SUPPLY, Record
+from test_phases import FREQUENCY, PERIOD, RAMP, SUPPLY, Record
 
 LEAKAGE = 0.4e-9
 CLOCKED = 3.0e-9
@@ -97,8 +97,11 @@ def test_run_covers_the_judged_periods():
 # Result
 # ------------------------------------------------------------------------------
 
+RELEASE_EDGE = 3 + 8 * logicbench.SETTLE_PERIODS
+
+
 def logic_table(path, judged, changes=None):
-    record = Record(output_periods=judged + 1)
+    record = Record(output_periods=judged + 1, release_edge=RELEASE_EDGE)
     columns = record.columns(step=100e-9)
     clock = columns["v(clk)"] / SUPPLY
     columns["i(v_logic)"] = LEAKAGE + CLOCKED * clock
@@ -126,12 +129,12 @@ def test_result_of_a_known_record(tmp_path):
 
 def early_release(record, columns):
     time = columns["time"]
-    release = record.vco[7] + 3e-9
+    release = record.vco[RELEASE_EDGE - 8] + 3e-9
     columns["v(rst)"] = SUPPLY * np.clip((release - time) / RAMP + 0.5, 0.0, 1.0)
 
 
 def early_lock(record, columns):
-    rise = record.vco[FIRST_JUDGED + 8] + 3e-9
+    rise = record.vco[record.first_judged + 8] + 3e-9
     columns["v(lock)"] = SUPPLY * np.clip((columns["time"] - rise) / RAMP + 0.5, 0.0, 1.0)
 
 

@@ -39,18 +39,19 @@ HELD_IN_RESET = {"phi_r": 0, "phi_c": 0, "phi_z": 1, "phi_s": 1}
 class Record:
     """Logic outputs switching DELAY after each VCO edge, as piecewise-linear columns."""
 
-    def __init__(self, output_periods=6, steps=None):
-        edges = FIRST_JUDGED + 8 * output_periods + 4
+    def __init__(self, output_periods=6, steps=None, release_edge=RELEASE_EDGE):
+        self.first_judged = release_edge + 8
+        edges = self.first_judged + 8 * output_periods + 4
         steps = np.ones(edges, int) if steps is None else np.asarray(steps)
         self.counts = np.cumsum(steps) % 8
         self.vco = PERIOD * (np.arange(edges) + 1)
-        self.release = self.vco[RELEASE_EDGE] + DELAY
+        self.release = self.vco[release_edge] + DELAY
         self.stop = self.vco[-1] + 0.5 * PERIOD
         self.edges = {name: {} for name in EXPECTED}
         self.initial = {name: self.level(name, 0, True) for name in EXPECTED}
         for index, count in enumerate(self.counts):
             previous = self.counts[index - 1] if index else 0
-            reset_before, reset_after = index <= RELEASE_EDGE, index < RELEASE_EDGE
+            reset_before, reset_after = index <= release_edge, index < release_edge
             for name in EXPECTED:
                 before = self.level(name, previous, reset_before)
                 after = self.level(name, count, reset_after)
@@ -68,7 +69,7 @@ class Record:
 
     def phi_r_edges(self, period):
         """VCO edge indices of phi_r's rise and fall in a judged output period."""
-        rise = FIRST_JUDGED + 8 * period + 4
+        rise = self.first_judged + 8 * period + 4
         return rise, rise + 1
 
     def columns(self, step=None):
