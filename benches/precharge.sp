@@ -78,8 +78,7 @@ a_out  [phi_r_d phi_c_d phi_z_d phi_s_d chop_d phi1_d phi2_d rst_d clk_out_d loc
 .control
 set num_threads=1
 save v(vc) v(vcs) v(vpre) v(run) v(rst) v(pre_ok) v(slow) v(acq_en) v(clk_out) v(gate) v(b) i(v_integ)
-tran 0.1u 2.5m 0 0.1u uic
-write precharge.raw
+tran 0.1u 5m 0 0.1u uic
 
 * ------------------------------------------------------------------------------
 * Release
