@@ -51,18 +51,17 @@ let vc_total = vc_precharge + vc_acquisition - vcs_sampler
 print vc_precharge vc_acquisition vcs_sampler b_parking vc_total
 
 * ------------------------------------------------------------------------------
-* Whole-node currents from the holding sources (pA)
+* Junctions of the switches at each node (pA)
 * ------------------------------------------------------------------------------
-* vc also carries I_b from Mp_src and M2's current; vn carries only gate
-* and junction current inside qc_integ.
+* The I_b source's own drain junction is left out, because the sink reference
+* carries the same device at nearly the same bias.
 
-let i_vc = 1e12*i(vvc)
-let i_vcs = 1e12*i(vvcs)
-let i_vn = 1e12*i(vvn)
-let i_src = abs(1e12*@m.xint.xmp_src.msky130_fd_pr__pfet_01v8[id])
-let i_m2 = 1e12*@m.xint.xm2.msky130_fd_pr__nfet_01v8[id]
-let vc_rest = i_vc - i_src + i_m2
-print i_vc i_src i_m2 vc_rest i_vcs i_vn
+let n = 1e12
+let vc_junctions = n*(@m.xint.xmsw_vc.msky130_fd_pr__nfet_01v8[ibs] + @m.xint.xmsw_acq.msky130_fd_pr__nfet_01v8[ibs] + @m.xint.xmsw_m2.msky130_fd_pr__nfet_01v8[ibs] + @m.xint.xmsw_m2.msky130_fd_pr__nfet_01v8[ibd] + @m.xint.xm2.msky130_fd_pr__nfet_01v8[ibd] + @m.xint.xmsw_s.msky130_fd_pr__nfet_01v8[ibd])
+let vcs_junctions = n*@m.xint.xmsw_s.msky130_fd_pr__nfet_01v8[ibs]
+let b_junctions = n*(@m.xint.xm_pre.msky130_fd_pr__nfet_01v8[ibs] + @m.xint.xm2.msky130_fd_pr__nfet_01v8[ibs] + @m.xint.xm_det.msky130_fd_pr__nfet_01v8[ibs] + @m.xint.xm_sink.msky130_fd_pr__nfet_01v8[ibd])
+let vc_new = n*(@m.xint.xmsw_vc.msky130_fd_pr__nfet_01v8[ibs] + @m.xint.xmsw_acq.msky130_fd_pr__nfet_01v8[ibs])
+print vc_junctions vc_new vcs_junctions b_junctions
 .endc
 
 .end
