@@ -55,7 +55,7 @@ C {devices/lab_pin.sym} 500 -930 0 1 {name=l19 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 500 -900 0 1 {name=l20 sig_type=std_logic lab=VDD}
 T {I_b = 0.15 nA into vc, matched to Mp_ref} 540 -875 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} -1200 -660 0 0 {name=Mpc_src L=0.5 W=2 nf=1 mult=3 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} -1180 -630 0 1 {name=l21 sig_type=std_logic lab=src_d}
+C {devices/lab_pin.sym} -1180 -630 0 1 {name=l21 sig_type=std_logic lab=vc}
 C {devices/lab_pin.sym} -1220 -660 0 0 {name=l22 sig_type=std_logic lab=ib}
 C {devices/lab_pin.sym} -1180 -690 0 1 {name=l23 sig_type=std_logic lab=psrc}
 C {devices/lab_pin.sym} -1180 -660 0 1 {name=l24 sig_type=std_logic lab=VDD}
@@ -313,16 +313,16 @@ C {devices/lab_pin.sym} -800 1300 0 0 {name=l473 sig_type=std_logic lab=pre_en_n
 C {devices/lab_pin.sym} -760 1330 0 1 {name=l474 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} -760 1300 0 1 {name=l475 sig_type=std_logic lab=VSS}
 T {static gate} -720 1325 0 0 0.2 0.2 {}
-T {Parking of gate and isolation of vc during rst} -1200 1450 0 0 0.4 0.4 {}
-C {sky130_fd_pr/pfet_01v8.sym} -780 1540 0 0 {name=Minv_rstp L=0.5 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} -760 1570 0 1 {name=l155 sig_type=std_logic lab=rst_n}
-C {devices/lab_pin.sym} -800 1540 0 0 {name=l156 sig_type=std_logic lab=rst}
+T {Parking of gate while run is low} -1200 1450 0 0 0.4 0.4 {}
+C {sky130_fd_pr/pfet_01v8.sym} -780 1540 0 0 {name=Minv_runp L=0.5 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} -760 1570 0 1 {name=l155 sig_type=std_logic lab=run_n}
+C {devices/lab_pin.sym} -800 1540 0 0 {name=l156 sig_type=std_logic lab=run}
 C {devices/lab_pin.sym} -760 1510 0 1 {name=l157 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} -760 1540 0 1 {name=l158 sig_type=std_logic lab=VDD}
 T {static gate} -720 1565 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} -360 1540 0 0 {name=Minv_rstn L=0.5 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} -340 1510 0 1 {name=l159 sig_type=std_logic lab=rst_n}
-C {devices/lab_pin.sym} -380 1540 0 0 {name=l160 sig_type=std_logic lab=rst}
+C {sky130_fd_pr/nfet_01v8.sym} -360 1540 0 0 {name=Minv_runn L=0.5 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} -340 1510 0 1 {name=l159 sig_type=std_logic lab=run_n}
+C {devices/lab_pin.sym} -380 1540 0 0 {name=l160 sig_type=std_logic lab=run}
 C {devices/lab_pin.sym} -340 1570 0 1 {name=l161 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} -340 1540 0 1 {name=l162 sig_type=std_logic lab=VSS}
 T {static gate} -300 1565 0 0 0.2 0.2 {}
@@ -331,28 +331,20 @@ C {devices/lab_pin.sym} 80 1510 0 1 {name=l107 sig_type=std_logic lab=pre_d}
 C {devices/lab_pin.sym} 40 1540 0 0 {name=l108 sig_type=std_logic lab=gate}
 C {devices/lab_pin.sym} 80 1570 0 1 {name=l109 sig_type=std_logic lab=b}
 C {devices/lab_pin.sym} 80 1540 0 1 {name=l110 sig_type=std_logic lab=VSS}
-T {an M2 unit: it carries the sink current through the whole
-reset, so OTA2 parks gate at its lock level and b follows V_N
-without drawing on vc} 120 1565 0 0 0.2 0.2 {}
+T {an M2 unit: it carries the sink current while M2 is
+cut from vc, so OTA2 parks gate at its lock level} 120 1565 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 480 1540 0 0 {name=Msw_pre L=0.5 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 500 1510 0 1 {name=l111 sig_type=std_logic lab=pre_s}
-C {devices/lab_pin.sym} 460 1540 0 0 {name=l112 sig_type=std_logic lab=rst}
+C {devices/lab_pin.sym} 460 1540 0 0 {name=l112 sig_type=std_logic lab=run_n}
 C {devices/lab_pin.sym} 500 1570 0 1 {name=l113 sig_type=std_logic lab=pre_d}
 C {devices/lab_pin.sym} 500 1540 0 1 {name=l114 sig_type=std_logic lab=VSS}
 T {NMOS so pre_d floats up and the switch stays reverse biased} 540 1565 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} -1200 1780 0 0 {name=Msw_m2 L=0.5 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} -1180 1750 0 1 {name=l115 sig_type=std_logic lab=m2d}
-C {devices/lab_pin.sym} -1220 1780 0 0 {name=l116 sig_type=std_logic lab=rst_n}
+C {devices/lab_pin.sym} -1220 1780 0 0 {name=l116 sig_type=std_logic lab=run}
 C {devices/lab_pin.sym} -1180 1810 0 1 {name=l117 sig_type=std_logic lab=vc}
 C {devices/lab_pin.sym} -1180 1780 0 1 {name=l118 sig_type=std_logic lab=VSS}
-T {M2 reaches vc only after release, so nothing but the
-precharge moves vc in reset and a typed vc is kept} -1140 1805 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} -780 1780 0 0 {name=Msw_src L=0.5 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} -760 1750 0 1 {name=l478 sig_type=std_logic lab=src_d}
-C {devices/lab_pin.sym} -800 1780 0 0 {name=l479 sig_type=std_logic lab=rst_n}
-C {devices/lab_pin.sym} -760 1810 0 1 {name=l480 sig_type=std_logic lab=vc}
-C {devices/lab_pin.sym} -760 1780 0 1 {name=l481 sig_type=std_logic lab=VSS}
-T {I_b into vc only after release, as M2} -720 1805 0 0 0.2 0.2 {}
+T {keeps C1 from dumping into b before the bias runs} -1140 1805 0 0 0.2 0.2 {}
 T {Acquisition current and its detector} -1200 2000 0 0 0.4 0.4 {}
 C {sky130_fd_pr/nfet_01v8.sym} -1200 2100 0 0 {name=Msw_acq L=0.5 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} -1180 2070 0 1 {name=l127 sig_type=std_logic lab=acq}
