@@ -79,9 +79,10 @@ xcb      b phi_c phi_z fhi 0 0 0 0 fhi fhi 0 vdd 0 qc_cbranch
 vam_b    b        b_in     0
 vam_n    vn       vn_in    0
 xota2    vn_in b_in gate_c ib_ota2 chop vdd 0 qc_ota
-xint     gate_c b vn vc vcs vpre phi_s rst run ib_integ vdd 0 qc_integ
+vacq     acq_en   0        0
+xint     gate_c b vn vc vcs vpre phi_s rst run acq_en slow pre_ok ib_integ vdd 0 qc_integ
 
-* chain at its ideal levels, flying capacitors as phi2 left them; sequencer locked
+* chain at its ideal levels, flying capacitors as phi2 left them; detector locked
 .ic v(xref.half)={vdd/2} v(xref.quarter)={vdd/4} v(vp)={vdd/8} v(vn)={vdd/16}
 .ic v(xref.xhalf.top_a)={vdd/2} v(xref.xhalf.bot_a)=0
 .ic v(xref.xhalf.top_b)={vdd/2} v(xref.xhalf.bot_b)={vdd}
@@ -91,16 +92,15 @@ xint     gate_c b vn vc vcs vpre phi_s rst run ib_integ vdd 0 qc_integ
 .ic v(xref.xeighth.top_b)={vdd/8} v(xref.xeighth.bot_b)={vdd/4}
 .ic v(xref.xsixteen.top_a)={vdd/16} v(xref.xsixteen.bot_a)=0
 .ic v(xref.xsixteen.top_b)={vdd/16} v(xref.xsixteen.bot_b)={vdd/8}
-.nodeset v(xint.arm)=0 v(xint.det_d)={vdd/16} v(xint.det)={vdd}
-.nodeset v(xint.acq_en)=0 v(xint.acq_en_n)={vdd}
+.nodeset v(slow)=0 v(xint.det_d)={vdd/16} v(xint.det)={vdd}
 
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(phi_r) v(b) v(vn) i(vam_b) i(vam_n) v(xint.arm) v(gate_c)
+save v(phi_r) v(b) v(vn) i(vam_b) i(vam_n) v(slow) v(gate_c)
 tran 0.1u $&tstop
-wrdata chop_current.dat v(phi_r) v(b) v(vn) i(vam_b) i(vam_n) v(xint.arm) v(gate_c)
+wrdata chop_current.dat v(phi_r) v(b) v(vn) i(vam_b) i(vam_n) v(slow) v(gate_c)
 .endc
 
 .end

@@ -24,9 +24,10 @@ from . import measure, phases
 from .measure import MeasurementError
 from .waveform import WaveformError, column, read_table
 
-PORTS = ("clk", "en", "bias_ok", "phi_r", "phi_c", "phi_z", "phi_s", "chop", "phi1", "phi2",
-         "rst", "clk_out", "lock", "run", "VDD", "VSS")
-OUTPUTS = ("phi_r", "phi_c", "phi_z", "phi_s", "chop", "phi1", "phi2", "rst", "clk_out", "lock", "run")
+PORTS = ("clk", "en", "bias_ok", "slow", "pre_ok", "phi_r", "phi_c", "phi_z", "phi_s", "chop", "phi1",
+         "phi2", "rst", "clk_out", "lock", "run", "acq_en", "VDD", "VSS")
+OUTPUTS = ("phi_r", "phi_c", "phi_z", "phi_s", "chop", "phi1", "phi2", "rst", "clk_out", "lock", "run",
+           "acq_en")
 
 # ------------------------------------------------------------------------------
 # Loads in the timer
@@ -44,6 +45,7 @@ LOADS_FF = {
     "phi2":    37.9,   # as phi1
     "rst":     28.0,   # qc_integ, three L = 2 reset switches, precharge switch and inverter
     "run":     21.9,   # qc_vco enable gates, four of them L = 1
+    "acq_en":  2.2,    # qc_integ, the acquisition switch, L = 0.5
     "clk_out": 50.0,   # pin load
     "lock":    50.0,   # pin load
 }
@@ -58,7 +60,8 @@ CLOCK_OHMS      = 3e3      # about the squarer's output inverter
 ENABLE_OHMS     = 10e3
 ENABLE_AT       = 1.75     # VCO periods of reset; en rises mid-way between clock edges
 JUDGED_PERIODS  = 16       # whole output periods after release
-RELEASE_EDGES   = 12       # VCO edges from en to release: two clk_out edges
+SETTLE_PERIODS  = 16       # output periods that qc_logic waits after pre_ok
+RELEASE_EDGES   = 4 + 8 * SETTLE_PERIODS   # VCO edges from en to release
 TRAN_STEP       = 100e-9
 TABLE           = "logic.dat"
 
@@ -142,6 +145,12 @@ def deck(header: str | Path, netlist: str | Path, frequency: float, supply: floa
         f"V_bias_ok bias_ok_drive 0 PWL(0 0 {enable:.9g} 0 {enable + CLOCK_EDGE:.9g} {supply:g})",
         f"R_bias_ok bias_ok_drive bias_ok {ENABLE_OHMS:g}",
         "",
+        "* qc_integ's levels from a start at lock: V_CS already at vpre, M2 conducting",
+        f"V_pre_ok pre_ok_drive 0 PWL(0 0 {enable:.9g} 0 {enable + CLOCK_EDGE:.9g} {supply:g})",
+        f"R_pre_ok pre_ok_drive pre_ok {ENABLE_OHMS:g}",
+        "V_slow slow_drive 0 0",
+        f"R_slow slow_drive slow {ENABLE_OHMS:g}",
+        "",
         "Xlogic " + " ".join(list(PORTS[:-2]) + ["vdd", "0"]) + " qc_logic",
         "",
         "* loads in the timer",
@@ -193,7 +202,8 @@ def reset_sequence(table: dict, supply: float) -> float:
     """Release time, refused unless the reset and the count start as the logic intends.
 
     The counter leaves 000 on the first VCO edge after run rises, so clk_out first rises on
-    the fourth, and release comes with the second clk_out edge. lock must stay low.
+    the fourth. pre_ok is high from the start, so the first clk_out edge takes it and
+    release comes SETTLE_PERIODS clk_out edges later. lock must stay low.
     """
     time = phases.timescale(table)
     level = 0.5 * supply
@@ -206,16 +216,16 @@ def reset_sequence(table: dict, supply: float) -> float:
     rises = measure.crossings(time, signals["clk_out"], level, "rise")
     rises = rises[rises > started[0]]
     release = phases.release_time(table, supply)
-    if len(vco) < 4 or len(rises) < 2:
+    if len(vco) < 4 or len(rises) < SETTLE_PERIODS + 1:
         raise MeasurementError("the run ends before release")
 
-    expected = {"clk_out first rises": (rises[0], vco[3]), "rst falls": (release, rises[1])}
+    expected = {"clk_out first rises": (rises[0], vco[3]), "rst falls": (release, rises[SETTLE_PERIODS])}
     for event, (actual, due) in expected.items():
         if not due - phases.EDGE_LEAD_LIMIT <= actual <= due + DELAY_LIMIT:
             raise MeasurementError(f"{event} at {phases.at(actual)}, not with the edge at {phases.at(due)}")
     locked = measure.crossings(time, signals["lock"], level, "rise")
     if len(locked):
-        raise MeasurementError(f"lock rises at {phases.at(locked[0])}, long before 72 output periods")
+        raise MeasurementError(f"lock rises at {phases.at(locked[0])}, long before 32 output periods")
     return release
 
 

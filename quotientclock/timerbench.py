@@ -57,12 +57,12 @@ RIPPLE_EDGE = 5e-9
 # the follower gates and the drop of the ring's supply filter in volts, and the output
 # frequency that sets each run's length. They are the loop bench's levels at lock.
 LOCK_LEVELS = {
-    "tt":      {"vp": 0.12403, "vn": 0.061928, "vc": 0.4143, "gate_r": 0.4808,
-                "gate_c": 0.4732, "vddf_drop": 0.0506, "freq": 7772.0},
-    "ss_cold": {"vp": 0.12420, "vn": 0.062062, "vc": 0.4499, "gate_r": 0.5181,
-                "gate_c": 0.5137, "vddf_drop": 0.0274, "freq": 6451.0},
-    "ff_hot":  {"vp": 0.12372, "vn": 0.061722, "vc": 0.3638, "gate_r": 0.4161,
-                "gate_c": 0.4143, "vddf_drop": 0.1046, "freq": 10336.0},
+    "tt":      {"vp": 0.12403, "vn": 0.061934, "vc": 0.4147, "gate_r": 0.4780,
+                "gate_c": 0.4740, "vddf_drop": 0.0506, "freq": 7707.0},
+    "ss_cold": {"vp": 0.12420, "vn": 0.062056, "vc": 0.4494, "gate_r": 0.5160,
+                "gate_c": 0.5147, "vddf_drop": 0.0274, "freq": 6406.0},
+    "ff_hot":  {"vp": 0.12372, "vn": 0.061717, "vc": 0.3660, "gate_r": 0.4125,
+                "gate_c": 0.4161, "vddf_drop": 0.1046, "freq": 10267.0},
 }
 
 # VCO gain over frequency near 64 kHz (vco bench), which moves the start of V_C for
@@ -79,7 +79,7 @@ CORNER_TEMPERATURE = {"tt": 27.0, "ss_cold": 0.0, "ff_hot": 70.0}
 # The ring runs faster at a lower supply for the same control, so V_C at lock moves
 # with the supply: a line run at tt and 1.62 V started 20% fast from the 1.8 V level
 # and locked 9.2 mV lower. The follower gates move with V_P and V_N.
-LEVEL_SLOPE_V_PER_V = {"vc": 0.051, "gate_r": 0.124, "gate_c": 0.062}
+LEVEL_SLOPE_V_PER_V = {"vc": 0.051, "gate_r": 0.155, "gate_c": 0.062}
 CORNER_SUPPLY = {"tt": 1.8, "ss_cold": 1.62, "ff_hot": 1.98}
 
 # Each run covers the reset, the settling that follows it and the periods judged for
@@ -530,7 +530,8 @@ def startup_figures(table: dict, supply: float) -> dict[str, float]:
 
 def startup_bench() -> None:
     temperature, supply = corner()
-    result = simulate(Run("startup", temperature, supply, startup=True, reltol=None))
+    result = simulate(Run("startup", temperature, supply, startup=True, reltol=None,
+                          nodes=("xcore.vc", "xcore.vpre", "slow", "pre_ok", "acq_en")))
     for name, value in startup_figures(result.table, result.supply).items():
         emit(name, value)
 

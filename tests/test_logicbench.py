@@ -12,7 +12,7 @@ from quotientclock.logicbench import BenchError
 from quotientclock.measure import MeasurementError, crossings
 
 from conftest import write_table
-from test_phases import FIRST_JUDGED, FREQUENCY, PERIOD, RAMP, SUPPLY, Record
+from test_phases import FREQUENCY, PERIOD, RAMP, SUPPLY, Record
 
 LEAKAGE = 0.4e-9
 CLOCKED = 3.0e-9
@@ -71,8 +71,12 @@ def test_deck_places_the_logic_with_its_supply_and_inputs():
     assert lines[0].startswith("*")
     assert ".include /models/header.spice" in lines and ".include /cells/netlist.spice" in lines
     placed = next(line for line in lines if line.startswith("Xlogic")).split()
-    assert placed[1:] == ["clk", "en", "bias_ok", "phi_r", "phi_c", "phi_z", "phi_s", "chop", "phi1",
-                          "phi2", "rst", "clk_out", "lock", "run", "vdd", "0", "qc_logic"]
+    assert placed[1:] == ["clk", "en", "bias_ok", "slow", "pre_ok", "phi_r", "phi_c", "phi_z", "phi_s",
+                          "chop", "phi1", "phi2", "rst", "clk_out", "lock", "run", "acq_en", "vdd", "0",
+                          "qc_logic"]
+    assert "V_slow slow_drive 0 0" in lines
+    precharged = next(line for line in lines if line.startswith("V_pre_ok"))
+    assert "PWL(0 0 " in precharged and precharged.endswith("1.62)")
     assert "V_supply supply 0 1.62" in lines and "V_logic  supply vdd 0" in lines
     assert "set num_threads=1" in lines
     assert any(line.startswith("R_clk clk_drive clk") for line in lines)
@@ -93,12 +97,16 @@ def test_run_covers_the_judged_periods():
 # Result
 # ------------------------------------------------------------------------------
 
+RELEASE_EDGE = 3 + 8 * logicbench.SETTLE_PERIODS
+
+
 def logic_table(path, judged, changes=None):
-    record = Record(output_periods=judged + 1)
+    record = Record(output_periods=judged + 1, release_edge=RELEASE_EDGE)
     columns = record.columns(step=100e-9)
     clock = columns["v(clk)"] / SUPPLY
     columns["i(v_logic)"] = LEAKAGE + CLOCKED * clock
     columns["v(lock)"] = np.zeros(len(clock))
+    columns["v(acq_en)"] = np.zeros(len(clock))
     columns["v(run)"] = SUPPLY * np.clip((columns["time"] - 0.5 * PERIOD) / RAMP + 0.5, 0.0, 1.0)
     if changes:
         changes(record, columns)
@@ -121,12 +129,12 @@ def test_result_of_a_known_record(tmp_path):
 
 def early_release(record, columns):
     time = columns["time"]
-    release = record.vco[7] + 3e-9
+    release = record.vco[RELEASE_EDGE - 8] + 3e-9
     columns["v(rst)"] = SUPPLY * np.clip((release - time) / RAMP + 0.5, 0.0, 1.0)
 
 
 def early_lock(record, columns):
-    rise = record.vco[FIRST_JUDGED + 8] + 3e-9
+    rise = record.vco[record.first_judged + 8] + 3e-9
     columns["v(lock)"] = SUPPLY * np.clip((columns["time"] - rise) / RAMP + 0.5, 0.0, 1.0)
 
 

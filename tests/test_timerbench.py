@@ -89,10 +89,10 @@ def test_levels_follow_the_run_temperature(signoff_env):
 
 def test_levels_follow_the_run_supply(signoff_env):
     # ff_hot's levels are for 1.98 V; at 1.782 V the control sits 0.198 V x 51 mV/V
-    # lower and gate_r 0.198 V x 0.124 lower
+    # lower and gate_r 0.198 V x 0.155 lower
     deck = deck_of(timerbench.Run("line_low", 70.0, 1.782), signoff_env)
     assert ".param lock_vc = 0.36300 lock_vcs = 0.36300" in deck
-    assert ".param lock_gate_r = 0.39805 lock_gate_c = 0.40172" in deck
+    assert ".param lock_gate_r = 0.39191 lock_gate_c = 0.40172" in deck
     high = deck_of(timerbench.Run("line_high", 70.0, 2.178), signoff_env)
     assert ".param lock_vc = 0.38320 lock_vcs = 0.38320" in high
 
