@@ -84,12 +84,16 @@ CORNER_SUPPLY = {"tt": 1.8, "ss_cold": 1.62, "ff_hot": 1.98}
 
 # Each run covers the reset, the settling that follows it and the periods judged for
 # settling, counted in output periods at the frequency the run is expected to have.
-RUN_PERIODS = 24
-RESET_MS = 0.2
+RUN_PERIODS = 20
+RESET_MS = 0.1
+
+# The logic releases the reset 16 output periods after pre_ok and two clk_out edges
+# of its synchroniser, so every run first spends this many output periods in reset.
+RESET_PERIODS = 18
 
 # The loop bench gives the function, power and swing rows from one run a corner, so it
 # runs a few periods longer than the others.
-LOOP_PERIODS = 28
+LOOP_PERIODS = 24
 
 # Loop gain per output period at the nominal code, C_SW V_N K_out / (f_out C1). The VCO
 # is exponential in its control, so the gain grows with C_SW alone, and a run at another
@@ -230,7 +234,7 @@ def corner_state(temperature: float, supply: float) -> dict[str, float]:
 
 
 def run_stop_ms(expected_hz: float, periods: int = RUN_PERIODS) -> float:
-    return RESET_MS + 1e3 * periods / expected_hz
+    return RESET_MS + 1e3 * (RESET_PERIODS + periods) / expected_hz
 
 
 def typed_start(run: Run) -> tuple[list[str], float]:

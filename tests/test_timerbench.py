@@ -57,9 +57,9 @@ def test_loop_deck(signoff_env):
     assert f".include {signoff_env.parent / 'header.spice'}" in deck
     assert ".temp 70.0" in deck and ".param vsup = 1.98" in deck
     assert f".param ftrim = {timerbench.trim.NOMINAL_CODE}" in deck
-    # the run's output periods at ff_hot's coarse 10680 Hz after 0.2 ms of reset
+    # 18 periods of reset and the run's output periods at ff_hot's typed 10680 Hz
     stop = re.search(r"^tran 0\.1u ([0-9.]+)m$", deck, re.M)
-    assert float(stop.group(1)) == pytest.approx(0.2 + timerbench.RUN_PERIODS / 10.68, rel=1e-3)
+    assert float(stop.group(1)) == pytest.approx(0.1 + (18 + timerbench.RUN_PERIODS) / 10.68, rel=1e-3)
     assert ".param lock_vc = 0.37310 lock_vcs = 0.37310" in deck
     assert "i(v_vco)" in deck and "v(xcore.a)" in deck and "v(phi_r)" in deck
     assert 'sim_args=["qc_logic.vvp"]' in deck and "$ROOT" not in deck
@@ -75,7 +75,7 @@ def test_loop_deck(signoff_env):
 def test_trimmed_run_length_follows_the_target(signoff_env):
     deck = deck_of(timerbench.Run("trimmed", 70.0, 1.98, expected_hz=8000.0), signoff_env)
     stop = re.search(r"^tran 0\.1u ([0-9.]+)m$", deck, re.M)
-    assert float(stop.group(1)) == pytest.approx(0.2 + timerbench.RUN_PERIODS / 8.0, rel=1e-3)
+    assert float(stop.group(1)) == pytest.approx(0.1 + (18 + timerbench.RUN_PERIODS) / 8.0, rel=1e-3)
 
 
 def test_levels_follow_the_run_temperature(signoff_env):
@@ -100,7 +100,7 @@ def test_levels_follow_the_run_supply(signoff_env):
 def test_loop_runs_longer(signoff_env):
     deck = deck_of(timerbench.Run("loop", 70.0, 1.98, periods=timerbench.LOOP_PERIODS), signoff_env)
     stop = re.search(r"^tran 0\.1u ([0-9.]+)m$", deck, re.M)
-    assert float(stop.group(1)) == pytest.approx(0.2 + timerbench.LOOP_PERIODS / 10.68, rel=1e-3)
+    assert float(stop.group(1)) == pytest.approx(0.1 + (18 + timerbench.LOOP_PERIODS) / 10.68, rel=1e-3)
 
 
 def test_run_starts_from_the_typed_levels(signoff_env):
@@ -110,7 +110,7 @@ def test_run_starts_from_the_typed_levels(signoff_env):
     assert ".param lock_vddf_drop = 0.1" in deck and ".ic v(xcore.xvco.vddf)={vsup - lock_vddf_drop}" in deck
     # run length from ff_hot's typed 10680 Hz
     stop = re.search(r"^tran 0\.1u ([0-9.]+)m$", deck, re.M)
-    assert float(stop.group(1)) == pytest.approx(0.2 + timerbench.RUN_PERIODS / 10.68, rel=1e-3)
+    assert float(stop.group(1)) == pytest.approx(0.1 + (18 + timerbench.RUN_PERIODS) / 10.68, rel=1e-3)
 
 
 def test_startup_deck_types_no_level(signoff_env):
