@@ -184,6 +184,45 @@ A chop edge falls on every phi_R rise, and its microampere spike counted in or o
 per-period mean by where the samples fell (-19 against -9.5 pA from one record of the
 chop_current deck). The periods of that mean now start half a count after each phi_R rise.
 
+2.12 Precharge copied a replica that was off
+--------------------------------------------
+
+In the start-up run at tt V_C sat at 30 to 35 mV until 2 ms, because the precharge buffer
+copied vpre only while run was low, when the replica was off and held vpre at ground. The
+buffer is now a one-way pull-up into V_C, enabled while rst and run are both high, so the
+replica is running. Its pair's surplus current reaches V_C through a PMOS output mirror, so
+it can only raise V_C. V_CS follows through the sampler, which is closed in reset. A
+comparator at four times the surplus against a third of the tail gives pre_ok to qc_logic,
+and a 0.2 pF capacitor keeps it from flashing for about 2 us when run rises. The buffer
+gives 81, 31 and about 205 nA at tt, ss_cold and ff_hot (precharge deck of qc_bias, qc_vco,
+qc_integ, OTA2 and qc_cbranch with the co-simulated logic, 100 us supply ramp). Left on
+through the settling wait, the buffer creeps above vpre by about 1 mV/ms from its surplus
+near balance, 3 to 6 mV in the whole timer; this is open.
+
+2.13 Release on pre_ok alone
+----------------------------
+
+Releasing the reset as soon as V_CS reached vpre failed at tt (a whole-timer start-up deck):
+B stood at 47 mV against a V_N that was still rising, A at 14 mV against V_P, M2 drained V_C
+down to B within 0.25 ms and the ring stayed at its floor. qc_logic now holds the release
+for 16 output periods after pre_ok, while the ring runs near lock, the chain settles and M2
+charges B. At release A was then 222 mV against 224 mV and B 111.3 against 112.2 mV. The
+wait costs about 2.2 ms at tt and 2.5 ms at ss_cold, in start-up and in every whole-timer
+run. Cutting V_C off from M2 and the I_b source through the reset was also tried and
+reverted, because M2's first charge of B at release then threw the ss_cold start-up 15% low.
+
+2.14 Acquisition detector and the B-loop margin
+-----------------------------------------------
+
+The acquisition current is now 2 x I_b (six units). qc_logic arms it at most once a reset,
+from the detector's slow output, holds it for two output periods and keeps it off until the
+next reset; lock clears while it arms or runs and rises after 32 output periods without it.
+A detector of ten M2 units dropped stab_c to 35.6 degrees at ff_hot. One short device of
+about one unit's area (W 2.4 um, L 1 um) gives 46.1 degrees (stab_c before the switched load
+of 2.10), but the halo implants make it about three times weaker than its W/L, so it trips at
+I_b/17.5, I_b/22.2 and I_b/14.4 at tt, ss_cold and ff_hot (acq_detector deck) rather than
+at I_b/30. In the tt start-up it armed from about 17% below lock. This is open.
+
 3 Oscillator and logic
 ======================
 
@@ -308,6 +347,31 @@ edge flipped gray[0] at release, so they rise a quarter period later, and the be
 that clk_out first rises on the fourth VCO edge after run. wrdata prints nine digits by
 default, which repeated time stamps 0.1 us apart in a 2 ms table, so every table is written
 after option numdgt=15.
+
+3.11 Ring period followed the supply
+------------------------------------
+
+At fixed V_CS the ring ran about 20% fast at 1.62 V against 1.8 V, so a 20 mV, 100 kHz
+ripple on VDD swung every output period. The ring, the first squarer stages and the replica
+behind vpre now run from VDD through an RC filter (R_F 3.5 MOhm of res_high_po, C_F 29 pF
+of cap_mim_m3_1, about 100 us). The last two squarer inverters stay on VDD, so clk swings
+to the logic's rail (within 3 mV) and their edge current stays out of R_F. In the vco bench
+(schematic, before trim, hand runs with the sign-off tool's corner headers and init file)
+the ripple moves the period by 0.034, 0.0096 and 0.0070% at most at tt, ss_cold and ff_hot,
+and a 20 mV step by 0.19, 0.15 and 0.08% in its first period. The filter drops 51, 27 and
+105 mV at lock, because the drop follows the ring's current; a still ring at the operating
+point leaves the filter node a drop too high, so the whole-timer runs type it.
+
+3.12 vpre cannot follow the lock frequency
+------------------------------------------
+
+The replica is now two PMOS units in series into four NMOS units on the filtered supply,
+which puts vpre at 0.674, 0.894 and 0.498 of the lock frequency at tt, ss_cold and ff_hot
+(vco bench, nominal code), against 0.822, 1.082 and about 0.60 with the former replica. The
+window of 5 to 15% below lock is met at ss_cold only. vpre is set by qc_bias's current, which
+grows 1.6 times from ss_cold to ff_hot, while the ring's current at lock grows about 3 times
+with R_SW C_SW. A replica biased from qc_bias cannot follow that, so this stays open; vpre is
+kept below lock at every corner, which start-up needs.
 
 4 Whole timer
 =============
