@@ -22,7 +22,7 @@ from .measure import MeasurementError
 from .waveform import WaveformError, column, read_table, scale
 
 OUTPUT_PERIODS  = 8       # output periods in each frequency measurement
-SETTLE_PERIODS  = 16      # output periods judged for settling
+SETTLE_PERIODS  = 12      # output periods judged for settling
 SETTLED_ERROR   = 2e-4    # remaining relative error accepted as settled
 START_TOLERANCE = 0.01    # start-up: within 1% of the final frequency
 START_PERIODS   = 16      # start-up: periods that must stay within it, and the final mean

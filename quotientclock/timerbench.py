@@ -98,9 +98,9 @@ LOOP_PERIODS = 24
 # Loop gain per output period at the nominal code, C_SW V_N K_out / (f_out C1). The VCO
 # is exponential in its control, so the gain grows with C_SW alone, and a run at another
 # code keeps 1 - gain x C_SW(code) / C_SW(nominal) of its error each period; the
-# settling rule extrapolates with that ratio. tt is the averaged loop's 0.386 (design
-# review, X4); ss_cold and ff_hot follow from it with their VCO gains and V_N.
-LOOP_GAIN = {"tt": 0.386, "ss_cold": 0.379, "ff_hot": 0.368}
+# settling rule extrapolates with that ratio. The gains are the jitter bench's, from
+# the VCO gain, C_SW, V_N and C1 at each corner.
+LOOP_GAIN = {"tt": 0.412, "ss_cold": 0.414, "ff_hot": 0.386}
 
 # At tt, reltol 1e-4 held f_out within 0.009% of its 1e-5 value and 1e-3 only within
 # 0.034%, with 2.6 Hz of scatter a period against 0.35 Hz (design review, W2). The
