@@ -602,6 +602,17 @@ instead of 1 um halved the current in that bench (20 pA at tt); the change was n
 because OTA1 shares the cell and its offset, leakage and stability were not rerun. The fault
 stays open as V3 of the design review.
 
+The 44 pA above is not confirmed. A locked whole-timer run at tt with ammeters on OTA2's
+inputs read a mean of +0.2 pA from B over 16 output periods, with per-period means of -1.5
+to -6 pA around microampere spikes at the chop edges (design review, X5). The chop_current
+deck of this build (qc_integ, OTA2, qc_cbranch and qc_rbranch with OTA1, phases from
+sources, periods averaged from half a count after each phi_R rise) reads -8.9 pA at tt and
+0 C, -8.4 pA at tt and 70 C and -3.4 pA at ff_hot over its last 16 periods, but the 12
+periods before differ by 2.5 to 5 pA, so the deck has not settled to that resolution. The
+move over 0 to 70 C at tt (about 0.5 pA, 0.01% of f_out) is below that spread, so it is not
+judged against the 0.05% that would call for smaller input switches; the switches were not
+changed.
+
 4.16 Scratch runs without the kit's compatibility mode
 ------------------------------------------------------
 
@@ -673,3 +684,73 @@ periods after release, from an earlier tt state) the ratio did not settle. The 2
 +0.36% of the run without ripple over about 16 periods. In the sign-off run of commit
 4a88769 the shift was still moving by 0.15, 0.05 and 0.19% at tt, ss_cold and ff_hot. The
 mean shift needs several beat cycles, which no run covers yet; the row stays open.
+
+4.19 Typed starts, the reset wait and the settling rule
+-------------------------------------------------------
+
+Every whole-timer run but start-up now starts from typed levels of its corner: the chain and
+its flying plates, A and B, the R_hp array, the follower gates, V_C and V_CS, the filtered
+ring supply and the bias core (benches/timer_state.spice), moved by slopes to the run's
+temperature, supply and expected frequency. The lock states of 4.17 and their generator are
+gone. The typed levels are the loop bench's levels at lock, which it now prints.
+
+Three loop runs at each corner through the sign-off tool (schematic, nominal codes, before
+trim, reltol 1e-4) show what the start needs. With the local loop at M1 but gate_r typed
+2.3 mV above its lock level, A started 1.8 mV high at tt and 5.0 mV high at ff_hot and came
+back only at OTA1's pace, about 0.8 of its error a period, so the frequency fell from +7% over
+the whole run. With every level typed from a locked run, but with the old reset, gate_c was
+moved by 13 to 150 mV in reset and B started 0.3 to 1.7 mV off, which threw ss_cold from -12%
+to +27%. With the release wait of 2.13 and the levels typed again, the reset lets A and B
+settle before release, and the runs start within +2% (tt), +5% (ss_cold) and -3% (ff_hot).
+tt then read 7704.4 Hz after 24 output periods, and ss_cold and ff_hot were within the
+settling rule over their last 12 periods (6408.5 and 10249.8 Hz).
+
+The settling rule extrapolates a straight line through the last 12 output periods with the
+ratio that the corner's loop gain gives, 1 - G C_SW(code)/C_SW(nominal), where G is the
+jitter bench's loop gain at the nominal code (0.412, 0.414 and 0.386 at tt, ss_cold and
+ff_hot), because the gain follows C_SW for an exponential VCO. A second-order per-period
+model fitted to the runs (quotientclock.loopfit) shows that the whole-timer loop is slower
+than that gain alone:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Slowest pole a period
+     - Ring
+   * - loop at tt, previous build, from its lock state
+     - 0.86 (0.837 +/- 0.188j)
+     - about 28 periods
+   * - loop at tt, this build, typed levels
+     - 0.68 (0.641 +/- 0.215j)
+     - about 19 periods
+   * - loop at ss_cold, this build, typed levels
+     - 0.71 and 0.55, real
+     - none
+   * - loop at ff_hot, this build, typed levels
+     - 0.81 (0.793 +/- 0.160j)
+     - about 31 periods
+
+At ff_hot B's period mean moved from +0.12 to +0.46 mV and back to +0.21 mV over the run, so
+the B loop still shares a slow mode with the frequency loop there, as stab_c's crossover
+next to the frequency loop's says (2.10). A's period mean settled within 0.01 mV at every
+corner. No other node's period mean was read.
+
+4.20 Run time of the sign-off run
+---------------------------------
+
+The co-simulated logic's 100 ns step and the ring's edges set about 25 time points per
+microsecond, and the device models take about three quarters of the CPU. KLU solved a
+16-period run at tt in 405.9 s against 450.5 s with Sparse, every period within 0.011%
+(hand runs of one deck), so every whole-timer run uses it. Each run covers the reset with
+its 16-period wait (18 output periods, about 2.3 ms at tt), then 20 output periods (the
+loop bench 24); the runs of one bench that do not depend on each other run at once, so that
+a bench takes the time of its longest run. A loop run took 665 to 879 s of CPU for 5.0 to
+6.6 ms with five runs sharing the machine, about 130 s per simulated ms.
+
+With every run accepted, the nominal runs (loop 3, trim 6, drift 18, line 18, ripple 6,
+start-up 3 and the planted fault's loop run) come to about 250 simulated ms, an estimated 70
+to 95 minutes on 8 cores. The mismatch samples' 40 runs would add about 45 minutes, beyond
+what CI allows, so the sign-off run refuses them and make mismatch-record runs them outside
+CI; the rows mc_trimmed and mc_line_sens are listed as pending for that reason.
+
