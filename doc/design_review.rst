@@ -470,3 +470,98 @@ control (no limit cycle, because a first-order loop with gain below one comes ba
 without crossing the detector again), R_park within about 2 mV of gate_r's lock level at the
 ss and ff width corners, M_pre's leakage (0.04 pA at ff_hot), the release at count 12, and
 the followers' headroom at every corner.
+
+7 Review of the third build
+===========================
+
+The build that locked at every corner was read as netlists and waveforms, and a revised plan
+for its faults was read again by a reviewer who had no part in it (findings X1 to X6 and Y1 to
+Y5). The table gives each fault, its severity, what was done and the run that covers it.
+Figures are from the schematic before trim, through the sign-off tool's models and init file
+unless a hand run is named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 36 9 27 22
+
+   * - Item
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Run
+   * - X1
+     - V_C was precharged to 0 V, because the buffer copied vpre while the replica was off;
+       start-up at tt took 13.8 ms.
+     - blocking
+     - One-way pull-up into V_C while rst and run are high, pre_ok to qc_logic, release 16
+       output periods after it (design notes, 2.12 and 2.13).
+     - startup bench on the start-up branch: 5.86, 5.49 and 6.40 ms at tt, ss_cold and
+       ff_hot, lock margins 2.37, 3.31 and 0.56 ms (with the former qc_vco); precharge
+       deck: V_C at release 412, 461 and 356 mV against lock levels of 419, 453 and 373 mV
+   * - X2
+     - The acquisition current fired near lock and threw the loop 20 to 60% off.
+     - blocking
+     - 2 x I_b, armed once a reset from a far start, two output periods long, timed by
+       qc_logic (design notes, 2.14). The detector trips at I_b/14 to I_b/22, not I_b/30.
+     - acq_detector deck; startup bench (largest swing after release +1.03%, +5.69% and
+       +0.79%). The 3% trim step and the 4% start near lock were not run.
+   * - X3
+     - The ring followed VDD, so the 100 kHz ripple swung every period.
+     - major
+     - RC filter of 3.5 MOhm and 29 pF for the ring, the first squarer stages and the
+       replica (design notes, 3.11).
+     - vco bench: 0.034, 0.0096 and 0.0070% of period under the ripple; the runs of three
+       beat periods at tt and at a code near 8000 Hz were not made
+   * - X4
+     - The A, B and frequency loops shared a mode of 25 to 30 periods.
+     - major
+     - Local loop at M1 (design notes, 2.8); B loaded in stab_c with its switched branches
+       (2.10). The B loop still crosses next to the frequency loop, and stab_c misses 45
+       degrees with M2 at 3 I_b.
+     - rbranch_window: A moves by 0.053, 0.086 and 0.040 mV for a 5% longer window; stab_c
+       44.1, 48.4 and 39.9 degrees at 3 I_b; loop runs settle with a slowest pole of 0.68
+       to 0.81 a period (design notes, 4.19). The runs from 3% above and below lock and 5%
+       off were not made (make settle-record).
+   * - X5
+     - OTA2's chopper current was stated as 44 pA, ten times what a locked run reads.
+     - major until measured
+     - Measured in the chop_current deck; the move over temperature lies below the deck's
+       own spread, so the input switches were not changed (design notes, 4.15).
+     - chop_current: -8.9 and -8.4 pA at tt and 0 and 70 C, -3.4 pA at ff_hot, with 2.5 to
+       5 pA of spread
+   * - X6
+     - Committed lock states stood in for a loop that settles.
+     - major
+     - Lock states removed; typed levels, kept through a reset that lets A and B settle;
+       settling rule with each corner's loop gain (design notes, 4.19).
+     - loop bench at every corner; the sign-off run
+   * - Y1
+     - The A loop was not separated from the frequency loop.
+     - blocking
+     - As X4. The local loop leaves A's mean within the window about 2 mV below its period
+       mean, and that dip moves with the supply by an estimated 3.1 %/V of f_out (T2).
+     - rbranch_window at tt over 0 to 70 C and 1.62 to 1.98 V; line bench
+   * - Y2
+     - Runs of 3 ms did not fit, and the reset threw the typed V_C away.
+     - blocking for CI
+     - One-way precharge; loop gain 0.386 to 0.414 a period (jitter bench); mismatch runs
+       outside the sign-off run for its time (design notes, 4.20).
+     - the sign-off run's wall time
+   * - Y3
+     - vpre could not lie 5 to 15% below lock at every code.
+     - major
+     - Replica on the filtered supply; vpre is 0.674, 0.894 and 0.498 of lock, inside the
+       window at ss_cold only, because qc_bias's current does not follow R_SW C_SW (design
+       notes, 3.12).
+     - vco bench; startup at every corner. Start-up with ftrim 0 and 255 at ss_cold and
+       ff_hot (R7) was not repeated.
+   * - Y4
+     - The precharge window was set by the ring's floor rate.
+     - major
+     - Buffer of 31 to 205 nA, release held until pre_ok.
+     - precharge deck at the three corners
+   * - Y5
+     - Starts far below lock overshot by 6.6 to 27%.
+     - minor
+     - The acquisition current ends two output periods after it arms.
+     - startup bench: largest swing after release +5.69% at ss_cold
