@@ -102,8 +102,9 @@ sky130A PDK under `$PDK_ROOT`, with Python 3, numpy, scipy and pytest.
 | Command | What it does |
 |---|---|
 | `make build` | netlists every xschem leaf cell, synthesises the logic onto sky130_fd_sc_hd, converts it to a kit-cell SPICE subcircuit and compiles its gate netlist for Icarus |
-| `make sim` | builds, then runs the loop bench at tt through `signoff sim`: the whole timer for 36 output periods with the logic co-simulated, then the logic's transistors alone, and prints the frequency, the phase check, A's and B's distance from V_P and V_N, the per-block currents and the power (about 10 minutes of CPU) |
-| `make lock-state` | refines the lock states in benches/lock_state, each with a locked run of 24 output periods through `signoff sim` from the state before it (about 25 minutes) |
+| `make sim` | builds, then runs the loop bench at tt through `signoff sim`: the whole timer through its reset and 24 output periods with the logic co-simulated, then the logic's transistors alone, and prints the frequency, the phase check, A's and B's distance from V_P and V_N, the levels at lock, the per-block currents and the power (about 12 minutes of CPU) |
+| `make settle-record` | runs the whole timer at each corner from typed starts 3% above, 3% below and 5% below lock and prints the final frequencies, the periods to settle and the fitted slowest mode (outside CI, about 30 minutes on 8 cores) |
+| `make mismatch-record` | runs the trim and line benches over the ten mismatch seeds at tt, which the sign-off run refuses for its time (outside CI, about 45 minutes on 8 cores) |
 | `make miscount` | runs the shortest deck that shows the kit flip-flops mis-counting at the whole-timer step (outside CI) |
 | `make test` | builds, runs the measurement tests and `signoff run` on each configuration in signoff/, and prints signoff/pending |
 
@@ -116,16 +117,19 @@ that is not met yet, and every part not built yet, is listed in signoff/pending 
 reason.
 
 The whole-timer benches (loop, trim, drift, line, ripple, startup) are command benches in
-quotientclock/timerbench.py. Each run but start-up starts from the lock state of its corner
-(every analog node of the core, benches/lock_state), moved to the run's temperature, supply
-and expected frequency, passes the synchronised reset, and covers 30 output periods (the
-loop bench 36) at reltol 1e-4. Its figures are refused unless every output period holds
-exactly eight VCO periods, every phase switches on its own VCO edge, phi_R lasts one VCO
-period within 1% (0.02% on average), and a straight line through the last 16 output periods
-leaves under 0.02% to settle. The frequency is the mean of the last 8. A run that breaks the
-phase sequence prints its row figures as nan; one that cannot be judged or has not settled
-ends its bench with exit status 1. The lock states are generated files: `make lock-state`
-writes them, and each names its run.
+quotientclock/timerbench.py. Each run but start-up starts from the typed levels of its corner
+(benches/timer_state.spice: the chain, A, B, the follower gates, V_C, the filtered ring
+supply and the bias core), moved to the run's temperature, supply and expected frequency. It
+passes the synchronised reset, whose 16-period wait lets A and B settle, keeps its typed V_C
+through it, and covers 20 output periods after release (the loop bench 24) at reltol 1e-4
+with KLU. Its figures are refused unless every output period holds exactly eight VCO periods,
+every phase switches on its own VCO edge, phi_R lasts one VCO period within 1% (0.02% on
+average), and a straight line through the last 12 output periods leaves under 0.02% to
+settle, extrapolated with the corner's loop gain per period. The frequency is the mean of the
+last 8. A run that breaks the phase sequence prints its row figures as nan; one that cannot
+be judged or has not settled ends its bench with exit status 1. The runs of one bench that
+do not depend on each other are simulated together. Mismatch samples of the whole timer are
+refused in the sign-off run for its time and run by `make mismatch-record`.
 
 ## 5 Layout of the repository
 
