@@ -90,7 +90,8 @@ The macro qc_top has the ports below. Trim inputs are static.
      - about 8 kHz, rail to rail, 50% duty
    * - lock
      - output
-     - high 72 output periods after the reset is released, low while en is low
+     - high after 32 output periods in which the acquisition current stayed off, low while
+       en is low or while the acquisition current runs
 
 4 Results
 =========

@@ -628,6 +628,9 @@ init file, and the lock states below are made through the sign-off tool.
 4.17 Lock states for the whole-timer runs
 -----------------------------------------
 
+The lock states were removed in the following build, whose runs start from typed levels
+(4.19); this entry records why they were made and what they showed.
+
 From reservoir levels alone, the loop bench at tt (sign-off run of the previous build,
 schematic, before trim) swung from -2% after release to +1.2% after 12 output periods and
 was within 0.02% only after about 38, because the A loop, the B loop and the frequency loop
