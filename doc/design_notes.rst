@@ -757,3 +757,8 @@ to 95 minutes on 8 cores. The mismatch samples' 40 runs would add about 45 minut
 what CI allows, so the sign-off run refuses them and make mismatch-record runs them outside
 CI; the rows mc_trimmed and mc_line_sens are listed as pending for that reason.
 
+The logic-alone run of the loop bench must now pass the 16-period wait before its judged
+periods, and with 19 flip-flops it had not finished a 4.4 ms run after 20 minutes of CPU
+beside a sign-off run. It now judges 8 output periods after release instead of 16, and the
+loop bench's time limit is 90 minutes.
+
