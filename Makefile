@@ -13,7 +13,7 @@ CELL_MODELS  := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/verilog
 
 export PYTHONPATH := $(CURDIR)$(if $(PYTHONPATH),:$(PYTHONPATH))
 
-.PHONY: build sim settle-record mismatch-record miscount test pytest signoff pending clean
+.PHONY: build sim settle-record mismatch-record line-record miscount test pytest signoff pending clean
 
 # ------------------------------------------------------------------------------
 # Netlists
@@ -55,8 +55,17 @@ settle-record: build
 mismatch-record: build
 	@mkdir -p build/records
 	for bench in trim line; do \
-	    QC_MISMATCH_RUNS=1 $(SIGNOFF) sim signoff/quotientclock.toml $$bench --corner tt --samples 10 \
+	    QC_RECORD_RUNS=1 $(SIGNOFF) sim signoff/quotientclock.toml $$bench --corner tt --samples 10 \
 	        --out build/signoff/mismatch_$$bench | tee build/records/mismatch_$$bench.log || exit 1; \
+	done
+
+# The line bench at the temperatures away from each corner's own, which the sign-off run
+# refuses for its time: 0 and 70 C at tt, 27 and 70 C at ss_cold, 0 and 27 C at ff_hot.
+line-record: build
+	@mkdir -p build/records
+	for corner in tt ss_cold ff_hot; do \
+	    QC_RECORD_RUNS=1 $(SIGNOFF) sim signoff/quotientclock.toml line --corner $$corner --samples 0 \
+	        --out build/signoff/line_$$corner | tee build/records/line_$$corner.log || exit 1; \
 	done
 
 # The transistor netlist of qc_logic counting the squarer's own edges at the

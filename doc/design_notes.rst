@@ -751,11 +751,13 @@ loop bench 24); the runs of one bench that do not depend on each other run at on
 a bench takes the time of its longest run. A loop run took 665 to 879 s of CPU for 5.0 to
 6.6 ms with five runs sharing the machine, about 130 s per simulated ms.
 
-With every run accepted, the nominal runs (loop 3, trim 6, drift 18, line 18, ripple 6,
-start-up 3 and the planted fault's loop run) come to about 250 simulated ms, an estimated 70
-to 95 minutes on 8 cores. The mismatch samples' 40 runs would add about 45 minutes, beyond
-what CI allows, so the sign-off run refuses them and make mismatch-record runs them outside
-CI; the rows mc_trimmed and mc_line_sens are listed as pending for that reason.
+In the first sign-off run of this build on a clean clone (8 cores), each whole-timer run
+took about 20 minutes with eight runs and more sharing the machine, about 240 s of CPU per
+simulated ms, and its timeline put the whole run at about two hours, past what CI allows. A
+sign-off run therefore refuses the mismatch samples' 40 runs and the line bench's 12 runs
+away from each corner's own temperature, and make mismatch-record and make line-record run
+them outside CI. The rows mc_trimmed, mc_line_sens and line_sens are listed as pending for
+that reason, with line_sens judged at each corner's own temperature.
 
 The logic-alone run of the loop bench must now pass the 16-period wait before its judged
 periods, and with 19 flip-flops it had not finished a 4.4 ms run after 20 minutes of CPU

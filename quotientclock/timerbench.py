@@ -562,10 +562,11 @@ ROW_FIGURES = {
 RUN_ERRORS = (BenchError, WaveformError, MeasurementError, TrimError, logicbench.BenchError)
 
 
-# The mismatch samples' 40 whole-timer runs would add about 45 minutes on 8 cores to a
-# sign-off run of about an hour, so the sign-off run refuses them and make
-# mismatch-record runs them with this variable set.
-MISMATCH_RUNS = "QC_MISMATCH_RUNS"
+# A sign-off run with every whole-timer run would take about two hours on 8 cores, so it
+# refuses the mismatch samples' 40 runs and the line bench's runs away from each corner's
+# own temperature (12 runs). make mismatch-record and make line-record run them with this
+# variable set.
+RECORD_RUNS = "QC_RECORD_RUNS"
 
 
 def mismatch_sample() -> str:
@@ -573,15 +574,34 @@ def mismatch_sample() -> str:
     return os.environ.get("SIGNOFF_SEED", "").strip()
 
 
+def refused_in_signoff(bench: str) -> str:
+    """Why the sign-off run leaves this run to a record target, or an empty string."""
+    if os.environ.get(RECORD_RUNS) == "1":
+        return ""
+    seed = mismatch_sample()
+    if seed and bench in ("trim", "line"):
+        return f"mismatch sample {seed} is not simulated in the sign-off run; make mismatch-record runs it"
+    if bench == "line":
+        temperature = float(setting("SIGNOFF_TEMP"))
+        own = CORNER_TEMPERATURE[corner_name()]
+        if temperature != own:
+            return (f"the line runs at {temperature:g} C are not simulated in the sign-off run, only at "
+                    f"the corner's own {own:g} C; make line-record runs them")
+    return ""
+
+
 def main(argv: list[str] | None = None) -> int:
     parser = argparse.ArgumentParser(prog="quotientclock.timerbench")
     parser.add_argument("bench", choices=sorted(BENCHES))
     arguments = parser.parse_args(argv)
     PRINTED.clear()
-    seed = mismatch_sample()
-    if seed and os.environ.get(MISMATCH_RUNS) != "1":
-        print(f"{arguments.bench}: mismatch sample {seed} is not simulated in the sign-off run; "
-              f"make mismatch-record runs it", file=sys.stderr)
+    try:
+        refusal = refused_in_signoff(arguments.bench)
+    except BenchError as error:
+        print(f"{arguments.bench}: {error}", file=sys.stderr)
+        return 1
+    if refusal:
+        print(f"{arguments.bench}: {refusal}", file=sys.stderr)
         return 1
     try:
         BENCHES[arguments.bench]()

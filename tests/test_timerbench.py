@@ -13,7 +13,7 @@ from quotientclock.measure import MeasurementError
 @pytest.fixture(autouse=True)
 def nominal_sample(monkeypatch):
     monkeypatch.delenv("SIGNOFF_SEED", raising=False)
-    monkeypatch.delenv(timerbench.MISMATCH_RUNS, raising=False)
+    monkeypatch.delenv(timerbench.RECORD_RUNS, raising=False)
 
 
 @pytest.fixture
@@ -303,11 +303,11 @@ def test_mismatch_sample_is_refused_unless_asked_for(monkeypatch, capsys):
     monkeypatch.setenv("SIGNOFF_SEED", "3")
     assert timerbench.main(["trim"]) == 1
     assert "mismatch sample 3" in capsys.readouterr().err and ran == []
-    monkeypatch.setenv(timerbench.MISMATCH_RUNS, "1")
+    monkeypatch.setenv(timerbench.RECORD_RUNS, "1")
     assert timerbench.main(["trim"]) == 0 and ran == ["trim"]
     # the nominal run has an empty seed
     monkeypatch.setenv("SIGNOFF_SEED", "")
-    monkeypatch.delenv(timerbench.MISMATCH_RUNS)
+    monkeypatch.delenv(timerbench.RECORD_RUNS)
     assert timerbench.main(["trim"]) == 0 and ran == ["trim", "trim"]
 
 
@@ -338,3 +338,26 @@ def test_a_failed_run_among_several_fails_the_bench(monkeypatch):
     runs = [timerbench.Run(name, 27.0, 1.8) for name in ("first", "second")]
     with pytest.raises(timerbench.BenchError, match="second"):
         timerbench.simulate_all(runs)
+
+
+def test_line_away_from_the_corner_temperature_is_refused(monkeypatch, capsys):
+    ran = []
+    monkeypatch.setitem(timerbench.BENCHES, "line", lambda: ran.append("line"))
+    monkeypatch.setenv("SIGNOFF_CORNER", "ss_cold")
+    monkeypatch.setenv("SIGNOFF_TEMP", "70")
+    assert timerbench.main(["line"]) == 1
+    assert "70 C are not simulated" in capsys.readouterr().err and ran == []
+    # ss_cold's own temperature runs, and so does any with the record variable
+    monkeypatch.setenv("SIGNOFF_TEMP", "0")
+    assert timerbench.main(["line"]) == 0 and ran == ["line"]
+    monkeypatch.setenv("SIGNOFF_TEMP", "27")
+    monkeypatch.setenv(timerbench.RECORD_RUNS, "1")
+    assert timerbench.main(["line"]) == 0 and ran == ["line", "line"]
+
+
+def test_line_without_a_temperature_fails(monkeypatch, capsys):
+    monkeypatch.setitem(timerbench.BENCHES, "line", lambda: None)
+    monkeypatch.setenv("SIGNOFF_CORNER", "tt")
+    monkeypatch.delenv("SIGNOFF_TEMP", raising=False)
+    assert timerbench.main(["line"]) == 1
+    assert "SIGNOFF_TEMP" in capsys.readouterr().err
