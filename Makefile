@@ -13,7 +13,7 @@ CELL_MODELS  := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/verilog
 
 export PYTHONPATH := $(CURDIR)$(if $(PYTHONPATH),:$(PYTHONPATH))
 
-.PHONY: build sim settle-record mismatch-record line-record miscount test pytest signoff pending clean
+.PHONY: build sim settle-record mismatch-record line-record ripple-record miscount test pytest signoff pending clean
 
 # ------------------------------------------------------------------------------
 # Netlists
@@ -66,6 +66,14 @@ line-record: build
 	for corner in tt ss_cold ff_hot; do \
 	    QC_RECORD_RUNS=1 $(SIGNOFF) sim signoff/quotientclock.toml line --corner $$corner --samples 0 \
 	        --out build/signoff/line_$$corner | tee build/records/line_$$corner.log || exit 1; \
+	done
+
+# The ripple bench at each corner, which the sign-off run refuses for its time.
+ripple-record: build
+	@mkdir -p build/records
+	for corner in tt ss_cold ff_hot; do \
+	    QC_RECORD_RUNS=1 $(SIGNOFF) sim signoff/quotientclock.toml ripple --corner $$corner --samples 0 \
+	        --out build/signoff/ripple_$$corner | tee build/records/ripple_$$corner.log || exit 1; \
 	done
 
 # The transistor netlist of qc_logic counting the squarer's own edges at the

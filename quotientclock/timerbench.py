@@ -412,6 +412,11 @@ def loop_bench() -> None:
         emit(f"i_{block}_na", 1e9 * current)
         analog += measure.mean_value(time, supply_wave * column(table, f"i(v_{block})"), start, stop)
 
+    # The transistor logic alone now outlasts the whole-timer run, so the sign-off run
+    # simulates it at tt alone, where the power row is judged.
+    if corner_name() != "tt" and os.environ.get(RECORD_RUNS) != "1":
+        return
+
     # the co-simulated logic draws nothing, so its transistors run alone at the same clock
     vco_hz = 8 * frequency
     logic = logicbench.run(Path(setting("SIGNOFF_DIR")) / "logic", setting("SIGNOFF_HEADER"),
@@ -562,10 +567,10 @@ ROW_FIGURES = {
 RUN_ERRORS = (BenchError, WaveformError, MeasurementError, TrimError, logicbench.BenchError)
 
 
-# A sign-off run with every whole-timer run would take about two hours on 8 cores, so it
-# refuses the mismatch samples' 40 runs and the line bench's runs away from each corner's
-# own temperature (12 runs). make mismatch-record and make line-record run them with this
-# variable set.
+# A sign-off run with every whole-timer run would take over two hours on 8 cores, so it
+# refuses the mismatch samples' 40 runs, the line bench's runs away from each corner's own
+# temperature (12 runs) and the ripple bench (6 runs). make mismatch-record, line-record
+# and ripple-record run them with this variable set.
 RECORD_RUNS = "QC_RECORD_RUNS"
 
 
@@ -581,6 +586,8 @@ def refused_in_signoff(bench: str) -> str:
     seed = mismatch_sample()
     if seed and bench in ("trim", "line"):
         return f"mismatch sample {seed} is not simulated in the sign-off run; make mismatch-record runs it"
+    if bench == "ripple":
+        return "the ripple runs are not simulated in the sign-off run; make ripple-record runs them"
     if bench == "line":
         temperature = float(setting("SIGNOFF_TEMP"))
         own = CORNER_TEMPERATURE[corner_name()]

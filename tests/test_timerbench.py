@@ -361,3 +361,13 @@ def test_line_without_a_temperature_fails(monkeypatch, capsys):
     monkeypatch.delenv("SIGNOFF_TEMP", raising=False)
     assert timerbench.main(["line"]) == 1
     assert "SIGNOFF_TEMP" in capsys.readouterr().err
+
+
+def test_ripple_is_left_to_its_record(monkeypatch, capsys):
+    ran = []
+    monkeypatch.setitem(timerbench.BENCHES, "ripple", lambda: ran.append("ripple"))
+    monkeypatch.setenv("SIGNOFF_CORNER", "tt")
+    assert timerbench.main(["ripple"]) == 1
+    assert "make ripple-record" in capsys.readouterr().err and ran == []
+    monkeypatch.setenv(timerbench.RECORD_RUNS, "1")
+    assert timerbench.main(["ripple"]) == 0 and ran == ["ripple"]
