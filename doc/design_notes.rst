@@ -764,3 +764,50 @@ periods, and with 19 flip-flops it had not finished a 4.4 ms run after 20 minute
 beside a sign-off run. It now judges 8 output periods after release instead of 16, and the
 loop bench's time limit is 90 minutes.
 
+
+5 Attempts on rows still open
+=============================
+
+Each entry is one attempt on a binding row that is still missed, with the change it made and
+the figure it gave, schematic and before trim unless it says otherwise. A row stays in
+signoff/pending with its best figure until it is met, or until three recorded attempts and
+an analysis show it out of reach.
+
+5.1 freq_trimmed
+----------------
+
+1. Previous build, runs from lock states made at 27 C and 1.8 V (sign-off simulation of the
+   trim bench): 7989.0 Hz at tt after trim, met; the trimmed run at ff_hot was refused with
+   0.032% still to come and the untrimmed run at ss_cold with 0.32%.
+2. This build, typed starts with the local loop at M1, the filtered ring and the reset wait
+   (sign-off run on a clean clone): the untrimmed runs settled at tt (7705.5 Hz, code 72) and
+   were refused at ss_cold and ff_hot with 0.032% and 0.474% still to come after 20 output
+   periods; the trimmed run at tt was refused with 0.023% still to come. Best figure: 7989.0
+   Hz at tt from attempt 1.
+
+5.2 drift_box
+-------------
+
+1. Previous build, lock states moved by the temperature slope: the first temperature run was
+   refused at every corner with 1.1 to 3.6% still to come.
+2. This build (sign-off run on a clean clone): at tt the untrimmed run settled and a
+   temperature run was refused with 0.316% still to come; at ss_cold and ff_hot the
+   untrimmed runs were refused as in 5.1. No figure yet.
+
+5.3 line_sens
+-------------
+
+1. Previous build, lock states scaled and moved by the supply slope: every 1.62 V run was
+   refused, 1.2 to 9.4% still to come.
+2. This build (sign-off run on a clean clone, the corners' own temperatures): at tt and 27 C
+   a run was refused with 0.046% still to come. The local loop's window dip is estimated to
+   move f_out by 3.1 %/V (2.9), which this row will judge once its runs settle. No figure
+   yet.
+
+5.4 stability_c
+---------------
+
+1. This build: B loaded by its switched branches and M2 at 3 I_b, 44.1, 48.4 and 39.9
+   degrees at tt, ss_cold and ff_hot (stab_c, 2.10). The same bench with M2 at I_b gives 75.0,
+   80.6 and 69.0 degrees. Before the switched load the bench read 52.2, 57.3 and 46.8 degrees
+   at I_b, which is not a figure of this row as now judged.
