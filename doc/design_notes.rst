@@ -710,8 +710,8 @@ settling rule over their last 12 periods (6408.5 and 10249.8 Hz).
 
 The settling rule extrapolates a straight line through the last 12 output periods with the
 ratio that the corner's loop gain gives, 1 - G C_SW(code)/C_SW(nominal), where G is the
-jitter bench's loop gain at the nominal code (0.412, 0.414 and 0.386 at tt, ss_cold and
-ff_hot), because the gain follows C_SW for an exponential VCO. A second-order per-period
+jitter bench's loop gain at the nominal code (0.420, 0.419 and 0.395 at tt, ss_cold and
+ff_hot in the sign-off run), because the gain follows C_SW for an exponential VCO. A second-order per-period
 model fitted to the runs (quotientclock.loopfit) shows that the whole-timer loop is slower
 than that gain alone:
 

@@ -100,7 +100,7 @@ LOOP_PERIODS = 24
 # code keeps 1 - gain x C_SW(code) / C_SW(nominal) of its error each period; the
 # settling rule extrapolates with that ratio. The gains are the jitter bench's, from
 # the VCO gain, C_SW, V_N and C1 at each corner.
-LOOP_GAIN = {"tt": 0.412, "ss_cold": 0.414, "ff_hot": 0.386}
+LOOP_GAIN = {"tt": 0.420, "ss_cold": 0.419, "ff_hot": 0.395}
 
 # At tt, reltol 1e-4 held f_out within 0.009% of its 1e-5 value and 1e-3 only within
 # 0.034%, with 2.6 Hz of scatter a period against 0.35 Hz (design review, W2). The
