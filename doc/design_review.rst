@@ -544,7 +544,7 @@ unless a hand run is named.
    * - Y2
      - Runs of 3 ms did not fit, and the reset threw the typed V_C away.
      - blocking for CI
-     - One-way precharge; loop gain 0.386 to 0.414 a period (jitter bench); mismatch runs
+     - One-way precharge; loop gain 0.395 to 0.420 a period (jitter bench); mismatch runs
        outside the sign-off run for its time (design notes, 4.20).
      - the sign-off run's wall time
    * - Y3
