@@ -759,6 +759,29 @@ away from each corner's own temperature, and make mismatch-record and make line-
 them outside CI. The rows mc_trimmed, mc_line_sens and line_sens are listed as pending for
 that reason, with line_sens judged at each corner's own temperature.
 
+The table gives ngspice's analysis time of runs in the first sign-off run of this build
+(clean clone, 8 cores, with more runs than cores sharing the machine), which is the CPU each
+bench needs in CI.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Simulated
+     - Analysis time
+   * - loop bench at tt, whole timer
+     - 5.5 ms
+     - 1382 s
+   * - loop bench at tt, transistor logic alone
+     - 3.1 ms
+     - 2225 s
+   * - trim bench at tt, untrimmed and trimmed
+     - 5.0 and 4.9 ms
+     - 1296 and 1992 s
+   * - drift bench at tt, untrimmed and five temperature runs at once
+     - 5.0 and 4.9 ms
+     - 1188 s, then 1991 to 2071 s each
+
 The logic-alone run of the loop bench must now pass the 16-period wait before its judged
 periods, and with 19 flip-flops it had not finished a 4.4 ms run after 20 minutes of CPU
 beside a sign-off run. It now judges 8 output periods after release instead of 16, and the
@@ -811,3 +834,13 @@ an analysis show it out of reach.
    degrees at tt, ss_cold and ff_hot (stab_c, 2.10). The same bench with M2 at I_b gives 75.0,
    80.6 and 69.0 degrees. Before the switched load the bench read 52.2, 57.3 and 46.8 degrees
    at I_b, which is not a figure of this row as now judged.
+
+5.5 ripple_shift
+----------------
+
+1. Previous build, paired runs from one lock state: the shift was still moving after 30
+   output periods (0.15, 0.05 and 0.19% still to come at tt, ss_cold and ff_hot), because the
+   ring followed VDD and the ripple beat with the loop.
+2. This build: the ring runs from an RC-filtered supply and moves its period by 0.034% or
+   less under the ripple (vco bench, 3.11). The ripple bench is refused in the sign-off run
+   for its time and make ripple-record was not run, so there is no figure yet.

@@ -54,43 +54,40 @@ The macro qc_top has the ports below. Trim inputs are static.
 
 The table gives the state of every row of the specification in this build. Every figure is
 from a simulation of the schematic (no layout is drawn yet) before trim unless it says
-otherwise, and comes from the sign-off run of CI (`signoff run`, whole-timer benches with the
-logic co-simulated). Rows without a figure, or with a figure at only some corners, are
-listed with their reasons in signoff/pending, which CI prints.
+otherwise, and comes from the sign-off run of CI on a clean clone (`signoff run`,
+whole-timer benches with the logic co-simulated, nominal codes ftrim 81 and tctrim 10). Rows
+without a figure, or with a figure at only some corners, are listed with their reasons in
+signoff/pending, which CI prints.
 
 | Row | Limit | Figure | Run |
 |---|---|---|---|
-| function_tt | 7200 to 8800 Hz at tt | 8019.7 Hz, met | loop bench at tt, nominal codes (ftrim 81, tctrim 10), 36 output periods from the lock state at reltol 1e-4 |
-| function | 5600 to 12000 Hz | 8019.7, 6622.0 and 10570.9 Hz at tt, ss_cold and ff_hot, met | loop bench, as above |
-| clock_swing | 95% or more | 100% at every corner, met | loop bench, as above |
-| power | 160 nW or less at tt | 126.2 nW, met | loop bench at tt: analog blocks 58.8 nA, logic alone 11.4 nA, at 1.8 V |
-| freq_trimmed | 7960 to 8040 Hz after trim | 7989.0 Hz at tt (8019.0 Hz before trim, code 82); no figure at ss_cold and ff_hot | trim bench at 27 C and 1.8 V. With lock states at 27 C and 1.8 V for ss_cold and ff_hot, added after that run (sign-off simulation of the trim bench), ff_hot reads 10606.3 Hz before trim (code 164) and its trimmed run is refused with 0.032% still to come; the untrimmed run at ss_cold is refused with 0.32% still to come |
-| mc_trimmed | 7960 to 8040 Hz after trim, 10 samples | no figure | trim bench at tt with mismatch: every untrimmed run is refused (0.04 to 0.24% still to come), because mismatch moves the lock away from the nominal state the samples start from |
-| drift_box | 1.0% or less | no figure | drift bench: the first temperature run is refused at every corner (1.1 to 3.6% still to come), as it starts from a state moved by the temperature slope |
-| line_sens | 1.5 %/V or less | no figure | line bench: the 1.62 V run is refused at all nine corner and temperature points (1.2 to 9.4% still to come) |
-| mc_line_sens | 1.5 %/V or less, 10 samples | no figure | line bench at tt with mismatch, refused as line_sens (1.0 to 11.9% still to come) |
-| ripple_shift | -0.3 to 0.3% | no figure | ripple bench: the shift, judged period by period against the run without ripple, is still moving after 30 periods (0.05 to 0.19% still to come), because the ripple beats with the loop |
-| startup | 10 ms or less | 13.8 ms at tt, 9.28 ms at ff_hot, no figure at ss_cold | startup bench, 100 us VDD ramp, en tied to VDD, reltol 1e-3 |
-| lock_flag | 0 ms or more | 3.87 ms at tt, 3.31 ms at ff_hot, no figure at ss_cold | startup bench |
-| bias_startup | 1000 us or less | 140.5, 149.5 and 134.5 us at tt, ss_cold and ff_hot, met | bias bench |
-| stability_r | 45 degrees or more | 70.9, 71.0 and 70.2 degrees, met | stab_r bench |
-| stability_c | 45 degrees or more | 52.2, 57.3 and 46.8 degrees, met | stab_c bench |
-| jitter (stretch) | 0.05% or less, an estimate | 0.083, 0.081 and 0.083%, not met | jitter bench, .noise integrated from the loop's own bandwidth |
+| function_tt | 7200 to 8800 Hz at tt | 7704.4 Hz, met | loop bench at tt, typed start, 24 output periods after the reset at reltol 1e-4 |
+| function | 5600 to 12000 Hz | 7704.4, 6408.5 and 10249.8 Hz at tt, ss_cold and ff_hot, met | loop bench, as above |
+| clock_swing | 95% or more | 100% at every corner, met | loop bench |
+| power | 160 nW or less at tt | 132.3 nW, met | loop bench at tt: analog blocks 61.8 nA, logic alone 11.8 nA, at 1.8 V |
+| freq_trimmed | 7960 to 8040 Hz after trim | no figure | trim bench: 7705.5 Hz before trim at tt (code 72), whose trimmed run is refused with 0.023% still to come; the untrimmed runs at ss_cold and ff_hot are refused (0.032% and 0.474%) |
+| mc_trimmed, mc_line_sens | as freq_trimmed and line_sens, 10 samples | no figure | refused in the sign-off run for its time; `make mismatch-record` |
+| drift_box | 1.0% or less | no figure | drift bench: at tt a temperature run is refused (0.316% still to come); at ss_cold and ff_hot the untrimmed runs are refused |
+| line_sens | 1.5 %/V or less | no figure | line bench at each corner's own temperature: refused at tt (0.046%) and ss_cold (0.064%); the other temperatures are left to `make line-record` |
+| ripple_shift | -0.3 to 0.3% | no figure | refused in the sign-off run for its time (`make ripple-record`); the vco bench reads 0.034% or less of period under the ripple |
+| startup | 10 ms or less | STARTUP_FIGURES | startup bench, 100 us VDD ramp, en tied to VDD, reltol 1e-3 |
+| lock_flag | 0 ms or more | LOCK_FIGURES | startup bench |
+| bias_startup | 1000 us or less | 140.5, 149.5 and 134.5 us, met | bias bench |
+| stability_r | 45 degrees or more | 51.8, 51.6 and 51.9 degrees, met (the local loop at M1; the OTA1 loop 87.1, 87.1 and 86.8) | stab_r bench |
+| stability_c | 45 degrees or more | 43.7, 48.0 and 39.6 degrees with M2 at 3 I_b, not met (74.5, 80.1 and 68.5 at I_b) | stab_c bench with the averaged switched load on B |
+| jitter (stretch) | 0.05% or less, an estimate | 0.087, 0.084 and 0.086%, not met | jitter bench, .noise integrated from the loop's own bandwidth; loop gain 0.420, 0.419 and 0.395 a period |
 | model_agreement, logic_bench, logic_checks, flow_setup, flow_hold, flow_drc | as specified | not built yet | signoff/pending |
 
-The figures are from the sign-off run of CI on a clean clone of commit 4a88769. The settling
-rule accepts a whole-timer frequency only when a straight line through the last 16 output
-periods leaves under 0.02% to settle at the slowest plan ratio (0.85 a period). Runs at the
-conditions of a lock state settle (loop at every corner, trim at tt). Runs at other
-temperatures, supplies or mismatch start from a state moved by slopes, or not moved for
-mismatch, and are refused with 0.04 to 12% still to come. Lock states at the drift and line conditions are the next step (design
-notes, section 4.17).
+Corner figures are given in the order tt, ss_cold, ff_hot. The settling rule accepts a
+whole-timer frequency only when a straight line through the last 12 output periods leaves
+under 0.02% to settle, extrapolated with the corner's loop gain per period. Runs at each
+corner's own temperature and supply settle (the loop bench). Runs at other temperatures and
+supplies start from typed levels moved by slopes and are still moving after 20 output periods
+(design notes, sections 4.19 and 5).
 
 The planted fault late_csw_connect (C_SW connected only after phi_R) is entered against
-function_tt, and the sign-off run catches it. Under it the loop bench's phase check finds
-phi_c off its count and prints the row figures as nan, so function_tt has no value and
-fails. The sign-off run of CI (.ci/run on a clean clone, 8 cores) took 59.1 minutes, with
-most whole-timer benches ending at their first refused run.
+function_tt. Under it the loop bench's phase check finds phi_c off its count and prints the
+row figures as nan, so function_tt has no value and fails. FAULT_AND_TIME
 
 ## 4 Set-up and use
 
@@ -102,7 +99,7 @@ sky130A PDK under `$PDK_ROOT`, with Python 3, numpy, scipy and pytest.
 | Command | What it does |
 |---|---|
 | `make build` | netlists every xschem leaf cell, synthesises the logic onto sky130_fd_sc_hd, converts it to a kit-cell SPICE subcircuit and compiles its gate netlist for Icarus |
-| `make sim` | builds, then runs the loop bench at tt through `signoff sim`: the whole timer through its reset and 24 output periods with the logic co-simulated, then the logic's transistors alone, and prints the frequency, the phase check, A's and B's distance from V_P and V_N, the levels at lock, the per-block currents and the power (about 12 minutes of CPU) |
+| `make sim` | builds, then runs the loop bench at tt through `signoff sim`: the whole timer through its reset and 24 output periods with the logic co-simulated, then the logic's transistors alone, and prints the frequency, the phase check, A's and B's distance from V_P and V_N, the levels at lock, the per-block currents and the power (about 25 minutes of CPU for the whole timer, then about 20 for the logic alone) |
 | `make settle-record` | runs the whole timer at each corner from typed starts 3% above, 3% below and 5% below lock and prints the final frequencies, the periods to settle and the fitted slowest mode (outside CI, about 30 minutes on 8 cores) |
 | `make line-record` | runs the line bench at the temperatures away from each corner's own (0 and 70 C at tt, 27 and 70 C at ss_cold, 0 and 27 C at ff_hot), which the sign-off run refuses for its time (outside CI, about 30 minutes on 8 cores) |
 | `make mismatch-record` | runs the trim and line benches over the ten mismatch seeds at tt, which the sign-off run refuses for its time (outside CI, about 45 minutes on 8 cores) |
