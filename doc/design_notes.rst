@@ -844,3 +844,18 @@ an analysis show it out of reach.
 2. This build: the ring runs from an RC-filtered supply and moves its period by 0.034% or
    less under the ripple (vco bench, 3.11). The ripple bench is refused in the sign-off run
    for its time and make ripple-record was not run, so there is no figure yet.
+
+5.6 startup and lock_flag
+-------------------------
+
+1. First build: 13.8 ms at tt, and no settling at ss_cold, with V_C precharged to 0 V.
+2. This build, one-way precharge to vpre, release 16 periods after pre_ok, acquisition once
+   a reset for two periods (sign-off run on a clean clone, reltol 1e-3): 6.75 and 6.95 ms at
+   tt and ss_cold with 2.20 and 2.19 ms of lock margin, met. At ff_hot vpre lies at 0.50 of
+   the lock frequency (3.12), so the output left the reset at 3.1 ms near 5.8 kHz, the
+   acquisition current ran from 3.64 to 3.97 ms, and the climb then went on at I_b/C1 to
+   10.3 kHz at 8.5 ms. lock rose at 7.8 ms, 32 periods after the acquisition ended but before
+   the output had settled, and the run ended at 8.8 ms with only 2 periods within 1%. A vpre
+   that follows the lock frequency, or an acquisition that lasts until the detector lets go,
+   is the next attempt.
+

@@ -495,8 +495,9 @@ unless a hand run is named.
      - blocking
      - One-way pull-up into V_C while rst and run are high, pre_ok to qc_logic, release 16
        output periods after it (design notes, 2.12 and 2.13).
-     - startup bench on the start-up branch: 5.86, 5.49 and 6.40 ms at tt, ss_cold and
-       ff_hot, lock margins 2.37, 3.31 and 0.56 ms (with the former qc_vco); precharge
+     - startup bench in the sign-off run: 6.75 and 6.95 ms at tt and ss_cold, lock margins
+       2.20 and 2.19 ms; at ff_hot no figure, because vpre lies at half the lock frequency
+       (design notes, 5.6). With the former qc_vco: 5.86, 5.49 and 6.40 ms; precharge
        deck: V_C at release 412, 461 and 356 mV against lock levels of 419, 453 and 373 mV
    * - X2
      - The acquisition current fired near lock and threw the loop 20 to 60% off.

@@ -70,8 +70,8 @@ signoff/pending, which CI prints.
 | drift_box | 1.0% or less | no figure | drift bench: at tt a temperature run is refused (0.316% still to come); at ss_cold and ff_hot the untrimmed runs are refused |
 | line_sens | 1.5 %/V or less | no figure | line bench at each corner's own temperature: refused at tt (0.046%) and ss_cold (0.064%); the other temperatures are left to `make line-record` |
 | ripple_shift | -0.3 to 0.3% | no figure | refused in the sign-off run for its time (`make ripple-record`); the vco bench reads 0.034% or less of period under the ripple |
-| startup | 10 ms or less | STARTUP_FIGURES | startup bench, 100 us VDD ramp, en tied to VDD, reltol 1e-3 |
-| lock_flag | 0 ms or more | LOCK_FIGURES | startup bench |
+| startup | 10 ms or less | 6.75 ms at tt and 6.95 ms at ss_cold, met; no figure at ff_hot, where vpre lies at half the lock frequency and lock rises before the output has settled | startup bench, 100 us VDD ramp, en tied to VDD, reltol 1e-3 |
+| lock_flag | 0 ms or more | 2.20 ms at tt and 2.19 ms at ss_cold, met; no figure at ff_hot | startup bench |
 | bias_startup | 1000 us or less | 140.5, 149.5 and 134.5 us, met | bias bench |
 | stability_r | 45 degrees or more | 51.8, 51.6 and 51.9 degrees, met (the local loop at M1; the OTA1 loop 87.1, 87.1 and 86.8) | stab_r bench |
 | stability_c | 45 degrees or more | 43.7, 48.0 and 39.6 degrees with M2 at 3 I_b, not met (74.5, 80.1 and 68.5 at I_b) | stab_c bench with the averaged switched load on B |
