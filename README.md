@@ -87,7 +87,14 @@ supplies start from typed levels moved by slopes and are still moving after 20 o
 
 The planted fault late_csw_connect (C_SW connected only after phi_R) is entered against
 function_tt. Under it the loop bench's phase check finds phi_c off its count and prints the
-row figures as nan, so function_tt has no value and fails. FAULT_AND_TIME
+row figures as nan, so function_tt has no value and fails.
+
+The sign-off run behind these figures ran on a clean clone on 8 cores; its specification
+check took 75.8 minutes. It was made before the sign-off run was set to refuse the ripple
+bench, the line runs away from each corner's own temperature and the transistor logic alone
+at ss_cold and ff_hot, and those runs were ended by hand during it, so its function and
+clock_swing rows at ss_cold and ff_hot read no value there; the loop figures above were
+printed before the logic run that was ended. Every other run is the code now committed.
 
 ## 4 Set-up and use
 
