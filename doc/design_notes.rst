@@ -782,6 +782,10 @@ bench needs in CI.
      - 5.0 and 4.9 ms
      - 1188 s, then 1991 to 2071 s each
 
+That sign-off run took 91.2 minutes in all (.ci/run on a clean clone), with runs that the
+final configuration refuses ended by hand during it; the planted fault's loop run alone took
+14.8 minutes at its end.
+
 The logic-alone run of the loop bench must now pass the 16-period wait before its judged
 periods, and with 19 flip-flops it had not finished a 4.4 ms run after 20 minutes of CPU
 beside a sign-off run. It now judges 8 output periods after release instead of 16, and the

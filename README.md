@@ -89,8 +89,9 @@ The planted fault late_csw_connect (C_SW connected only after phi_R) is entered 
 function_tt. Under it the loop bench's phase check finds phi_c off its count and prints the
 row figures as nan, so function_tt has no value and fails.
 
-The sign-off run behind these figures ran on a clean clone on 8 cores; its specification
-check took 75.8 minutes. It was made before the sign-off run was set to refuse the ripple
+The sign-off run behind these figures ran on a clean clone on 8 cores: .ci/run took 91.2
+minutes, of which the specification check took 75.8 and the planted fault 14.8, and the
+fault was caught. It was made before the sign-off run was set to refuse the ripple
 bench, the line runs away from each corner's own temperature and the transistor logic alone
 at ss_cold and ff_hot, and those runs were ended by hand during it, so its function and
 clock_swing rows at ss_cold and ff_hot read no value there; the loop figures above were
