@@ -414,7 +414,7 @@ def loop_bench() -> None:
 
     # The transistor logic alone now outlasts the whole-timer run, so the sign-off run
     # simulates it at tt alone, where the power row is judged.
-    if corner_name() != "tt" and os.environ.get(RECORD_RUNS) != "1":
+    if corner_name() != "tt" and not recording():
         return
 
     # the co-simulated logic draws nothing, so its transistors run alone at the same clock
@@ -574,6 +574,11 @@ RUN_ERRORS = (BenchError, WaveformError, MeasurementError, TrimError, logicbench
 RECORD_RUNS = "QC_RECORD_RUNS"
 
 
+def recording() -> bool:
+    """Whether a record target asked for the runs that the sign-off run refuses."""
+    return os.environ.get(RECORD_RUNS) == "1"
+
+
 def mismatch_sample() -> str:
     """Seed of the run's mismatch sample, empty for the nominal run."""
     return os.environ.get("SIGNOFF_SEED", "").strip()
@@ -581,7 +586,7 @@ def mismatch_sample() -> str:
 
 def refused_in_signoff(bench: str) -> str:
     """Why the sign-off run leaves this run to a record target, or an empty string."""
-    if os.environ.get(RECORD_RUNS) == "1":
+    if recording():
         return ""
     seed = mismatch_sample()
     if seed and bench in ("trim", "line"):
@@ -604,13 +609,9 @@ def main(argv: list[str] | None = None) -> int:
     PRINTED.clear()
     try:
         refusal = refused_in_signoff(arguments.bench)
-    except BenchError as error:
-        print(f"{arguments.bench}: {error}", file=sys.stderr)
-        return 1
-    if refusal:
-        print(f"{arguments.bench}: {refusal}", file=sys.stderr)
-        return 1
-    try:
+        if refusal:
+            print(f"{arguments.bench}: {refusal}", file=sys.stderr)
+            return 1
         BENCHES[arguments.bench]()
     except phases.PhaseError as error:
         print(f"{arguments.bench}: the timer broke its phase sequence: {error}", file=sys.stderr)
