@@ -41,40 +41,33 @@ build/logic/qc_logic.vvp: build/logic/qc_logic.v
 sim: build
 	$(SIGNOFF) sim signoff/quotientclock.toml loop --corner tt
 
-# Settling from typed starts off lock at each corner, outside CI: the final frequencies
-# from 3% above and below lock, periods to settle and the fitted slowest mode.
+# Records outside CI, each a bench through signoff sim with the runs that the sign-off
+# run refuses for its time; a failed run stops the record, not only the tee behind it.
+define record
+	@mkdir -p build/records
+	set -o pipefail; for $(1) in $(2); do \
+	    QC_RECORD_RUNS=1 $(SIGNOFF) sim signoff/quotientclock.toml $(3) \
+	        --out build/signoff/$(4) | tee build/records/$(4).log || exit 1; \
+	done
+endef
+
+# Settling from typed starts off lock at each corner: the final frequencies from 3% above
+# and below lock, periods to settle and the fitted slowest mode.
 settle-record: build
-	@mkdir -p build/records
-	for corner in tt ss_cold ff_hot; do \
-	    $(SIGNOFF) sim signoff/quotientclock.toml settle --corner $$corner --samples 0 \
-	        | tee build/records/settle_$$corner.log || exit 1; \
-	done
+	$(call record,corner,tt ss_cold ff_hot,settle --corner $$corner --samples 0,settle_$$corner)
 
-# The mismatch samples of the trim and line benches, which the sign-off run refuses for
-# its time: ten fixed seeds at tt.
+# The mismatch samples of the trim and line benches: ten fixed seeds at tt.
 mismatch-record: build
-	@mkdir -p build/records
-	for bench in trim line; do \
-	    QC_RECORD_RUNS=1 $(SIGNOFF) sim signoff/quotientclock.toml $$bench --corner tt --samples 10 \
-	        --out build/signoff/mismatch_$$bench | tee build/records/mismatch_$$bench.log || exit 1; \
-	done
+	$(call record,bench,trim line,$$bench --corner tt --samples 10,mismatch_$$bench)
 
-# The line bench at the temperatures away from each corner's own, which the sign-off run
-# refuses for its time: 0 and 70 C at tt, 27 and 70 C at ss_cold, 0 and 27 C at ff_hot.
+# The line bench at the temperatures away from each corner's own: 0 and 70 C at tt, 27 and
+# 70 C at ss_cold, 0 and 27 C at ff_hot.
 line-record: build
-	@mkdir -p build/records
-	for corner in tt ss_cold ff_hot; do \
-	    QC_RECORD_RUNS=1 $(SIGNOFF) sim signoff/quotientclock.toml line --corner $$corner --samples 0 \
-	        --out build/signoff/line_$$corner | tee build/records/line_$$corner.log || exit 1; \
-	done
+	$(call record,corner,tt ss_cold ff_hot,line --corner $$corner --samples 0,line_$$corner)
 
-# The ripple bench at each corner, which the sign-off run refuses for its time.
+# The ripple bench at each corner.
 ripple-record: build
-	@mkdir -p build/records
-	for corner in tt ss_cold ff_hot; do \
-	    QC_RECORD_RUNS=1 $(SIGNOFF) sim signoff/quotientclock.toml ripple --corner $$corner --samples 0 \
-	        --out build/signoff/ripple_$$corner | tee build/records/ripple_$$corner.log || exit 1; \
-	done
+	$(call record,corner,tt ss_cold ff_hot,ripple --corner $$corner --samples 0,ripple_$$corner)
 
 # The transistor netlist of qc_logic counting the squarer's own edges at the
 # whole-timer step, outside CI: the shortest deck that shows the kit flip-flops'
