@@ -149,14 +149,26 @@ module qc_logic (
     end
 
     // Lock counter on clk_out
-    // Restarts whenever the acquisition current arms or is on.
+    // Restarts whenever the acquisition current arms or is on, and whenever the
+    // detector still sees M2 far from lock. After a far start the current ends
+    // long before the climb at I_b/C1 does, so a count from its end alone lets
+    // lock rise early. slow reaches the counter through a flip-flop of its own.
     logic [4:0] periods;
+    logic       slow_seen;
+
+    always_ff @(posedge out_clock or posedge rst) begin
+        if (rst) begin
+            slow_seen <= 1'b0;
+        end else begin
+            slow_seen <= slow;
+        end
+    end
 
     always_ff @(posedge out_clock or posedge rst) begin
         if (rst) begin
             periods <= '0;
             lock    <= 1'b0;
-        end else if (arming | acq_en) begin
+        end else if (arming | acq_en | slow_seen) begin
             periods <= '0;
             lock    <= 1'b0;
         end else if (!lock) begin
