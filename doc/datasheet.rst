@@ -90,8 +90,9 @@ The macro qc_top has the ports below. Trim inputs are static.
      - about 8 kHz, rail to rail, 50% duty
    * - lock
      - output
-     - high after 32 output periods in which the acquisition current stayed off, low while
-       en is low or while the acquisition current runs
+     - high after 32 output periods in which the acquisition current stayed off and the
+       detector saw M2 near lock, low while en is low, while the acquisition current runs or
+       while the detector sees a far error
 
 4 Results
 =========

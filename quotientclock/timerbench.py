@@ -19,6 +19,7 @@ import os
 import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
+from threading import Lock
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -37,6 +38,7 @@ LEVELS = ("spice/qc_refgen.spice", "spice/qc_core.spice")
 PARTS = ("benches/timer_inputs.spice", "benches/timer_logic.spice", "benches/timer_dut.spice",
          "benches/timer_state.spice")
 LOGIC_MODEL = ROOT / "build" / "logic" / "qc_logic.vvp"
+LINK_LOCK = Lock()
 
 TARGET_HZ = 8000.0
 DRIFT_TEMPERATURES = (0.0, 17.5, 35.0, 52.5, 70.0)
@@ -181,9 +183,11 @@ def part_text(path: Path, folder: Path) -> str:
         link = folder / "qc_logic.vvp"
         if not LOGIC_MODEL.is_file():
             raise BenchError(f"{LOGIC_MODEL} is missing; run make build")
-        if link.is_symlink() or link.exists():
-            link.unlink()
-        link.symlink_to(LOGIC_MODEL)
+        # the runs of a bench write their decks at once, into one folder
+        with LINK_LOCK:
+            if not (link.is_symlink() and link.resolve() == LOGIC_MODEL.resolve()):
+                link.unlink(missing_ok=True)
+                link.symlink_to(LOGIC_MODEL)
         # ngspice lowers the case of this path, so it names the link in the run folder
         text = text.replace("$ROOT/build/logic/qc_logic.vvp", "qc_logic.vvp")
     return text

@@ -168,6 +168,17 @@ def test_missing_logic_model_fails(signoff_env, monkeypatch):
         deck_of(timerbench.Run("loop", 27.0, 1.8), signoff_env)
 
 
+def test_decks_written_at_once_share_one_link_to_the_logic(signoff_env):
+    from concurrent.futures import ThreadPoolExecutor
+    runs = [timerbench.Run(f"drift_{index}", 27.0, 1.98) for index in range(8)]
+    folder = timerbench.Path(timerbench.setting("SIGNOFF_DIR"))
+    with ThreadPoolExecutor(max_workers=len(runs)) as pool:
+        decks = list(pool.map(lambda run: timerbench.timer_deck(run, folder), runs))
+    link = folder / "qc_logic.vvp"
+    assert link.is_symlink() and link.resolve() == timerbench.LOGIC_MODEL.resolve()
+    assert all("qc_logic.vvp" in deck for deck in decks)
+
+
 def test_unset_environment_fails(monkeypatch, tmp_path):
     monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
     with pytest.raises(timerbench.BenchError, match="SIGNOFF_HEADER"):
