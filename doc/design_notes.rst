@@ -792,6 +792,44 @@ beside a sign-off run. It now judges 8 output periods after release instead of 1
 loop bench's time limit is 90 minutes.
 
 
+4.21 Typed V_C moves through the reset and steps at release
+-----------------------------------------------------------
+
+The settle bench at tt (signoff sim with QC_RECORD_RUNS=1, schematic, nominal codes, before
+trim, reltol 1e-4) started V_C 3% above and 5% below lock by the VCO gain and saved the
+period means of A, B, V_P and V_N. Through the 18 output periods of reset the output rose
+from 8270 to 8555 Hz in the run typed 3% above, and from 7634 to 7870 Hz in the run typed 5%
+below, about +3.4% or 1.7 mV of V_C in 1.9 ms, although V_C stood about 20 mV above vpre.
+At release the output stepped down by about 4.5% in one period (8555 to 8160 Hz, and 7870 to
+7518 Hz), and the run from below went on falling for two more periods, to 7440 Hz, before the
+loop turned it. The loop therefore saw starts of +5.0% and -3.2%, not +3% and -5%.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Start seen at release
+     - Final (last 8 periods)
+     - Periods to 0.02%
+     - Slowest fitted pole
+   * - +5.0%
+     - 7703.8 Hz
+     - 11
+     - 0.64
+   * - -3.2%
+     - 7710.9 Hz, still moving
+     - 22 or more
+     - 0.79
+
+From above the loop settles as planned. From below it climbs about 35 Hz a period, B's period
+mean rises to +0.26 mV on the way and the output overshoots by 0.08%, so the two runs ended
+0.09% apart against the 0.02% asked. A and B settled within 0.04 mV of V_P and V_N in both
+runs, and V_P and V_N moved by 0.1 mV or less after the first two periods. The creep in
+reset and the step at release, not the loop after it, put the trim, drift and line runs 2 to
+8% off at release (5.1 to 5.3). The third run of the bench, 3% below lock, did not start: the
+bench's runs raced to make the link to the logic model in their shared folder, and one found
+it made by another. The link is now made once, under a lock.
+
+
 5 Attempts on rows still open
 =============================
 
@@ -862,4 +900,13 @@ an analysis show it out of reach.
    the output had settled, and the run ended at 8.8 ms with only 2 periods within 1%. A vpre
    that follows the lock frequency, or an acquisition that lasts until the detector lets go,
    is the next attempt.
-
+3. lock now also waits for the detector. In the sign-off run of attempt 2 at ff_hot the
+   detector's slow output stayed high through the climb at I_b/C1 and fell at 7.0 ms, near
+   9.4 kHz, while lock had counted its 32 periods from the end of the acquisition current.
+   The lock counter of qc_logic now restarts in every output period in which a flip-flop has
+   sampled slow high. The startup bench at ff_hot alone (signoff sim, schematic, before trim,
+   reltol 1e-3, about 27 minutes beside three helpers' runs) gave 7.62 ms to 1% of 10241 Hz,
+   lock at 10.06 ms, a lock margin of 2.44 ms and a highest period 0.76% above the final
+   frequency, met. tt and ss_cold were not run again with this change; in the runs of attempt
+   2 slow fell at 5.61 ms at tt, so lock moves from 8.95 to about 9.8 ms there, and at ss_cold
+   it fell before release, so nothing moves.
