@@ -389,11 +389,25 @@ def reservoir_errors(result: Result, settle_s: float = 0.5e-3) -> dict[str, floa
     return errors
 
 
+def logic_alone(supply: float) -> logicbench.LogicResult:
+    """The logic's transistors alone, clocked at eight times the corner's typed lock
+    frequency, so that the run need not wait for the whole timer's."""
+    vco_hz = 8 * LOCK_LEVELS[corner_name()]["freq"]
+    return logicbench.run(Path(setting("SIGNOFF_DIR")) / "logic", setting("SIGNOFF_HEADER"),
+                          setting("SIGNOFF_NETLIST"), vco_hz, supply)
+
+
 def loop_bench() -> None:
     temperature, supply = corner()
     run = Run("loop", temperature, supply, currents=True, nodes=RESERVOIR_NODES + LEVEL_NODES,
               periods=LOOP_PERIODS)
-    frequency, result = locked_run(run)
+
+    # The transistor logic alone outlasts the whole-timer run, so the sign-off run
+    # simulates it at tt alone, where the power row is judged, beside the timer.
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        logic_run = pool.submit(logic_alone, supply) if corner_name() == "tt" or recording() else None
+        frequency, result = locked_run(run)
+        logic = logic_run.result() if logic_run else None
     table, time = result.table, scale(result.table, "time")
     edges = measure.crossings(time, column(table, "v(clk_out)"), 0.5 * result.supply, "rise")
     start, stop = edges[-(OUTPUT_PERIODS + 1)], edges[-1]
@@ -416,15 +430,10 @@ def loop_bench() -> None:
         emit(f"i_{block}_na", 1e9 * current)
         analog += measure.mean_value(time, supply_wave * column(table, f"i(v_{block})"), start, stop)
 
-    # The transistor logic alone now outlasts the whole-timer run, so the sign-off run
-    # simulates it at tt alone, where the power row is judged.
-    if corner_name() != "tt" and not recording():
+    if logic is None:
         return
 
-    # the co-simulated logic draws nothing, so its transistors run alone at the same clock
-    vco_hz = 8 * frequency
-    logic = logicbench.run(Path(setting("SIGNOFF_DIR")) / "logic", setting("SIGNOFF_HEADER"),
-                           setting("SIGNOFF_NETLIST"), vco_hz, result.supply)
+    # the co-simulated logic draws nothing, so its transistors' current is added here
     for name, value in logic.figures().items():
         emit(f"logic_{name}", value)
     emit("i_logic_na", 1e9 * logic.supply_current)

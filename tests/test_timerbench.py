@@ -382,3 +382,33 @@ def test_ripple_is_left_to_its_record(monkeypatch, capsys):
     assert "make ripple-record" in capsys.readouterr().err and ran == []
     monkeypatch.setenv(timerbench.RECORD_RUNS, "1")
     assert timerbench.main(["ripple"]) == 0 and ran == ["ripple"]
+
+
+class StopRun(Exception):
+    pass
+
+
+@pytest.mark.parametrize("corner_name, beside", [("tt", True), ("ff_hot", False)])
+def test_logic_alone_runs_beside_the_timer_at_tt_only(signoff_env, monkeypatch, corner_name, beside):
+    import threading
+    monkeypatch.setenv("SIGNOFF_CORNER", corner_name)
+    monkeypatch.setenv("SIGNOFF_TEMP", "27")
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+    started = threading.Event()
+    calls = []
+
+    def logic_run(folder, header, netlist, frequency, supply, *rest):
+        calls.append((frequency, supply))
+        started.set()
+
+    def timer_run(run):
+        # the timer's run must not hold back the logic's
+        assert started.wait(5 if beside else 0.5) == beside
+        raise StopRun
+
+    monkeypatch.setattr(timerbench.logicbench, "run", logic_run)
+    monkeypatch.setattr(timerbench, "locked_run", timer_run)
+    with pytest.raises(StopRun):
+        timerbench.loop_bench()
+    typed = timerbench.LOCK_LEVELS[corner_name]["freq"]
+    assert calls == ([(8 * typed, 1.8)] if beside else [])
