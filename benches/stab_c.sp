@@ -166,7 +166,8 @@ foreach share 1 3
   let slow = v(slow)
   let i_m2_pa = 1e12*@m.xint.xm2.msky130_fd_pr__nfet_01v8[id]
   let i_sink_pa = 1e12*@m.xint.xm_sink.msky130_fd_pr__nfet_01v8[id]
-  let i_ota_tail_na = 1e9*@m.xota.xm_tail.msky130_fd_pr__pfet_01v8_hvt[id]
+  let i_ota_tail_na = 1e9*(@m.xota.xm_tail.msky130_fd_pr__pfet_01v8_hvt[id]
++                         + @m.xota.xm_tail_lo.msky130_fd_pr__pfet_01v8_hvt[id])
   let m2_over_ib = i_m2_pa/(0.75*i_sink_pa)
   print m2_share v(b) v(vn) b_error_mv v(gate) v(xota.mirror) v(a_avg) slow v(xint.det)
   print i_m2_pa i_sink_pa m2_over_ib i_ota_tail_na

@@ -5,7 +5,7 @@ V {}
 S {}
 E {}
 T {* ------------------------------------------------------------------------------
-* qc_ota.sch   chopped five-transistor OTA, written by scripts/schematics/qc_ota.py
+* qc_ota.sch   chopped five-transistor OTA
 * ------------------------------------------------------------------------------} -200 -1400 0 0 0.4 0.4 {}
 C {devices/ipin.sym} -200 -1200 0 0 {name=p1 lab=inp}
 C {devices/ipin.sym} -200 -1160 0 0 {name=p2 lab=inn}
@@ -26,7 +26,8 @@ C {devices/lab_pin.sym} 320 -870 0 1 {name=l5 sig_type=std_logic lab=tail}
 C {devices/lab_pin.sym} 280 -900 0 0 {name=l6 sig_type=std_logic lab=ib}
 C {devices/lab_pin.sym} 320 -930 0 1 {name=l7 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 320 -900 0 1 {name=l8 sig_type=std_logic lab=VDD}
-T {1:1, 5 nA tail; L=8 keeps the
+T {one unit of the 1.5-unit tail, 7.5 nA
+from the 5 nA diode; L=8 keeps the
 mirror error under 1%} 360 -875 0 0 0.2 0.2 {}
 T {input pair} 0 -780 0 0 0.4 0.4 {}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 0 -680 0 0 {name=M_in1 L=8 W=4 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
@@ -34,7 +35,7 @@ C {devices/lab_pin.sym} 20 -650 0 1 {name=l9 sig_type=std_logic lab=d1}
 C {devices/lab_pin.sym} -20 -680 0 0 {name=l10 sig_type=std_logic lab=g1}
 C {devices/lab_pin.sym} 20 -710 0 1 {name=l11 sig_type=std_logic lab=tail}
 C {devices/lab_pin.sym} 20 -680 0 1 {name=l12 sig_type=std_logic lab=tail}
-T {weak inversion at 2.5 nA; hvt lifts the tail
+T {weak inversion at 3.75 nA; hvt lifts the tail
 so the drain clears the mirror at 0.1 V input;
 bulk on tail removes the body effect} 60 -655 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 300 -680 0 0 {name=M_in2 L=8 W=4 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
@@ -44,15 +45,16 @@ C {devices/lab_pin.sym} 320 -710 0 1 {name=l15 sig_type=std_logic lab=tail}
 C {devices/lab_pin.sym} 320 -680 0 1 {name=l16 sig_type=std_logic lab=tail}
 T {matched to M_in1} 360 -655 0 0 0.2 0.2 {}
 T {mirror} 0 -560 0 0 0.4 0.4 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 -460 0 0 {name=M_mir1 L=20 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 -460 0 0 {name=M_mir1 L=10 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 -490 0 1 {name=l17 sig_type=std_logic lab=d1}
 C {devices/lab_pin.sym} -20 -460 0 0 {name=l18 sig_type=std_logic lab=mirror}
 C {devices/lab_pin.sym} 20 -430 0 1 {name=l19 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 20 -460 0 1 {name=l20 sig_type=std_logic lab=VSS}
 T {nfet_01v8, not lvt: twice the early voltage in
-weak inversion; diode sits near 0.48 V, mid
-of the follower gate range} 60 -435 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 300 -460 0 0 {name=M_mir2 L=20 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+weak inversion. L=10 at 3.75 nA holds the diode
+near 0.47 V, the follower gate level at lock, and
+its lower r_o lifts the output pole (stab_c)} 60 -435 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 300 -460 0 0 {name=M_mir2 L=10 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 320 -490 0 1 {name=l21 sig_type=std_logic lab=d2}
 C {devices/lab_pin.sym} 280 -460 0 0 {name=l22 sig_type=std_logic lab=mirror}
 C {devices/lab_pin.sym} 320 -430 0 1 {name=l23 sig_type=std_logic lab=VSS}
@@ -118,3 +120,19 @@ C {devices/lab_pin.sym} 1380 -780 0 0 {name=l62 sig_type=std_logic lab=chop}
 C {devices/lab_pin.sym} 1420 -750 0 1 {name=l63 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1420 -780 0 1 {name=l64 sig_type=std_logic lab=VSS}
 T {minimum size} 1460 -755 0 0 0.2 0.2 {}
+T {tail half unit} 1400 -680 0 0 0.4 0.4 {}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 1400 -580 0 0 {name=M_tail_hi L=8 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
+C {devices/lab_pin.sym} 1420 -550 0 1 {name=l65 sig_type=std_logic lab=tail_mid}
+C {devices/lab_pin.sym} 1380 -580 0 0 {name=l66 sig_type=std_logic lab=ib}
+C {devices/lab_pin.sym} 1420 -610 0 1 {name=l67 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 1420 -580 0 1 {name=l68 sig_type=std_logic lab=VDD}
+T {two units in series give the half unit, because
+one wider device carries only about 10% more
+in weak inversion} 1460 -555 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 1400 -460 0 0 {name=M_tail_lo L=8 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
+C {devices/lab_pin.sym} 1420 -430 0 1 {name=l69 sig_type=std_logic lab=tail}
+C {devices/lab_pin.sym} 1380 -460 0 0 {name=l70 sig_type=std_logic lab=ib}
+C {devices/lab_pin.sym} 1420 -490 0 1 {name=l71 sig_type=std_logic lab=tail_mid}
+C {devices/lab_pin.sym} 1420 -460 0 1 {name=l72 sig_type=std_logic lab=VDD}
+T {1.5x tail current lifts OTA2's output pole
+above the B-loop crossover with M2 at 3 I_b} 1460 -435 0 0 0.2 0.2 {}
