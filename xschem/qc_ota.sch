@@ -26,7 +26,7 @@ C {devices/lab_pin.sym} 320 -870 0 1 {name=l5 sig_type=std_logic lab=tail}
 C {devices/lab_pin.sym} 280 -900 0 0 {name=l6 sig_type=std_logic lab=ib}
 C {devices/lab_pin.sym} 320 -930 0 1 {name=l7 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 320 -900 0 1 {name=l8 sig_type=std_logic lab=VDD}
-T {one unit of the 1.5-unit tail, 7.5 nA
+T {one unit of the 1.5-unit tail, about 7.8 nA
 from the 5 nA diode; L=8 keeps the
 mirror error under 1%} 360 -875 0 0 0.2 0.2 {}
 T {input pair} 0 -780 0 0 0.4 0.4 {}
@@ -35,7 +35,7 @@ C {devices/lab_pin.sym} 20 -650 0 1 {name=l9 sig_type=std_logic lab=d1}
 C {devices/lab_pin.sym} -20 -680 0 0 {name=l10 sig_type=std_logic lab=g1}
 C {devices/lab_pin.sym} 20 -710 0 1 {name=l11 sig_type=std_logic lab=tail}
 C {devices/lab_pin.sym} 20 -680 0 1 {name=l12 sig_type=std_logic lab=tail}
-T {weak inversion at 3.75 nA; hvt lifts the tail
+T {weak inversion at 3.9 nA; hvt lifts the tail
 so the drain clears the mirror at 0.1 V input;
 bulk on tail removes the body effect} 60 -655 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 300 -680 0 0 {name=M_in2 L=8 W=4 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
@@ -51,7 +51,7 @@ C {devices/lab_pin.sym} -20 -460 0 0 {name=l18 sig_type=std_logic lab=mirror}
 C {devices/lab_pin.sym} 20 -430 0 1 {name=l19 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 20 -460 0 1 {name=l20 sig_type=std_logic lab=VSS}
 T {nfet_01v8, not lvt: twice the early voltage in
-weak inversion. L=10 at 3.75 nA holds the diode
+weak inversion. L=10 at 3.9 nA holds the diode
 near 0.47 V, the follower gate level at lock, and
 its lower r_o lifts the output pole (stab_c)} 60 -435 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 300 -460 0 0 {name=M_mir2 L=10 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -134,5 +134,5 @@ C {devices/lab_pin.sym} 1420 -430 0 1 {name=l69 sig_type=std_logic lab=tail}
 C {devices/lab_pin.sym} 1380 -460 0 0 {name=l70 sig_type=std_logic lab=ib}
 C {devices/lab_pin.sym} 1420 -490 0 1 {name=l71 sig_type=std_logic lab=tail_mid}
 C {devices/lab_pin.sym} 1420 -460 0 1 {name=l72 sig_type=std_logic lab=VDD}
-T {1.5x tail current lifts OTA2's output pole
-above the B-loop crossover with M2 at 3 I_b} 1460 -435 0 0 0.2 0.2 {}
+T {the larger tail lifts OTA2's output pole about
+1.6x, for the B-loop margin with M2 at 3 I_b} 1460 -435 0 0 0.2 0.2 {}
