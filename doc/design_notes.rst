@@ -223,6 +223,34 @@ of 2.10), but the halo implants make it about three times weaker than its W/L, s
 I_b/17.5, I_b/22.2 and I_b/14.4 at tt, ss_cold and ff_hot (acq_detector deck) rather than
 at I_b/30. In the tt start-up it armed from about 17% below lock. This is open.
 
+2.15 OTA2's output pole and the B loop at 3 I_b
+----------------------------------------------
+
+OTA2's output pole is set by the OTA's output resistance, 3.6 GOhm at tt with M_mir2's
+output conductance nine tenths of it, and about 49 fF at gate_c: the 20 fF wire estimate,
+about 24 fF of follower gates (M2, M_cas, M_pre and M_det) and about 5 fF of junctions. No
+compensation capacitor sits there. The B loop's margin follows the ratio of its
+gain-bandwidth, A0 g_m(M2)/C_B, to that pole, so a pole moved up alone drags the crossover
+at 3 I_b up with it: a 1.5 times tail alone moved the pole from 903 to 1279 Hz and the
+crossover from 1347 to 1583 Hz, for 3.8 degrees. A single wider tail device gives only 10%
+more current in weak inversion, and mirror lengths of 7.5 and 5 um or a wider input pair
+either raised A0 and lost margin, lost the locked operating point at ss_cold, or dropped the
+crossover at I_b to 408 Hz, below the frequency loop's.
+
+Both OTAs now have a tail of 1.5 units (a second unit pair in series beside M_tail) and a
+mirror of L 10 um instead of 20 um. With M2 at 3 I_b stab_c reads 51.4, 56.2 and 46.5
+degrees at 1578, 1249 and 2017 Hz (tt, ss_cold, ff_hot), and 83.8, 89.0 and 77.9 degrees at
+I_b, where the crossover (716, 542 and 964 Hz) now lies above the frequency loop's at every
+corner. OTA2's output pole moved to 1449, 1354 and 1579 Hz. stab_r's local loop is
+unchanged at 51.8, 51.6 and 51.9 degrees, and OTA1's loop crosses at 555 Hz at tt instead of
+363 Hz with 85.5 degrees. The two tails draw about 5.7 nA more at tt (the stab_c deck's tail
+print, 2.86 nA an OTA). ota_dc gives 44.1 dB and 74.9 nS at tt, the chopped offset 0.155 mV
+and the systematic frequency error over temperature and supply 0.007% and 0.050% at tt.
+The plan's crossover below half of OTA2's pole holds at I_b at tt and ss_cold but not at
+3 I_b, where it would need a pole three times higher. These are signoff sim runs of stab_c
+and stab_r at each corner and hand runs of the OTA decks, which are written for tt and were
+copied with the corner's models and temperature, resistors and capacitors typical.
+
 3 Oscillator and logic
 ======================
 
@@ -876,6 +904,10 @@ an analysis show it out of reach.
    degrees at tt, ss_cold and ff_hot (stab_c, 2.10). The same bench with M2 at I_b gives 75.0,
    80.6 and 69.0 degrees. Before the switched load the bench read 52.2, 57.3 and 46.8 degrees
    at I_b, which is not a figure of this row as now judged.
+2. OTA tail of 1.5 units and mirror at L 10 um in both OTAs (2.15): 51.4, 56.2 and 46.5
+   degrees with M2 at 3 I_b, 83.8, 89.0 and 77.9 at I_b (signoff sim of stab_c at each
+   corner, schematic), met at every corner. A tail of 2 units gave 54.4, 59.4 and 49.2 on
+   edited copies of the netlist for about 10 nA in all, and was not taken for the power.
 
 5.5 ripple_shift
 ----------------
