@@ -5,9 +5,12 @@ integ_leak off-state currents of qc_integ at its loop nodes
 * qc_integ after release, with the sampler open and the acquisition current
 * off. vc, vcs and b are held at their lock levels by sources, and the current
 * of every switch that is off at each node is printed, with the junction and
-* gate currents that the model gives. Run at ff_hot for the worst case.
+* gate currents that the model gives. Then the same in the reset, with vc 20 mV
+* above vpre as in a run started from typed levels. Run at ff_hot for the worst
+* case.
 
 .param vdd=1.8
+.csparam supply={vdd}
 .param vc_level=0.373
 .param vn_level={vdd/16}
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
@@ -57,11 +60,28 @@ print vc_precharge vc_acquisition vcs_sampler b_parking vc_total
 * carries the same device at nearly the same bias.
 
 let n = 1e12
-let vc_junctions = n*(@m.xint.xmsw_vc.msky130_fd_pr__nfet_01v8[ibs] + @m.xint.xmsw_acq.msky130_fd_pr__nfet_01v8[ibs] + @m.xint.xmsw_m2.msky130_fd_pr__nfet_01v8[ibs] + @m.xint.xmsw_m2.msky130_fd_pr__nfet_01v8[ibd] + @m.xint.xm2.msky130_fd_pr__nfet_01v8[ibd] + @m.xint.xmsw_s.msky130_fd_pr__nfet_01v8[ibd])
+let vc_junctions = n*(@m.xint.xmsw_vc.msky130_fd_pr__nfet_01v8[ibs] + @m.xint.xmsw_acq.msky130_fd_pr__nfet_01v8[ibs] + @m.xint.xmsw_m2.msky130_fd_pr__nfet_01v8[ibs] + @m.xint.xmsw_m2.msky130_fd_pr__nfet_01v8[ibd] + @m.xint.xmsw_hold.msky130_fd_pr__nfet_01v8[ibs] + @m.xint.xmsw_hold.msky130_fd_pr__nfet_01v8[ibd] + @m.xint.xm2.msky130_fd_pr__nfet_01v8[ibd] + @m.xint.xmsw_s.msky130_fd_pr__nfet_01v8[ibd])
 let vcs_junctions = n*@m.xint.xmsw_s.msky130_fd_pr__nfet_01v8[ibs]
 let b_junctions = n*(@m.xint.xm_pre.msky130_fd_pr__nfet_01v8[ibs] + @m.xint.xm2.msky130_fd_pr__nfet_01v8[ibs] + @m.xint.xm_det.msky130_fd_pr__nfet_01v8[ibs] + @m.xint.xm_sink.msky130_fd_pr__nfet_01v8[ibd])
 let vc_new = n*(@m.xint.xmsw_vc.msky130_fd_pr__nfet_01v8[ibs] + @m.xint.xmsw_acq.msky130_fd_pr__nfet_01v8[ibs])
 print vc_junctions vc_new vcs_junctions b_junctions
+
+* ------------------------------------------------------------------------------
+* Into vc through the reset (pA)
+* ------------------------------------------------------------------------------
+* The I_b source and M2 are cut from vc, so what reaches vc is the precharge
+* output, which gives nothing above vpre, and the leakage of the cuts.
+
+alter vrst dc=$&supply
+alter vphis dc=$&supply
+op
+let hold_precharge = 1e12*@m.xint.xmsw_vc.msky130_fd_pr__nfet_01v8[id]
+let hold_acquisition = 1e12*@m.xint.xmsw_acq.msky130_fd_pr__nfet_01v8[id]
+let hold_m2 = 1e12*@m.xint.xmsw_hold.msky130_fd_pr__nfet_01v8[id]
+let hold_source = -1e12*@m.xint.xmpc_src.msky130_fd_pr__pfet_01v8[id]
+let hold_total = hold_precharge + hold_acquisition + hold_m2 + hold_source
+let hold_mv_per_ms = hold_total/31.1
+print hold_precharge hold_acquisition hold_m2 hold_source hold_total hold_mv_per_ms
 .endc
 
 .end

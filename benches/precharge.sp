@@ -3,11 +3,14 @@ precharge of vc and vcs through the synchronised reset
 * precharge.sp   vc precharge and release, bias to logic
 * ------------------------------------------------------------------------------
 * Set vc_start to a typed level to show that the precharge never pulls vc down;
-* 0 is the power-up case. The corner comes from the .lib line and the three
-* parameters below, which a run at ss_cold or ff_hot replaces.
+* 0 is the power-up case. A typed run also sets ramp to 1u, because a typed vc
+* above a VDD still ramping drains into the n-wells of the PMOS on vc, and the
+* whole-timer runs start at full supply. The corner comes from the .lib line and
+* the parameters below, which a run at ss_cold or ff_hot replaces.
 
 .param vdd=1.8
 .param vc_start=0
+.param ramp=100u
 .csparam supply={vdd}
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../build/netlists/qc_bias.spice
@@ -21,13 +24,13 @@ precharge of vc and vcs through the synchronised reset
 * Supply ramp and references
 * ------------------------------------------------------------------------------
 
-v_other  vdd       0  PWL(0 0 100u {vdd})
+v_other  vdd       0  PWL(0 0 {ramp} {vdd})
 v_integ  vdd       vdd_integ 0
-v_en     en_drive  0  PWL(0 0 100u {vdd})
+v_en     en_drive  0  PWL(0 0 {ramp} {vdd})
 r_en     en_drive  en 10k
-v_vn     vn_drive  0  PWL(0 0 100u {vdd/16})
+v_vn     vn_drive  0  PWL(0 0 {ramp} {vdd/16})
 r_vn     vn_drive  vn 100k
-v_code   f_high    0  PWL(0 0 100u {vdd})
+v_code   f_high    0  PWL(0 0 {ramp} {vdd})
 
 * ------------------------------------------------------------------------------
 * Blocks
@@ -74,6 +77,11 @@ a_out  [phi_r_d phi_c_d phi_z_d phi_s_d chop_d phi1_d phi2_d rst_d clk_out_d loc
 .model logic_out   dac_bridge(out_low=0 out_high={vdd} out_undef={0.5*vdd} t_rise=500p t_fall=500p)
 
 .ic v(vc)={vc_start} v(vcs)={vc_start}
+
+* ngspice puts gmin across every junction, which reads as about 1 pA/V of
+* leakage at vc and moves a held vc by about 0.1 mV/ms. Lower it so that the
+* figures are the devices' own.
+.option gmin=1e-15
 
 .control
 set num_threads=1

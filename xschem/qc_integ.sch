@@ -57,7 +57,7 @@ T {I_b = 0.15 nA into vc, matched to Mp_ref} 540 -875 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} -1200 -660 0 0 {name=Mpc_src L=0.5 W=2 nf=1 mult=3 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} -1180 -630 0 1 {name=l21 sig_type=std_logic lab=vc}
 C {devices/lab_pin.sym} -1220 -660 0 0 {name=l22 sig_type=std_logic lab=ib}
-C {devices/lab_pin.sym} -1180 -690 0 1 {name=l23 sig_type=std_logic lab=psrc}
+C {devices/lab_pin.sym} -1180 -690 0 1 {name=l23 sig_type=std_logic lab=psb}
 C {devices/lab_pin.sym} -1180 -660 0 1 {name=l24 sig_type=std_logic lab=VDD}
 T {wide cascode keeps the short top device saturated (self-cascode)} -1140 -635 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} -780 -660 0 0 {name=Mp_det L=10 W=0.5 nf=1 mult=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -342,7 +342,7 @@ T {NMOS so pre_d floats up and the switch stays reverse biased} 540 1565 0 0 0.2
 C {sky130_fd_pr/nfet_01v8.sym} -1200 1780 0 0 {name=Msw_m2 L=0.5 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} -1180 1750 0 1 {name=l115 sig_type=std_logic lab=m2d}
 C {devices/lab_pin.sym} -1220 1780 0 0 {name=l116 sig_type=std_logic lab=run}
-C {devices/lab_pin.sym} -1180 1810 0 1 {name=l117 sig_type=std_logic lab=vc}
+C {devices/lab_pin.sym} -1180 1810 0 1 {name=l117 sig_type=std_logic lab=m2h}
 C {devices/lab_pin.sym} -1180 1780 0 1 {name=l118 sig_type=std_logic lab=VSS}
 T {keeps C1 from dumping into b before the bias runs} -1140 1805 0 0 0.2 0.2 {}
 T {Acquisition current and its detector} -1200 2000 0 0 0.4 0.4 {}
@@ -392,3 +392,40 @@ C {devices/lab_pin.sym} -800 2340 0 0 {name=l328 sig_type=std_logic lab=det}
 C {devices/lab_pin.sym} -760 2370 0 1 {name=l329 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} -760 2340 0 1 {name=l330 sig_type=std_logic lab=VSS}
 T {drives the logic's input pin} -720 2365 0 0 0.2 0.2 {}
+T {Hold of vc through the reset} -1200 2500 0 0 0.4 0.4 {}
+C {sky130_fd_pr/pfet_01v8.sym} -1200 2600 0 0 {name=Msw_srca L=1 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} -1180 2570 0 1 {name=l478 sig_type=std_logic lab=psrc}
+C {devices/lab_pin.sym} -1220 2600 0 0 {name=l479 sig_type=std_logic lab=run_n}
+C {devices/lab_pin.sym} -1180 2630 0 1 {name=l480 sig_type=std_logic lab=psa}
+C {devices/lab_pin.sym} -1180 2600 0 1 {name=l481 sig_type=std_logic lab=VDD}
+T {I_b reaches vc only with run high and the reset released.
+Cut at the source end of its cascode, so that its drain stays
+at vc and dumps nothing into vc at release} -1140 2625 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} -780 2600 0 0 {name=Msw_srcb L=1 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} -760 2570 0 1 {name=l482 sig_type=std_logic lab=psa}
+C {devices/lab_pin.sym} -800 2600 0 0 {name=l483 sig_type=std_logic lab=pre_en}
+C {devices/lab_pin.sym} -760 2630 0 1 {name=l484 sig_type=std_logic lab=psb}
+C {devices/lab_pin.sym} -760 2600 0 1 {name=l485 sig_type=std_logic lab=VDD}
+T {off through the reset} -720 2625 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} -360 2600 0 0 {name=Msw_hold L=2 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} -340 2570 0 1 {name=l486 sig_type=std_logic lab=m2h}
+C {devices/lab_pin.sym} -380 2600 0 0 {name=l487 sig_type=std_logic lab=pre_en_n}
+C {devices/lab_pin.sym} -340 2630 0 1 {name=l488 sig_type=std_logic lab=vc}
+C {devices/lab_pin.sym} -340 2600 0 1 {name=l489 sig_type=std_logic lab=VSS}
+T {M2 off vc in the reset, so a typed vc stays put while the
+b loop settles; L=2 for low leakage} -300 2625 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 60 2600 0 0 {name=Msw_pre2 L=0.5 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 80 2570 0 1 {name=l490 sig_type=std_logic lab=pre_s}
+C {devices/lab_pin.sym} 40 2600 0 0 {name=l491 sig_type=std_logic lab=pre_en}
+C {devices/lab_pin.sym} 80 2630 0 1 {name=l492 sig_type=std_logic lab=pre_d}
+C {devices/lab_pin.sym} 80 2600 0 1 {name=l493 sig_type=std_logic lab=VSS}
+T {M_pre carries the sink through the reset as well, so
+gate stays parked at its lock level until M2 takes over} 120 2625 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 480 2600 0 0 {name=Msw_srcg L=0.5 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 500 2570 0 1 {name=l494 sig_type=std_logic lab=psb}
+C {devices/lab_pin.sym} 460 2600 0 0 {name=l495 sig_type=std_logic lab=pre_en}
+C {devices/lab_pin.sym} 500 2630 0 1 {name=l496 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 500 2600 0 1 {name=l497 sig_type=std_logic lab=VSS}
+T {holds the cascode's source low in the reset, so that the
+cut's leakage goes to VSS and the cascode stays off; open,
+the leakage reached vc at 5 pA at tt} 540 2625 0 0 0.2 0.2 {}
