@@ -421,11 +421,11 @@ C {devices/lab_pin.sym} 80 2630 0 1 {name=l492 sig_type=std_logic lab=pre_d}
 C {devices/lab_pin.sym} 80 2600 0 1 {name=l493 sig_type=std_logic lab=VSS}
 T {M_pre carries the sink through the reset as well, so
 gate stays parked at its lock level until M2 takes over} 120 2625 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 480 2600 0 0 {name=Msw_srcg L=0.5 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 480 2600 0 0 {name=Msw_srcg L=4 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 500 2570 0 1 {name=l494 sig_type=std_logic lab=psb}
 C {devices/lab_pin.sym} 460 2600 0 0 {name=l495 sig_type=std_logic lab=pre_en}
 C {devices/lab_pin.sym} 500 2630 0 1 {name=l496 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 500 2600 0 1 {name=l497 sig_type=std_logic lab=VSS}
 T {holds the cascode's source low in the reset, so that the
-cut's leakage goes to VSS and the cascode stays off; open,
-the leakage reached vc at 5 pA at tt} 540 2625 0 0 0.2 0.2 {}
+cut's leakage goes to VSS and the cascode stays off. L=4, as
+at L=0.5 its own leakage took 1.3 pA from I_b at 70 C} 540 2625 0 0 0.2 0.2 {}
