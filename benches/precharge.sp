@@ -113,6 +113,15 @@ let na = -1e9
 print t_run*ms t_pre_ok*ms t_release*ms
 print vc_run*mv vc_ok*mv vc_rel*mv vcs_rel*mv vpre_rel*mv vc_min*mv
 print (vcs_rel - vpre_rel)*mv i_peak*na i_after*na
+
+* vc through the reset, from 50 us after run rises to just before release; the
+* figure of a typed run (mV)
+let t_held = t_run + 50u
+let t_last = t_release - 5u
+meas tran vc_held find v(vc) at=$&t_held
+meas tran vc_last find v(vc) at=$&t_last
+let reset_move = (vc_last - vc_held)*mv
+print reset_move
 .endc
 
 .end
