@@ -3,11 +3,14 @@ precharge of vc and vcs through the synchronised reset
 * precharge.sp   vc precharge and release, bias to logic
 * ------------------------------------------------------------------------------
 * Set vc_start to a typed level to show that the precharge never pulls vc down;
-* 0 is the power-up case. The corner comes from the .lib line and the three
-* parameters below, which a run at ss_cold or ff_hot replaces.
+* 0 is the power-up case. A typed run also sets ramp to 1u, because a typed vc
+* above a VDD still ramping drains into the n-wells of the PMOS on vc, and the
+* whole-timer runs start at full supply. The corner comes from the .lib line and
+* the parameters below, which a run at ss_cold or ff_hot replaces.
 
 .param vdd=1.8
 .param vc_start=0
+.param ramp=100u
 .csparam supply={vdd}
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../build/netlists/qc_bias.spice
@@ -21,13 +24,13 @@ precharge of vc and vcs through the synchronised reset
 * Supply ramp and references
 * ------------------------------------------------------------------------------
 
-v_other  vdd       0  PWL(0 0 100u {vdd})
+v_other  vdd       0  PWL(0 0 {ramp} {vdd})
 v_integ  vdd       vdd_integ 0
-v_en     en_drive  0  PWL(0 0 100u {vdd})
+v_en     en_drive  0  PWL(0 0 {ramp} {vdd})
 r_en     en_drive  en 10k
-v_vn     vn_drive  0  PWL(0 0 100u {vdd/16})
+v_vn     vn_drive  0  PWL(0 0 {ramp} {vdd/16})
 r_vn     vn_drive  vn 100k
-v_code   f_high    0  PWL(0 0 100u {vdd})
+v_code   f_high    0  PWL(0 0 {ramp} {vdd})
 
 * ------------------------------------------------------------------------------
 * Blocks
@@ -75,6 +78,11 @@ a_out  [phi_r_d phi_c_d phi_z_d phi_s_d chop_d phi1_d phi2_d rst_d clk_out_d loc
 
 .ic v(vc)={vc_start} v(vcs)={vc_start}
 
+* ngspice puts gmin across every junction, which reads as about 1 pA/V of
+* leakage at vc and moves a held vc by about 0.1 mV/ms. Lower it so that the
+* figures are the devices' own.
+.option gmin=1e-15
+
 .control
 set num_threads=1
 save v(vc) v(vcs) v(vpre) v(run) v(rst) v(pre_ok) v(slow) v(acq_en) v(clk_out) v(gate) v(b) i(v_integ)
@@ -105,6 +113,15 @@ let na = -1e9
 print t_run*ms t_pre_ok*ms t_release*ms
 print vc_run*mv vc_ok*mv vc_rel*mv vcs_rel*mv vpre_rel*mv vc_min*mv
 print (vcs_rel - vpre_rel)*mv i_peak*na i_after*na
+
+* vc through the reset, from 50 us after run rises to just before release; the
+* figure of a typed run (mV)
+let t_held = t_run + 50u
+let t_last = t_release - 5u
+meas tran vc_held find v(vc) at=$&t_held
+meas tran vc_last find v(vc) at=$&t_last
+let reset_move = (vc_last - vc_held)*mv
+print reset_move
 .endc
 
 .end
