@@ -210,6 +210,7 @@ charges B. At release A was then 222 mV against 224 mV and B 111.3 against 112.2
 wait costs about 2.2 ms at tt and 2.5 ms at ss_cold, in start-up and in every whole-timer
 run. Cutting V_C off from M2 and the I_b source through the reset was also tried and
 reverted, because M2's first charge of B at release then threw the ss_cold start-up 15% low.
+With M_pre parking B and the gate through the reset, the cut now holds (2.16).
 
 2.14 Acquisition detector and the B-loop margin
 -----------------------------------------------
@@ -250,6 +251,35 @@ The plan's crossover below half of OTA2's pole holds at I_b at tt and ss_cold bu
 3 I_b, where it would need a pole three times higher. These are signoff sim runs of stab_c
 and stab_r at each corner and hand runs of the OTA decks, which are written for tt and were
 copied with the corner's models and temperature, resistors and capacitors typical.
+
+2.16 Typed V_C held through the reset
+-------------------------------------
+
+A V_C typed above vpre crept through the reset (4.21). With the precharge deck and a typed
+start at tt, the bias start-up pushed up to 218 nA through the I_b source into vc before run
+rose, and in the reset M2 drew 370 to 1420 pA against I_b's 160 pA while OTA2 and the gate
+settled the B loop, so vc moved by 12 mV; the precharge buffer gave only 0.5 to 2.5 pA. The I_b
+source and M2 are now cut from vc through the reset (two series PMOS switches at the source
+end of the source's cascode, whose node is pulled low, and an NMOS switch between M2's switch
+and vc), and M_pre carries B's sink meanwhile, so the gate stays parked at its lock level.
+The first cut still fed 5 pA into vc from the floating node between the two PMOS switches,
+and a pull-down of L 0.5 um there took 1.3 pA from I_b at 70 C, so it is now L 4 um.
+
+A typed V_C now moves by 0.035, 0.021 and 0.040 mV through the reset at tt, ss_cold and
+ff_hot (precharge deck, typed start, gmin 1e-15), against about 1.7 mV before. With the
+default gmin of 1e-12, the conductance across the source cascode's drain junction feeds about
+4 pA into a held vc at tt, 0.2 mV over the reset, so the deck sets gmin to 1e-15; the
+whole-timer runs keep the default. The power-up precharge is still one way up, pre_ok rises
+at 0.41, 0.91 and 0.21 ms, and vc stands 4.9, 3.4 and 8.1 mV above vpre at release (2.12). A
+startup run at ss_cold (signoff sim, schematic, before the lock change of 5.6) gave 7.09 ms and
+a lock margin of 1.72 ms, against 6.95 and 2.19 ms before, with the deepest dip after release
+at -12.3%; cutting vc off in the reset without M_pre's parking had thrown it 15% low (2.13).
+
+The step of about 4.5% at release is the sampler's pedestal. Each time phi_s opens, vcs falls
+by 2.87, 1.32 and 4.58 mV (tt, ss_cold, ff_hot) and vc rises by 0.09 to 0.24 mV. In reset the
+sampler is closed, so the ring runs 5.7, 2.7 and 8.4% fast there, and at release it steps to
+the lock level, which already holds the pedestal. The fall of three or four more periods
+after release is seen before and after this change, and its cause has not been shown.
 
 3 Oscillator and logic
 ======================
