@@ -113,6 +113,7 @@ xc16   c15   VSS   body sky130_fd_pr__res_high_po W=1.41 L=6217.5
 .nodeset v(xbias.core_n)=0.41 v(xbias.core_p)=0.85 v(ib_ota2)=0.8 v(ib_integ)=1.1
 .nodeset v(xota.tail)=1.05 v(xota.mirror)=0.48 v(gate)=0.48 v(b)={vdd/16}
 .nodeset v(xint.ng)=0.34 v(xint.x)={vdd/16}
+.nodeset v(xint.m2h)=0.6 v(xint.m2d)=0.6 v(xint.psa)={vdd-0.1} v(xint.psb)={vdd-0.1} v(xint.pre_d)={vdd/16}
 
 * loop broken at the OTA inverting input
 lbreak b     inn   1e12
