@@ -45,12 +45,15 @@ C {devices/lab_pin.sym} -820 -1000 0 0 {name=l18 sig_type=std_logic lab=en_b}
 C {devices/lab_pin.sym} -780 -970 0 1 {name=l19 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} -780 -1000 0 1 {name=l20 sig_type=std_logic lab=VSS}
 T {floor off while disabled, long L for low leakage} -740 -975 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} -400 -1000 0 0 {name=MPPR L=2 W=0.5 nf=1 mult=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} -400 -1000 0 0 {name=MPPR L=0.5 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} -380 -970 0 1 {name=l21 sig_type=std_logic lab=vpre_mid}
 C {devices/lab_pin.sym} -420 -1000 0 0 {name=l22 sig_type=std_logic lab=ib}
 C {devices/lab_pin.sym} -380 -1030 0 1 {name=l23 sig_type=std_logic lab=vddf}
 C {devices/lab_pin.sym} -380 -1000 0 1 {name=l24 sig_type=std_logic lab=vddf}
-T {with MPPR2, two units in series, about 0.3 nA into the replica} -340 -975 0 0 0.2 0.2 {}
+T {MPPR to MPPR4, four MPI-sized units in series, 1.6 nA at tt;
+the short L lowers their threshold against the L = 2 diode MPIB
+more at ff and hot, so the replica current grows 2.8 times from
+ss_cold to ff_hot where qc_bias grows 1.6 times} -340 -975 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} -800 -850 0 0 {name=MPPS L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} -780 -820 0 1 {name=l25 sig_type=std_logic lab=vpre}
 C {devices/lab_pin.sym} -820 -850 0 0 {name=l26 sig_type=std_logic lab=en_b}
@@ -60,25 +63,24 @@ T {switch} -740 -825 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} -400 -850 0 0 {name=MNPR1 L=2 W=0.5 nf=1 mult=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} -380 -880 0 1 {name=l29 sig_type=std_logic lab=vpre}
 C {devices/lab_pin.sym} -420 -850 0 0 {name=l30 sig_type=std_logic lab=vpre}
-C {devices/lab_pin.sym} -380 -820 0 1 {name=l31 sig_type=std_logic lab=vpre_1}
+C {devices/lab_pin.sym} -380 -820 0 1 {name=l31 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} -380 -850 0 1 {name=l32 sig_type=std_logic lab=VSS}
-T {four MNS units in series on two PMOS units in series, which puts
-vpre 10 mV below three on one unit, so that vcs = vpre runs about
-0.89 of lock at ss_cold (1.08 before); tt and ff_hot fall to about
-0.67 and 0.50, because the lock frequency follows R_SW C_SW and vpre
-does not} -340 -825 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} -800 -700 0 0 {name=MNPR2 L=2 W=0.5 nf=1 mult=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} -780 -730 0 1 {name=l33 sig_type=std_logic lab=vpre_1}
-C {devices/lab_pin.sym} -820 -700 0 0 {name=l34 sig_type=std_logic lab=vpre}
-C {devices/lab_pin.sym} -780 -670 0 1 {name=l35 sig_type=std_logic lab=vpre_2}
-C {devices/lab_pin.sym} -780 -700 0 1 {name=l36 sig_type=std_logic lab=VSS}
-T {replica unit} -740 -675 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} -400 -700 0 0 {name=MNPR3 L=2 W=0.5 nf=1 mult=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} -380 -730 0 1 {name=l37 sig_type=std_logic lab=vpre_2}
-C {devices/lab_pin.sym} -420 -700 0 0 {name=l38 sig_type=std_logic lab=vpre}
-C {devices/lab_pin.sym} -380 -670 0 1 {name=l39 sig_type=std_logic lab=vpre_3}
-C {devices/lab_pin.sym} -380 -700 0 1 {name=l40 sig_type=std_logic lab=VSS}
-T {replica unit} -340 -675 0 0 0.2 0.2 {}
+T {one MNS unit, so that the ring's MNS pair at vcs = vpre runs near
+0.9 of lock. The lock current outgrows qc_bias toward ff_hot (lock
+follows 1 / R_SW C_SW, the ring's charge per period follows vddf and
+the corner), and the short-L source above makes up most of that} -340 -825 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} -800 -700 0 0 {name=MPPR3 L=0.5 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} -780 -730 0 1 {name=l33 sig_type=std_logic lab=vpre_mid2}
+C {devices/lab_pin.sym} -820 -700 0 0 {name=l34 sig_type=std_logic lab=ib}
+C {devices/lab_pin.sym} -780 -670 0 1 {name=l35 sig_type=std_logic lab=vpre_mid3}
+C {devices/lab_pin.sym} -780 -700 0 1 {name=l36 sig_type=std_logic lab=vddf}
+T {replica current unit} -740 -675 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} -400 -700 0 0 {name=MPPR4 L=0.5 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} -380 -730 0 1 {name=l37 sig_type=std_logic lab=vpre_mid3}
+C {devices/lab_pin.sym} -420 -700 0 0 {name=l38 sig_type=std_logic lab=ib}
+C {devices/lab_pin.sym} -380 -670 0 1 {name=l39 sig_type=std_logic lab=vpre_on}
+C {devices/lab_pin.sym} -380 -700 0 1 {name=l40 sig_type=std_logic lab=vddf}
+T {replica current unit} -340 -675 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} -800 -550 0 0 {name=MNPH L=1 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} -780 -580 0 1 {name=l41 sig_type=std_logic lab=vpre}
 C {devices/lab_pin.sym} -820 -550 0 0 {name=l42 sig_type=std_logic lab=en_b}
@@ -180,18 +182,12 @@ C {devices/lab_pin.sym} 1300 -570 0 1 {name=l290 sig_type=std_logic lab=VSS}
 T {C_F = 29 pF, 14400 um2; also carries
 the ring's edge current} 1360 -605 0 0 0.2 0.2 {}
 T {replica extension} 1700 -1400 0 0 0.4 0.4 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1700 -1200 0 0 {name=MPPR2 L=2 W=0.5 nf=1 mult=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1720 -1170 0 1 {name=l291 sig_type=std_logic lab=vpre_on}
+C {sky130_fd_pr/pfet_01v8.sym} 1700 -1200 0 0 {name=MPPR2 L=0.5 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1720 -1170 0 1 {name=l291 sig_type=std_logic lab=vpre_mid2}
 C {devices/lab_pin.sym} 1680 -1200 0 0 {name=l292 sig_type=std_logic lab=ib}
 C {devices/lab_pin.sym} 1720 -1230 0 1 {name=l293 sig_type=std_logic lab=vpre_mid}
 C {devices/lab_pin.sym} 1720 -1200 0 1 {name=l294 sig_type=std_logic lab=vddf}
 T {replica current unit} 1760 -1175 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1700 -1050 0 0 {name=MNPR4 L=2 W=0.5 nf=1 mult=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1720 -1080 0 1 {name=l295 sig_type=std_logic lab=vpre_3}
-C {devices/lab_pin.sym} 1680 -1050 0 0 {name=l296 sig_type=std_logic lab=vpre}
-C {devices/lab_pin.sym} 1720 -1020 0 1 {name=l297 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 1720 -1050 0 1 {name=l298 sig_type=std_logic lab=VSS}
-T {replica unit} 1760 -1025 0 0 0.2 0.2 {}
 T {ring} -800 -100 0 0 0.4 0.4 {}
 T {Stage 1 is a NAND with en. While en is low every node is held at the
 level its own stage would drive, so no stage fights a hold device.} -800 -40 0 0 0.2 0.2 {}
