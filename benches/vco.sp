@@ -90,6 +90,7 @@ let stop_now = 0
 let freq_now = 0
 let idd_now = 0
 let vpre_value = 0
+let floor_freq = 0
 let idd_off = 0
 let clk_off = 0
 let t_start = -1
