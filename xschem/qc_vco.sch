@@ -54,12 +54,13 @@ T {MPPR to MPPR4, four MPI-sized units in series, 1.6 nA at tt;
 the short L lowers their threshold against the L = 2 diode MPIB
 more at ff and hot, so the replica current grows 2.8 times from
 ss_cold to ff_hot where qc_bias grows 1.6 times} -340 -975 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} -800 -850 0 0 {name=MPPS L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} -800 -850 0 0 {name=MPPS L=1 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} -780 -820 0 1 {name=l25 sig_type=std_logic lab=vpre}
 C {devices/lab_pin.sym} -820 -850 0 0 {name=l26 sig_type=std_logic lab=en_b}
 C {devices/lab_pin.sym} -780 -880 0 1 {name=l27 sig_type=std_logic lab=vpre_on}
 C {devices/lab_pin.sym} -780 -850 0 1 {name=l28 sig_type=std_logic lab=vddf}
-T {switch} -740 -825 0 0 0.2 0.2 {}
+T {switch, long L: at L = 0.15 it leaked 1.2 nA
+into MNPH at ff_hot while disabled} -740 -825 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} -400 -850 0 0 {name=MNPR1 L=2 W=0.5 nf=1 mult=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} -380 -880 0 1 {name=l29 sig_type=std_logic lab=vpre}
 C {devices/lab_pin.sym} -420 -850 0 0 {name=l30 sig_type=std_logic lab=vpre}
@@ -154,7 +155,7 @@ T {supply filter} 1300 -1400 0 0 0.4 0.4 {}
 T {At fixed vcs the ring runs about 20% fast at 1.62 V against 1.8 V, so everything but
 the last two squarer stages runs from vddf. R_F C_F = 100 us at tt (75 to 130 us over
 the res and cap corners) leaves about 0.5 mV of a 20 mV, 100 kHz square ripple. The
-ring, squarer and replica draw 4 to 30 nA through R_F, a drop of 14 to 105 mV.} 1300 -1360 0 0 0.2 0.2 {}
+ring, squarer and replica draw 4 to 37 nA through R_F, a drop of 16 to 111 mV.} 1300 -1360 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 1300 -1200 0 0 {name=R_F1 W=0.35 L=880 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1300 -1230 0 1 {name=l277 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 1300 -1170 0 1 {name=l278 sig_type=std_logic lab=vddf_1}
