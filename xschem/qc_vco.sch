@@ -45,40 +45,43 @@ C {devices/lab_pin.sym} -820 -1000 0 0 {name=l18 sig_type=std_logic lab=en_b}
 C {devices/lab_pin.sym} -780 -970 0 1 {name=l19 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} -780 -1000 0 1 {name=l20 sig_type=std_logic lab=VSS}
 T {floor off while disabled, long L for low leakage} -740 -975 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} -400 -1000 0 0 {name=MPPR L=2 W=0.5 nf=1 mult=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} -400 -1000 0 0 {name=MPPR L=0.5 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} -380 -970 0 1 {name=l21 sig_type=std_logic lab=vpre_mid}
 C {devices/lab_pin.sym} -420 -1000 0 0 {name=l22 sig_type=std_logic lab=ib}
 C {devices/lab_pin.sym} -380 -1030 0 1 {name=l23 sig_type=std_logic lab=vddf}
 C {devices/lab_pin.sym} -380 -1000 0 1 {name=l24 sig_type=std_logic lab=vddf}
-T {with MPPR2, two units in series, about 0.3 nA into the replica} -340 -975 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} -800 -850 0 0 {name=MPPS L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {MPPR to MPPR4, four MPI-sized units in series, 1.6 nA at tt;
+the short L lowers their threshold against the L = 2 diode MPIB
+more at ff and hot, so the replica current grows 2.8 times from
+ss_cold to ff_hot where qc_bias grows 1.6 times} -340 -975 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} -800 -850 0 0 {name=MPPS L=1 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} -780 -820 0 1 {name=l25 sig_type=std_logic lab=vpre}
 C {devices/lab_pin.sym} -820 -850 0 0 {name=l26 sig_type=std_logic lab=en_b}
 C {devices/lab_pin.sym} -780 -880 0 1 {name=l27 sig_type=std_logic lab=vpre_on}
 C {devices/lab_pin.sym} -780 -850 0 1 {name=l28 sig_type=std_logic lab=vddf}
-T {switch} -740 -825 0 0 0.2 0.2 {}
+T {switch, long L: at L = 0.15 it leaked 1.2 nA
+into MNPH at ff_hot while disabled} -740 -825 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} -400 -850 0 0 {name=MNPR1 L=2 W=0.5 nf=1 mult=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} -380 -880 0 1 {name=l29 sig_type=std_logic lab=vpre}
 C {devices/lab_pin.sym} -420 -850 0 0 {name=l30 sig_type=std_logic lab=vpre}
-C {devices/lab_pin.sym} -380 -820 0 1 {name=l31 sig_type=std_logic lab=vpre_1}
+C {devices/lab_pin.sym} -380 -820 0 1 {name=l31 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} -380 -850 0 1 {name=l32 sig_type=std_logic lab=VSS}
-T {four MNS units in series on two PMOS units in series, which puts
-vpre 10 mV below three on one unit, so that vcs = vpre runs about
-0.89 of lock at ss_cold (1.08 before); tt and ff_hot fall to about
-0.67 and 0.50, because the lock frequency follows R_SW C_SW and vpre
-does not} -340 -825 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} -800 -700 0 0 {name=MNPR2 L=2 W=0.5 nf=1 mult=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} -780 -730 0 1 {name=l33 sig_type=std_logic lab=vpre_1}
-C {devices/lab_pin.sym} -820 -700 0 0 {name=l34 sig_type=std_logic lab=vpre}
-C {devices/lab_pin.sym} -780 -670 0 1 {name=l35 sig_type=std_logic lab=vpre_2}
-C {devices/lab_pin.sym} -780 -700 0 1 {name=l36 sig_type=std_logic lab=VSS}
-T {replica unit} -740 -675 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} -400 -700 0 0 {name=MNPR3 L=2 W=0.5 nf=1 mult=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} -380 -730 0 1 {name=l37 sig_type=std_logic lab=vpre_2}
-C {devices/lab_pin.sym} -420 -700 0 0 {name=l38 sig_type=std_logic lab=vpre}
-C {devices/lab_pin.sym} -380 -670 0 1 {name=l39 sig_type=std_logic lab=vpre_3}
-C {devices/lab_pin.sym} -380 -700 0 1 {name=l40 sig_type=std_logic lab=VSS}
-T {replica unit} -340 -675 0 0 0.2 0.2 {}
+T {one MNS unit, so that the ring's MNS pair at vcs = vpre runs near
+0.9 of lock. The lock current outgrows qc_bias toward ff_hot (lock
+follows 1 / R_SW C_SW, the ring's charge per period follows vddf and
+the corner), and the short-L source above makes up most of that} -340 -825 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} -800 -700 0 0 {name=MPPR3 L=0.5 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} -780 -730 0 1 {name=l33 sig_type=std_logic lab=vpre_mid2}
+C {devices/lab_pin.sym} -820 -700 0 0 {name=l34 sig_type=std_logic lab=ib}
+C {devices/lab_pin.sym} -780 -670 0 1 {name=l35 sig_type=std_logic lab=vpre_mid3}
+C {devices/lab_pin.sym} -780 -700 0 1 {name=l36 sig_type=std_logic lab=vddf}
+T {replica current unit} -740 -675 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} -400 -700 0 0 {name=MPPR4 L=0.5 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} -380 -730 0 1 {name=l37 sig_type=std_logic lab=vpre_mid3}
+C {devices/lab_pin.sym} -420 -700 0 0 {name=l38 sig_type=std_logic lab=ib}
+C {devices/lab_pin.sym} -380 -670 0 1 {name=l39 sig_type=std_logic lab=vpre_on}
+C {devices/lab_pin.sym} -380 -700 0 1 {name=l40 sig_type=std_logic lab=vddf}
+T {replica current unit} -340 -675 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} -800 -550 0 0 {name=MNPH L=1 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} -780 -580 0 1 {name=l41 sig_type=std_logic lab=vpre}
 C {devices/lab_pin.sym} -820 -550 0 0 {name=l42 sig_type=std_logic lab=en_b}
@@ -152,7 +155,7 @@ T {supply filter} 1300 -1400 0 0 0.4 0.4 {}
 T {At fixed vcs the ring runs about 20% fast at 1.62 V against 1.8 V, so everything but
 the last two squarer stages runs from vddf. R_F C_F = 100 us at tt (75 to 130 us over
 the res and cap corners) leaves about 0.5 mV of a 20 mV, 100 kHz square ripple. The
-ring, squarer and replica draw 4 to 30 nA through R_F, a drop of 14 to 105 mV.} 1300 -1360 0 0 0.2 0.2 {}
+ring, squarer and replica draw 4 to 37 nA through R_F, a drop of 16 to 111 mV.} 1300 -1360 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 1300 -1200 0 0 {name=R_F1 W=0.35 L=880 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1300 -1230 0 1 {name=l277 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 1300 -1170 0 1 {name=l278 sig_type=std_logic lab=vddf_1}
@@ -180,18 +183,12 @@ C {devices/lab_pin.sym} 1300 -570 0 1 {name=l290 sig_type=std_logic lab=VSS}
 T {C_F = 29 pF, 14400 um2; also carries
 the ring's edge current} 1360 -605 0 0 0.2 0.2 {}
 T {replica extension} 1700 -1400 0 0 0.4 0.4 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1700 -1200 0 0 {name=MPPR2 L=2 W=0.5 nf=1 mult=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1720 -1170 0 1 {name=l291 sig_type=std_logic lab=vpre_on}
+C {sky130_fd_pr/pfet_01v8.sym} 1700 -1200 0 0 {name=MPPR2 L=0.5 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1720 -1170 0 1 {name=l291 sig_type=std_logic lab=vpre_mid2}
 C {devices/lab_pin.sym} 1680 -1200 0 0 {name=l292 sig_type=std_logic lab=ib}
 C {devices/lab_pin.sym} 1720 -1230 0 1 {name=l293 sig_type=std_logic lab=vpre_mid}
 C {devices/lab_pin.sym} 1720 -1200 0 1 {name=l294 sig_type=std_logic lab=vddf}
 T {replica current unit} 1760 -1175 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1700 -1050 0 0 {name=MNPR4 L=2 W=0.5 nf=1 mult=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1720 -1080 0 1 {name=l295 sig_type=std_logic lab=vpre_3}
-C {devices/lab_pin.sym} 1680 -1050 0 0 {name=l296 sig_type=std_logic lab=vpre}
-C {devices/lab_pin.sym} 1720 -1020 0 1 {name=l297 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 1720 -1050 0 1 {name=l298 sig_type=std_logic lab=VSS}
-T {replica unit} 1760 -1025 0 0 0.2 0.2 {}
 T {ring} -800 -100 0 0 0.4 0.4 {}
 T {Stage 1 is a NAND with en. While en is low every node is held at the
 level its own stage would drive, so no stage fights a hold device.} -800 -40 0 0 0.2 0.2 {}
