@@ -57,14 +57,16 @@ RIPPLE_EDGE = 5e-9
 # Levels of a locked run at each corner at the nominal codes, which the runs start
 # from (benches/timer_state.spice): the chain's outputs as shares of the supply, V_C,
 # the follower gates and the drop of the ring's supply filter in volts, and the output
-# frequency that sets each run's length. They are the loop bench's levels at lock.
+# frequency that sets each run's length. They are the loop bench's levels at lock
+# (ff_hot from a run with the OTA tails of 1.5 units), with the filter drops of the
+# vco bench since the replica's current rose.
 LOCK_LEVELS = {
     "tt":      {"vp": 0.12403, "vn": 0.061934, "vc": 0.4147, "gate_r": 0.4780,
-                "gate_c": 0.4740, "vddf_drop": 0.0506, "freq": 7707.0},
+                "gate_c": 0.4740, "vddf_drop": 0.0549, "freq": 7707.0},
     "ss_cold": {"vp": 0.12420, "vn": 0.062056, "vc": 0.4494, "gate_r": 0.5160,
-                "gate_c": 0.5147, "vddf_drop": 0.0274, "freq": 6406.0},
-    "ff_hot":  {"vp": 0.12372, "vn": 0.061717, "vc": 0.3660, "gate_r": 0.4125,
-                "gate_c": 0.4161, "vddf_drop": 0.1046, "freq": 10267.0},
+                "gate_c": 0.5147, "vddf_drop": 0.0299, "freq": 6406.0},
+    "ff_hot":  {"vp": 0.12370, "vn": 0.061697, "vc": 0.3662, "gate_r": 0.4123,
+                "gate_c": 0.4131, "vddf_drop": 0.1108, "freq": 10316.0},
 }
 
 # VCO gain over frequency near 64 kHz (vco bench), which moves the start of V_C for
