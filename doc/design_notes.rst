@@ -420,16 +420,39 @@ and a 20 mV step by 0.19, 0.15 and 0.08% in its first period. The filter drops 5
 105 mV at lock, because the drop follows the ring's current; a still ring at the operating
 point leaves the filter node a drop too high, so the whole-timer runs type it.
 
-3.12 vpre cannot follow the lock frequency
-------------------------------------------
+3.12 vpre and the lock frequency
+--------------------------------
 
-The replica is now two PMOS units in series into four NMOS units on the filtered supply,
-which puts vpre at 0.674, 0.894 and 0.498 of the lock frequency at tt, ss_cold and ff_hot
-(vco bench, nominal code), against 0.822, 1.082 and about 0.60 with the former replica. The
-window of 5 to 15% below lock is met at ss_cold only. vpre is set by qc_bias's current, which
-grows 1.6 times from ss_cold to ff_hot, while the ring's current at lock grows about 3 times
-with R_SW C_SW. A replica biased from qc_bias cannot follow that, so this stays open; vpre is
-kept below lock at every corner, which start-up needs.
+With the replica of two PMOS units in series into four NMOS units, vpre lay at 0.674, 0.894
+and 0.498 of the lock frequency at tt, ss_cold and ff_hot (vco bench, nominal code). The
+replica's current, the ring's floor and its charge per period all followed qc_bias's current,
+so vpre sat near 43 to 47 kHz of VCO at every corner, while lock follows 1/(R_SW C_SW).
+
+The replica source is now four PMOS of the ring's source size (W 0.42 um, L 0.5 um) in
+series with their gates on ib, whose diode is an L 2 um PMOS, into one ring sink unit. The
+short devices gain current on the long diode toward ff and hot, so the replica's current
+grows 2.8 times from ss_cold to ff_hot (0.94 to 2.64 nA) where qc_bias's grows 1.6 times.
+vpre now lies at 0.913, 0.892 and 0.842 of the whole-timer lock frequency (56.3, 45.7 and
+69.1 kHz of VCO; vco bench, schematic, the ss_cold figure from a shortened deck that reads
+about 1% low), so ff_hot lies 0.8% outside the window of 5 to 15% below lock. The replica
+draws 1.63 nA at tt instead of 0.30, and the filter drop rose to 54.9, 29.9 and 110.8 mV.
+The ring's gain, edges and duty did not move, and the ripple's period change stays at
+0.025% or less.
+
+Variants were ranked by the DC vpre that runs the ring at 0.9 of lock (0.4430, 0.4066 and
+0.356 V at ss_cold, tt and ff_hot), which the bench matched within about 1%. An offset of
+PTAT shape does not help, because it is only a fixed current ratio at every corner. With
+the stronger stack, the replica's switch at L 0.15 um leaked 1.16 nA at ff_hot while
+disabled, so it is now L 1 um (2.02 nA disabled in all at ff_hot, against 2.39 nA before).
+The vco bench printed an error on its floor frequency, made in one analysis and read in a
+later one, and now declares it before the first.
+
+A replica of transistors alone cannot see the C_SW corner or the ring's supply slope, so at
+the crossings vpre lies at about 0.74 (ss, res and cap low), 1.06 (ff, res and cap high)
+and 1.10 (ff at 70 C and 1.62 V) of lock, estimated from the shortened deck and the lock of
+the corner with the same passives, and at ff with res and cap high a typed V_C below vpre
+would be lifted. A 40-sample mismatch run of the replica at tt (seed 11, DC) spreads vpre by
+7.5 mV, about 14% of frequency at one sigma, against 6.2 mV before.
 
 4 Whole timer
 =============
