@@ -566,3 +566,89 @@ unless a hand run is named.
      - minor
      - The acquisition current ends two output periods after it arms.
      - startup bench: largest swing after release +5.69% at ss_cold
+
+
+8 Review of the fourth build's changes
+======================================
+
+This build changed four parts of the plan: lock also waits for the detector, V_C is held
+through the reset with M_pre parking B, both OTAs have a tail of 1.5 units, and the replica
+behind vpre follows the lock frequency (design notes 2.15, 2.16, 3.12 and 5.6). A reviewer who
+had no part in them read the specification and a description of the four changes, and
+worked cases by hand; no simulation was run for the review. The table gives each finding,
+its severity, what was done and the run that covers it. Findings 4, 5 and 7 rest on values
+that the description did not give, as the reviewer said.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 36 9 27 22
+
+   * - Item
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Run
+   * - Z1
+     - vpre above lock lifts a typed V_C: at the ff crossings vpre lies at 1.06 and 1.10 of
+       lock, and with a spread of about 14% at one sigma about a quarter of the mismatch
+       samples at tt have vpre above lock, so their runs start from vpre, up to 17% fast.
+     - degrading
+     - None yet. Lowering vpre about 20% with one more series PMOS and larger replica
+       devices would keep the starts below lock; start-up would then be budgeted from about
+       0.6 of lock.
+     - open; the mismatch runs (make mismatch-record) and start-up at both ff crossings
+       were not run
+   * - Z2
+     - A start far above lock (vpre at the highest ftrim code, 1.57 of lock at tt and up to
+       1.90 at the ff crossing) puts M2 at 9 to 14 I_b, where a two-pole fit to stab_c's
+       figures gives 24 to 40 degrees for the B loop.
+     - degrading
+     - None yet. stab_c at 10 and 14 I_b, or starts above lock held under 1.13 of lock.
+     - open; R7 (start-up at ftrim 0 and 255) was not run
+   * - Z3
+     - The B loop's crossover at I_b (716, 542 and 964 Hz) lies above the frequency loop's
+       only for loop gains up to 0.55, 0.42 and 0.74 a period at tt, ss_cold and ff_hot,
+       while the plan allows 0.3 to 0.9 over codes.
+     - degrading
+     - None yet. The loop gain at the nominal code is 0.42, 0.42 and 0.39 (jitter bench);
+       at high codes it grows with C_SW.
+     - open; stab_c at the highest-gain code at ss_cold was not run
+   * - Z4
+     - With no capacitor at gate_c and chopping at 16 kHz, an unchopped OTA2 offset of 2
+       to 2.5 mV swings M2 from about I_b/18 to 5 I_b inside a period, past both detector
+       trips, if the detector follows M2 within a chop half-period.
+     - degrading if the detector is that fast
+     - None yet; the detector's bandwidth is not stated in the plan.
+     - open; the loop bench on the sample with the largest OTA2 offset was not run
+   * - Z5
+     - The new off devices (the L 4 um pull-down at the source cascode and M_pre's
+       switches) may leak 1 to 13 pA at ff and 70 C, about 0.022% of f_out a pA, against
+       a box margin of about 6 pA at ff.
+     - possibly blocking drift_box at ff
+     - None yet. integ_dc moved the source-to-sink difference at 70 C from -1.38 to -2.05
+       pA at ff_hot, and integ_leak's junction sum at V_C from -0.43 to -0.57 pA (design
+       notes 2.16); neither is a direct reading of each new path.
+     - open; a qc_integ operating point at ff and 70 C with each new path's current
+   * - Z6
+     - The sampler's pedestal (1.3 to 4.6 mV on V_CS) is larger than the hold error it
+       replaces; a typed V_C that left it out would start up to 22% slow.
+     - none found
+     - The typed V_C is the loop bench's V_C, and at lock V_CS already sits a pedestal below
+       it, so a typed run starts where typed: the settle runs at tt started at +2.8%, -3.0%
+       and -4.9% against +3, -3 and -5% typed (design notes 4.21).
+     - settle bench at tt, this build
+   * - Z7
+     - If slow reached the logic with a slow edge, the co-simulation's input bridge could
+       hand the lock counter an unknown level that it keeps until the next restart.
+     - degrading if slow's edge is slow
+     - None yet. In the startup run at ff_hot slow fell at about 7 ms and lock rose 32
+       periods later (design notes 5.6), so the case was not seen there.
+     - startup bench at ff_hot; a logic bench case ramping slow through the bridge's
+       thresholds was not written
+   * - Z8
+     - The lock change (sound for its case: from either detector trip the output is within
+       1% in 5 to 13 periods, inside the 32-period count) and the power (about 125 nW by
+       the reviewer's sum) showed no fault.
+     - none
+     - none needed
+     - startup bench; loop bench at tt in the sign-off run
