@@ -911,6 +911,24 @@ bench's runs raced to make the link to the logic model in their shared folder, a
 it made by another. The link is now made once, under a lock.
 
 
+4.22 Sign-off stopped by a pending row without its reason
+---------------------------------------------------------
+
+The CI run of the previous submission ended after 23 s with SIGNOFF ERROR, because the row
+for mc_line_sens in signoff/pending gave its reason as two words, where the sign-off tool
+needs three or more on the same line. The row now gives its own reason. signoff run with
+--only lock reads the pending list, so it is a quick check of the list after each edit.
+
+4.23 stab_c lost its operating point at ss_cold after the reset hold
+--------------------------------------------------------------------
+
+With the switches of 2.16 in qc_integ, stab_c at ss_cold found a false operating point (gate
+at 1.05 V, B 23 mV above V_N and M2 far above I_b) and wrote no loop gain, while tt and ff_hot
+were unchanged; the deck solves without gmin or source stepping, so the new nodes need
+guesses. Nodesets for M2's drain and the node behind its switch at V_C, the source
+switches' nodes a little below VDD and M_pre's drain at V_N restore it: 51.4, 56.2 and 46.5
+degrees, as before the hold.
+
 5 Attempts on rows still open
 =============================
 
