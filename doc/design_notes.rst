@@ -926,8 +926,8 @@ With the switches of 2.16 in qc_integ, stab_c at ss_cold found a false operating
 at 1.05 V, B 23 mV above V_N and M2 far above I_b) and wrote no loop gain, while tt and ff_hot
 were unchanged; the deck solves without gmin or source stepping, so the new nodes need
 guesses. Nodesets for M2's drain and the node behind its switch at V_C, the source
-switches' nodes a little below VDD and M_pre's drain at V_N restore it: 51.4, 56.2 and 46.5
-degrees, as before the hold.
+switches' nodes a little below VDD and the node pre_d of M_pre's switches at V_N restore
+it: 51.4, 56.2 and 46.5 degrees, as before the hold.
 
 5 Attempts on rows still open
 =============================
