@@ -13,7 +13,7 @@ CELL_MODELS  := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/verilog
 
 export PYTHONPATH := $(CURDIR)$(if $(PYTHONPATH),:$(PYTHONPATH))
 
-.PHONY: build sim settle-record mismatch-record line-record ripple-record miscount test pytest signoff pending clean
+.PHONY: build sim settle-record mismatch-record line-record ripple-record drift-record miscount test pytest signoff pending clean
 
 # ------------------------------------------------------------------------------
 # Netlists
@@ -64,6 +64,11 @@ mismatch-record: build
 # 70 C at ss_cold, 0 and 27 C at ff_hot.
 line-record: build
 	$(call record,corner,tt ss_cold ff_hot,line --corner $$corner --samples 0,line_$$corner)
+
+# The drift bench at each corner: the untrimmed run, then the trimmed runs at five
+# temperatures from 0 to 70 C.
+drift-record: build
+	$(call record,corner,tt ss_cold ff_hot,drift --corner $$corner --samples 0,drift_$$corner)
 
 # The ripple bench at each corner.
 ripple-record: build

@@ -15,6 +15,7 @@ from __future__ import annotations
 import argparse
 import subprocess
 import sys
+import threading
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -174,8 +175,33 @@ def deck(header: str | Path, netlist: str | Path, frequency: float, supply: floa
     return "\n".join(lines)
 
 
+class Runner:
+    """One ngspice process that another thread can end, before or after it starts."""
+
+    def __init__(self) -> None:
+        self._lock = threading.Lock()
+        self._process: subprocess.Popen | None = None
+        self._stopped = False
+
+    def run(self, command: list[str], **options) -> int:
+        with self._lock:
+            if self._stopped:
+                raise BenchError("the run was stopped before it started")
+            self._process = subprocess.Popen(command, **options)
+        returncode = self._process.wait()
+        if self._stopped:
+            raise BenchError("the run was stopped")
+        return returncode
+
+    def stop(self) -> None:
+        with self._lock:
+            self._stopped = True
+            if self._process is not None and self._process.poll() is None:
+                self._process.terminate()
+
+
 def simulate(folder: str | Path, header: str | Path, netlist: str | Path, frequency: float, supply: float,
-             judged: int = JUDGED_PERIODS) -> Path:
+             judged: int = JUDGED_PERIODS, runner: Runner | None = None) -> Path:
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     for path in (header, netlist):
@@ -185,10 +211,11 @@ def simulate(folder: str | Path, header: str | Path, netlist: str | Path, freque
                                           frequency, supply, judged))
     table = folder / TABLE
     table.unlink(missing_ok=True)
+    runner = runner if runner is not None else Runner()
     with (folder / "logic.log").open("w") as log:
-        result = subprocess.run(["ngspice", "-b", "logic.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
-    if result.returncode != 0:
-        raise BenchError(f"ngspice ended with status {result.returncode}; see {folder / 'logic.log'}")
+        returncode = runner.run(["ngspice", "-b", "logic.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
+    if returncode != 0:
+        raise BenchError(f"ngspice ended with status {returncode}; see {folder / 'logic.log'}")
     if not table.is_file():
         raise BenchError(f"ngspice wrote no {TABLE}; see {folder / 'logic.log'}")
     return table
@@ -272,8 +299,9 @@ def result(path: str | Path, frequency: float, supply: float, judged: int = JUDG
     return LogicResult(supply_current, supply, summary, rise_times, fall_times)
 
 
-def run(folder, header, netlist, frequency: float, supply: float, judged: int = JUDGED_PERIODS) -> LogicResult:
-    table = simulate(folder, header, netlist, frequency, supply, judged)
+def run(folder, header, netlist, frequency: float, supply: float, judged: int = JUDGED_PERIODS,
+        runner: Runner | None = None) -> LogicResult:
+    table = simulate(folder, header, netlist, frequency, supply, judged, runner)
     return result(table, frequency, supply, judged)
 
 

@@ -391,12 +391,12 @@ def reservoir_errors(result: Result, settle_s: float = 0.5e-3) -> dict[str, floa
     return errors
 
 
-def logic_alone(supply: float) -> logicbench.LogicResult:
+def logic_alone(supply: float, runner: logicbench.Runner) -> logicbench.LogicResult:
     """The logic's transistors alone, clocked at eight times the corner's typed lock
     frequency, so that the run need not wait for the whole timer's."""
     vco_hz = 8 * LOCK_LEVELS[corner_name()]["freq"]
     return logicbench.run(Path(setting("SIGNOFF_DIR")) / "logic", setting("SIGNOFF_HEADER"),
-                          setting("SIGNOFF_NETLIST"), vco_hz, supply)
+                          setting("SIGNOFF_NETLIST"), vco_hz, supply, runner=runner)
 
 
 def loop_bench() -> None:
@@ -406,9 +406,15 @@ def loop_bench() -> None:
 
     # The transistor logic alone outlasts the whole-timer run, so the sign-off run
     # simulates it at tt alone, where the power row is judged, beside the timer.
-    with ThreadPoolExecutor(max_workers=2) as pool:
-        logic_run = pool.submit(logic_alone, supply) if corner_name() == "tt" or recording() else None
-        frequency, result = locked_run(run)
+    runner = logicbench.Runner()
+    with ThreadPoolExecutor(max_workers=1) as pool:
+        logic_run = pool.submit(logic_alone, supply, runner) if corner_name() == "tt" or recording() else None
+        try:
+            frequency, result = locked_run(run)
+        except BaseException:
+            # a timer run that gives no figure needs no logic figures either
+            runner.stop()
+            raise
         logic = logic_run.result() if logic_run else None
     table, time = result.table, scale(result.table, "time")
     edges = measure.crossings(time, column(table, "v(clk_out)"), 0.5 * result.supply, "rise")
@@ -608,6 +614,8 @@ def refused_in_signoff(bench: str) -> str:
         return f"mismatch sample {seed} is not simulated in the sign-off run; make mismatch-record runs it"
     if bench == "ripple":
         return "the ripple runs are not simulated in the sign-off run; make ripple-record runs them"
+    if bench == "drift":
+        return "the drift runs are not simulated in the sign-off run; make drift-record runs them"
     if bench == "line":
         temperature = float(setting("SIGNOFF_TEMP"))
         own = CORNER_TEMPERATURE[corner_name()]

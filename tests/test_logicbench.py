@@ -225,3 +225,36 @@ def test_missing_netlist_is_refused(tmp_path):
     header.write_text("* models\n")
     with pytest.raises(BenchError):
         logicbench.simulate(tmp_path / "run", header, tmp_path / "netlist.spice", 64e3, 1.8)
+
+
+def test_runner_stopped_before_it_starts_runs_nothing():
+    runner = logicbench.Runner()
+    runner.stop()
+    with pytest.raises(BenchError, match="before it started"):
+        runner.run(["sleep", "30"])
+
+
+def test_runner_stop_ends_a_running_process():
+    import threading
+    import time
+    runner = logicbench.Runner()
+    outcome = []
+
+    def run():
+        try:
+            runner.run(["sleep", "30"])
+        except BenchError as error:
+            outcome.append(str(error))
+
+    thread = threading.Thread(target=run)
+    started = time.monotonic()
+    thread.start()
+    time.sleep(0.5)
+    runner.stop()
+    thread.join(10)
+    assert not thread.is_alive() and time.monotonic() - started < 10
+    assert outcome == ["the run was stopped"]
+
+
+def test_runner_returns_the_exit_status():
+    assert logicbench.Runner().run(["sh", "-c", "exit 3"]) == 3

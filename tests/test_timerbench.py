@@ -397,8 +397,11 @@ def test_logic_alone_runs_beside_the_timer_at_tt_only(signoff_env, monkeypatch, 
     started = threading.Event()
     calls = []
 
-    def logic_run(folder, header, netlist, frequency, supply, *rest):
+    stops = []
+
+    def logic_run(folder, header, netlist, frequency, supply, *rest, runner=None):
         calls.append((frequency, supply))
+        runner.stop = lambda: stops.append(True)
         started.set()
 
     def timer_run(run):
@@ -412,3 +415,15 @@ def test_logic_alone_runs_beside_the_timer_at_tt_only(signoff_env, monkeypatch, 
         timerbench.loop_bench()
     typed = timerbench.LOCK_LEVELS[corner_name]["freq"]
     assert calls == ([(8 * typed, 1.8)] if beside else [])
+    # the failed timer run ends the logic's run instead of waiting for it
+    assert stops == ([True] if beside else [])
+
+
+def test_drift_is_left_to_its_record(monkeypatch, capsys):
+    ran = []
+    monkeypatch.setitem(timerbench.BENCHES, "drift", lambda: ran.append("drift"))
+    monkeypatch.setenv("SIGNOFF_CORNER", "tt")
+    assert timerbench.main(["drift"]) == 1
+    assert "make drift-record" in capsys.readouterr().err and ran == []
+    monkeypatch.setenv(timerbench.RECORD_RUNS, "1")
+    assert timerbench.main(["drift"]) == 0 and ran == ["drift"]
