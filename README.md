@@ -61,41 +61,38 @@ signoff/pending, which CI prints.
 
 | Row | Limit | Figure | Run |
 |---|---|---|---|
-| function_tt | 7200 to 8800 Hz at tt | 7704.4 Hz, met | loop bench at tt, typed start, 24 output periods after the reset at reltol 1e-4 |
-| function | 5600 to 12000 Hz | 7704.4, 6408.5 and 10249.8 Hz at tt, ss_cold and ff_hot, met | loop bench, as above |
+| function_tt | 7200 to 8800 Hz at tt | 7732.2 Hz, met | loop bench at tt, typed start, 24 output periods after the reset at reltol 1e-4 |
+| function | 5600 to 12000 Hz | 7732.2, 6423.9 and 10302.1 Hz at tt, ss_cold and ff_hot, met | loop bench, as above |
 | clock_swing | 95% or more | 100% at every corner, met | loop bench |
-| power | 160 nW or less at tt | 132.3 nW, met | loop bench at tt: analog blocks 61.8 nA, logic alone 11.8 nA, at 1.8 V |
-| freq_trimmed | 7960 to 8040 Hz after trim | no figure | trim bench: 7705.5 Hz before trim at tt (code 72), whose trimmed run is refused with 0.023% still to come; the untrimmed runs at ss_cold and ff_hot are refused (0.032% and 0.474%) |
+| power | 160 nW or less at tt | 145.1 nW, met | loop bench at tt: analog blocks from the whole-timer run, logic alone 11.86 nA beside it at eight times the typed lock frequency, at 1.8 V |
+| freq_trimmed | 7960 to 8040 Hz after trim | 8223.3 Hz at ss_cold, not met; no figure at tt and ff_hot | trim bench: at ss_cold the untrimmed run locked at 6374.7 Hz and code 29 gave 8223.3 Hz, 2.8% above the target; the untrimmed runs at tt and ff_hot are refused by the settling rule (0.021% and 0.030% still to come) |
 | mc_trimmed, mc_line_sens | as freq_trimmed and line_sens, 10 samples | no figure | refused in the sign-off run for its time; `make mismatch-record` |
-| drift_box | 1.0% or less | no figure | drift bench: at tt a temperature run is refused (0.316% still to come); at ss_cold and ff_hot the untrimmed runs are refused |
-| line_sens | 1.5 %/V or less | no figure | line bench at each corner's own temperature: refused at tt (0.046%) and ss_cold (0.064%); the other temperatures are left to `make line-record` |
+| drift_box | 1.0% or less | no figure | refused in the sign-off run for its time (`make drift-record`, not run in this build) |
+| line_sens | 1.5 %/V or less | no figure | line bench at each corner's own temperature: a run is refused at each corner (0.035%, 0.036% and 0.049% still to come at tt, ss_cold and ff_hot); the other temperatures are left to `make line-record` |
 | ripple_shift | -0.3 to 0.3% | no figure | refused in the sign-off run for its time (`make ripple-record`); the vco bench reads 0.034% or less of period under the ripple |
-| startup | 10 ms or less | 6.75 ms at tt and 6.95 ms at ss_cold, met; no figure at ff_hot, where vpre lies at half the lock frequency and lock rises before the output has settled | startup bench, 100 us VDD ramp, en tied to VDD, reltol 1e-3 |
-| lock_flag | 0 ms or more | 2.20 ms at tt and 2.19 ms at ss_cold, met; no figure at ff_hot | startup bench |
+| startup | 10 ms or less | 4.31, 6.10 and 3.47 ms, met | startup bench, 100 us VDD ramp, en tied to VDD, reltol 1e-3 |
+| lock_flag | 0 ms or more | 2.46, 2.64 and 1.65 ms, met | startup bench |
 | bias_startup | 1000 us or less | 140.5, 149.5 and 134.5 us, met | bias bench |
-| stability_r | 45 degrees or more | 51.8, 51.6 and 51.9 degrees, met (the local loop at M1; the OTA1 loop 87.1, 87.1 and 86.8) | stab_r bench |
-| stability_c | 45 degrees or more | 43.7, 48.0 and 39.6 degrees with M2 at 3 I_b, not met (74.5, 80.1 and 68.5 at I_b) | stab_c bench with the averaged switched load on B |
-| jitter (stretch) | 0.05% or less, an estimate | 0.087, 0.084 and 0.086%, not met | jitter bench, .noise integrated from the loop's own bandwidth; loop gain 0.420, 0.419 and 0.395 a period |
+| stability_r | 45 degrees or more | 51.8, 51.5 and 51.9 degrees, met (the local loop at M1; the OTA1 loop 85.5, 85.4 and 85.3 at 555, 442 and 729 Hz) | stab_r bench |
+| stability_c | 45 degrees or more | 51.4, 56.2 and 46.5 degrees with M2 at 3 I_b, met (83.8, 89.0 and 77.9 at I_b) | stab_c bench with the averaged switched load on B |
+| jitter (stretch) | 0.05% or less, an estimate | 0.087, 0.084 and 0.085%, not met | jitter bench, .noise integrated from the loop's own bandwidth; loop gain 0.424, 0.413 and 0.387 a period (the settling rule still uses the previous build's 0.420, 0.419 and 0.395) |
 | model_agreement, logic_bench, logic_checks, flow_setup, flow_hold, flow_drc | as specified | not built yet | signoff/pending |
 
 Corner figures are given in the order tt, ss_cold, ff_hot. The settling rule accepts a
 whole-timer frequency only when a straight line through the last 12 output periods leaves
 under 0.02% to settle, extrapolated with the corner's loop gain per period. Runs at each
-corner's own temperature and supply settle (the loop bench). Runs at other temperatures and
-supplies start from typed levels moved by slopes and are still moving after 20 output periods
-(design notes, sections 4.19 and 5).
+corner's own temperature and supply from its typed levels settle (the loop bench). The trim
+and line runs start 2 to 8% off lock, climb at about 0.5% a period from below and overshoot
+by about 0.1%, so most are still moving after 20 output periods (design notes, sections
+4.21 and 5). The one-step trim at ss_cold, from 6374.7 Hz to code 29, lands 2.8% above the
+target.
 
 The planted fault late_csw_connect (C_SW connected only after phi_R) is entered against
 function_tt. Under it the loop bench's phase check finds phi_c off its count and prints the
 row figures as nan, so function_tt has no value and fails.
 
-The sign-off run behind these figures ran on a clean clone on 8 cores: .ci/run took 91.2
-minutes, of which the specification check took 75.8 and the planted fault 14.8, and the
-fault was caught. It was made before the sign-off run was set to refuse the ripple
-bench, the line runs away from each corner's own temperature and the transistor logic alone
-at ss_cold and ff_hot, and those runs were ended by hand during it, so its function and
-clock_swing rows at ss_cold and ff_hot read no value there; the loop figures above were
-printed before the logic run that was ended. Every other run is the code now committed.
+The sign-off run behind these figures ran on a clean clone on 8 cores (.ci/run, commit
+05ab3ff with the configuration now committed): SIGNOFF_TIME_PLACEHOLDER
 
 ## 4 Set-up and use
 
