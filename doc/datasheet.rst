@@ -115,16 +115,16 @@ block figures, each with the bench that made it.
      - 149.5 us
      - 134.5 us
      - bias bench, sign-off simulation
-   * - Phase margin of the A loop (limit 45 degrees)
-     - 70.9
-     - 71.0
-     - 70.2
-     - stab_r bench, sign-off simulation
-   * - Phase margin of the B loop (limit 45 degrees)
-     - 52.2
-     - 57.3
-     - 46.8
-     - stab_c bench, sign-off simulation
+   * - Phase margin of the A loop, the worse of the local loop at M1 and OTA1's loop (limit 45 degrees)
+     - 51.8
+     - 51.5
+     - 51.9
+     - stab_r bench, sign-off run of this build
+   * - Phase margin of the B loop with its switched load, M2 at 3 I_b (limit 45 degrees)
+     - 51.4
+     - 56.2
+     - 46.5
+     - stab_c bench, sign-off run of this build
    * - ib_ota1 bias current
      - 4.99 nA
      - 4.27 nA
@@ -166,15 +166,15 @@ block figures, each with the bench that made it.
      - +0.028%
      - ota_systematic bench, tt, ss and ff process
    * - Loop gain per output period at the nominal code
-     - 0.41
+     - 0.42
      - 0.41
      - 0.39
      - jitter bench, from C_SW, V_N, the VCO gain and C1
    * - Period jitter, rms, an estimate from .noise (stretch limit 0.05%)
-     - 0.083%
-     - 0.081%
-     - 0.083%
-     - jitter bench, sign-off simulation, integrated from the loop bandwidth of its own
+     - 0.087%
+     - 0.084%
+     - 0.085%
+     - jitter bench, sign-off run of this build, integrated from the loop bandwidth of its own
        run; kT/C of the 2 pF hold capacitor dominates
 
 Whole-timer figures (output frequency, swing, power, trim, drift, line sensitivity, ripple
