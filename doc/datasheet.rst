@@ -134,27 +134,27 @@ block figures, each with the bench that made it.
      - 12.9 kHz
      - 13.4 kHz
      - 13.3 kHz
-     - vco bench
+     - vco bench, an earlier build
    * - vcs for 64 kHz
      - 0.417 V
      - 0.460 V
      - 0.352 V
-     - vco bench
+     - vco bench, an earlier build
    * - VCO gain at 64 kHz
      - 1.25 MHz/V
      - 1.36 MHz/V
      - 1.08 MHz/V
-     - vco bench
+     - vco bench, an earlier build
    * - VCO supply current at 64 kHz
      - 18.2 nA
      - 10.3 nA
      - 72.4 nA
-     - vco bench
+     - vco bench, an earlier build
    * - clk edges, 10 to 90% (rise, fall)
      - 0.86, 1.08 ns
      - 1.08, 1.36 ns
      - 0.95, 4.75 ns
-     - vco bench, squarer loaded by three kit flip-flops
+     - vco bench, an earlier build, squarer loaded by three kit flip-flops
    * - Change of V_N/V_P from 1.62 to 1.98 V
      - 0.004%
      - 0.003%
