@@ -940,38 +940,53 @@ an analysis show it out of reach.
 5.1 freq_trimmed
 ----------------
 
-1. Previous build, runs from lock states made at 27 C and 1.8 V (sign-off simulation of the
+1. Third build, runs from lock states made at 27 C and 1.8 V (sign-off simulation of the
    trim bench): 7989.0 Hz at tt after trim, met; the trimmed run at ff_hot was refused with
    0.032% still to come and the untrimmed run at ss_cold with 0.32%.
-2. This build, typed starts with the local loop at M1, the filtered ring and the reset wait
+2. Revised third build, typed starts with the local loop at M1, the filtered ring and the reset wait
    (sign-off run on a clean clone): the untrimmed runs settled at tt (7705.5 Hz, code 72) and
    were refused at ss_cold and ff_hot with 0.032% and 0.474% still to come after 20 output
    periods; the trimmed run at tt was refused with 0.023% still to come. Best figure: 7989.0
    Hz at tt from attempt 1.
+3. Fourth build (V_C held through the reset, OTA tails of 1.5 units, sign-off run on a
+   clean clone): the untrimmed runs at tt and ff_hot were refused with 0.021% and 0.030%
+   still to come. At ss_cold the untrimmed run locked at 6374.7 Hz and code 29 gave 8223.3
+   Hz, 2.8% above the target: the code is worked out from C_SW's units alone, and a code
+   this far from the nominal 81 shows the fixed capacitance beside them. A second trim step
+   from the trimmed frequency, or C_SW's fixed part in the trim model, is the next attempt.
+   Best figure: 7989.0 Hz at tt from attempt 1.
+
 
 5.2 drift_box
 -------------
 
-1. Previous build, lock states moved by the temperature slope: the first temperature run was
+1. Third build, lock states moved by the temperature slope: the first temperature run was
    refused at every corner with 1.1 to 3.6% still to come.
-2. This build (sign-off run on a clean clone): at tt the untrimmed run settled and a
+2. Revised third build (sign-off run on a clean clone): at tt the untrimmed run settled and a
    temperature run was refused with 0.316% still to come; at ss_cold and ff_hot the
    untrimmed runs were refused as in 5.1. No figure yet.
+3. Fourth build: the sign-off run refuses the drift bench for its time (4.20), and make
+   drift-record was not run. No figure yet.
+
 
 5.3 line_sens
 -------------
 
-1. Previous build, lock states scaled and moved by the supply slope: every 1.62 V run was
+1. Third build, lock states scaled and moved by the supply slope: every 1.62 V run was
    refused, 1.2 to 9.4% still to come.
-2. This build (sign-off run on a clean clone, the corners' own temperatures): at tt and 27 C
+2. Revised third build (sign-off run on a clean clone, the corners' own temperatures): at tt and 27 C
    a run was refused with 0.046% still to come. The local loop's window dip is estimated to
    move f_out by 3.1 %/V (2.9), which this row will judge once its runs settle. No figure
    yet.
+3. Fourth build (sign-off run on a clean clone, the corners' own temperatures): a run
+   was refused at each corner, with 0.035%, 0.036% and 0.049% still to come at tt,
+   ss_cold and ff_hot. No figure yet.
+
 
 5.4 stability_c
 ---------------
 
-1. This build: B loaded by its switched branches and M2 at 3 I_b, 44.1, 48.4 and 39.9
+1. Revised third build: B loaded by its switched branches and M2 at 3 I_b, 44.1, 48.4 and 39.9
    degrees at tt, ss_cold and ff_hot (stab_c, 2.10). The same bench with M2 at I_b gives 75.0,
    80.6 and 69.0 degrees. Before the switched load the bench read 52.2, 57.3 and 46.8 degrees
    at I_b, which is not a figure of this row as now judged.
@@ -983,10 +998,10 @@ an analysis show it out of reach.
 5.5 ripple_shift
 ----------------
 
-1. Previous build, paired runs from one lock state: the shift was still moving after 30
+1. Third build, paired runs from one lock state: the shift was still moving after 30
    output periods (0.15, 0.05 and 0.19% still to come at tt, ss_cold and ff_hot), because the
    ring followed VDD and the ripple beat with the loop.
-2. This build: the ring runs from an RC-filtered supply and moves its period by 0.034% or
+2. Revised third build: the ring runs from an RC-filtered supply and moves its period by 0.034% or
    less under the ripple (vco bench, 3.11). The ripple bench is refused in the sign-off run
    for its time and make ripple-record was not run, so there is no figure yet.
 
@@ -994,7 +1009,7 @@ an analysis show it out of reach.
 -------------------------
 
 1. First build: 13.8 ms at tt, and no settling at ss_cold, with V_C precharged to 0 V.
-2. This build, one-way precharge to vpre, release 16 periods after pre_ok, acquisition once
+2. Revised third build, one-way precharge to vpre, release 16 periods after pre_ok, acquisition once
    a reset for two periods (sign-off run on a clean clone, reltol 1e-3): 6.75 and 6.95 ms at
    tt and ss_cold with 2.20 and 2.19 ms of lock margin, met. At ff_hot vpre lies at 0.50 of
    the lock frequency (3.12), so the output left the reset at 3.1 ms near 5.8 kHz, the
@@ -1003,7 +1018,7 @@ an analysis show it out of reach.
    the output had settled, and the run ended at 8.8 ms with only 2 periods within 1%. A vpre
    that follows the lock frequency, or an acquisition that lasts until the detector lets go,
    is the next attempt.
-3. lock now also waits for the detector. In the sign-off run of attempt 2 at ff_hot the
+3. Fourth build: lock now also waits for the detector. In the sign-off run of attempt 2 at ff_hot the
    detector's slow output stayed high through the climb at I_b/C1 and fell at 7.0 ms, near
    9.4 kHz, while lock had counted its 32 periods from the end of the acquisition current.
    The lock counter of qc_logic now restarts in every output period in which a flip-flop has
@@ -1013,3 +1028,6 @@ an analysis show it out of reach.
    frequency, met. tt and ss_cold were not run again with this change; in the runs of attempt
    2 slow fell at 5.61 ms at tt, so lock moves from 8.95 to about 9.8 ms there, and at ss_cold
    it fell before release, so nothing moves.
+4. Fourth build, with the replica of 3.12 and the reset hold of 2.16 (sign-off run on a
+   clean clone, reltol 1e-3): 4.31, 6.10 and 3.47 ms at tt, ss_cold and ff_hot, with lock
+   margins of 2.46, 2.64 and 1.65 ms, met at every corner.
