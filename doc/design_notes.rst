@@ -873,6 +873,53 @@ beside a sign-off run. It now judges 8 output periods after release instead of 1
 loop bench's time limit is 90 minutes.
 
 
+In the sign-off run of the fourth build (.ci/run on a clean clone, 8 cores) the transistor
+logic alone ran beside the whole-timer run at tt, clocked at eight times the typed lock
+frequency, so the loop bench takes the longer of the two. A failed timer run now ends the
+logic's run, because the planted fault's loop run would otherwise wait for it. The drift
+bench is refused in the sign-off run and make drift-record runs it: with its untrimmed run
+duplicating the trim bench's and five trimmed runs a corner, it was 18 of about 40
+whole-timer runs. The table gives ngspice's analysis time of each run in that sign-off run,
+with up to 16 runs sharing the 8 cores.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench and run
+     - tt
+     - ss_cold
+     - ff_hot
+   * - loop, whole timer
+     - 1829 s
+     - 1777 s
+     - 2077 s
+   * - loop, transistor logic alone (tt only)
+     - 2074 s
+     - not run
+     - not run
+   * - trim, untrimmed
+     - 1696 s
+     - 1711 s
+     - 1652 s
+   * - trim, trimmed (only where the untrimmed run settled)
+     - not run
+     - 1098 s
+     - not run
+   * - line, low and high supply at the corner's own temperature
+     - 1580 and 1680 s
+     - 1539 and 1696 s
+     - 1263 and 1286 s
+   * - startup, reltol 1e-3
+     - 1034 s
+     - 1131 s
+     - 991 s
+   * - drift, untrimmed (an earlier sign-off run of this build, stopped)
+     - 1357 s
+     - 1396 s
+     - not finished
+
+The specification check took 2960 s (49 minutes).
+
 4.21 Typed V_C moves through the reset and steps at release
 -----------------------------------------------------------
 

@@ -107,7 +107,7 @@ sky130A PDK under `$PDK_ROOT`, with Python 3, numpy, scipy and pytest.
 | `make sim` | builds, then runs the loop bench at tt through `signoff sim`: the whole timer through its reset and 24 output periods with the logic co-simulated, and beside it the logic's transistors alone at eight times the typed lock frequency, and prints the frequency, the phase check, A's and B's distance from V_P and V_N, the levels at lock, the per-block currents and the power (about 25 minutes of CPU for the whole timer and about 40 for the logic alone, on two cores) |
 | `make settle-record` | runs the whole timer at each corner from typed starts 3% above, 3% below and 5% below lock and prints the final frequencies, the periods to settle and the fitted slowest mode (outside CI, about 30 minutes on 8 cores) |
 | `make line-record` | runs the line bench at the temperatures away from each corner's own (0 and 70 C at tt, 27 and 70 C at ss_cold, 0 and 27 C at ff_hot), which the sign-off run refuses for its time (outside CI, about 30 minutes on 8 cores) |
-| `make drift-record` | runs the drift bench at each corner (the untrimmed run, then trimmed runs at 0, 17.5, 35, 52.5 and 70 C), which the sign-off run refuses for its time (outside CI, about 360 minutes of CPU) |
+| `make drift-record` | runs the drift bench at each corner (the untrimmed run, then trimmed runs at 0, 17.5, 35, 52.5 and 70 C), which the sign-off run refuses for its time (outside CI, 18 whole-timer runs of 23 to 30 minutes of CPU each) |
 | `make mismatch-record` | runs the trim and line benches over the ten mismatch seeds at tt, which the sign-off run refuses for its time (outside CI, about 45 minutes on 8 cores) |
 | `make ripple-record` | runs the ripple bench at each corner, a run with 20 mV of 100 kHz square ripple on VDD beside one without (outside CI) |
 | `make miscount` | runs the shortest deck that shows the kit flip-flops mis-counting at the whole-timer step (outside CI) |
