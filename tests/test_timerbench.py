@@ -374,14 +374,15 @@ def test_line_without_a_temperature_fails(monkeypatch, capsys):
     assert "SIGNOFF_TEMP" in capsys.readouterr().err
 
 
-def test_ripple_is_left_to_its_record(monkeypatch, capsys):
+@pytest.mark.parametrize("bench", ["ripple", "drift"])
+def test_bench_is_left_to_its_record(monkeypatch, capsys, bench):
     ran = []
-    monkeypatch.setitem(timerbench.BENCHES, "ripple", lambda: ran.append("ripple"))
+    monkeypatch.setitem(timerbench.BENCHES, bench, lambda: ran.append(bench))
     monkeypatch.setenv("SIGNOFF_CORNER", "tt")
-    assert timerbench.main(["ripple"]) == 1
-    assert "make ripple-record" in capsys.readouterr().err and ran == []
+    assert timerbench.main([bench]) == 1
+    assert f"make {bench}-record" in capsys.readouterr().err and ran == []
     monkeypatch.setenv(timerbench.RECORD_RUNS, "1")
-    assert timerbench.main(["ripple"]) == 0 and ran == ["ripple"]
+    assert timerbench.main([bench]) == 0 and ran == [bench]
 
 
 class StopRun(Exception):
@@ -417,13 +418,3 @@ def test_logic_alone_runs_beside_the_timer_at_tt_only(signoff_env, monkeypatch, 
     assert calls == ([(8 * typed, 1.8)] if beside else [])
     # the failed timer run ends the logic's run instead of waiting for it
     assert stops == ([True] if beside else [])
-
-
-def test_drift_is_left_to_its_record(monkeypatch, capsys):
-    ran = []
-    monkeypatch.setitem(timerbench.BENCHES, "drift", lambda: ran.append("drift"))
-    monkeypatch.setenv("SIGNOFF_CORNER", "tt")
-    assert timerbench.main(["drift"]) == 1
-    assert "make drift-record" in capsys.readouterr().err and ran == []
-    monkeypatch.setenv(timerbench.RECORD_RUNS, "1")
-    assert timerbench.main(["drift"]) == 0 and ran == ["drift"]
