@@ -92,7 +92,10 @@ function_tt. Under it the loop bench's phase check finds phi_c off its count and
 row figures as nan, so function_tt has no value and fails.
 
 The sign-off run behind these figures ran on a clean clone on 8 cores (.ci/run, commit
-05ab3ff with the configuration now committed): SIGNOFF_TIME_PLACEHOLDER
+05ab3ff with the configuration now committed) and ended SIGNOFF OPEN: .ci/run took 63.0
+minutes, of which the specification check took 49.3 and the planted fault 13.2, and the
+fault was caught. Only documents, reasons in signoff/pending and a test refactor were
+committed after it.
 
 ## 4 Set-up and use
 
