@@ -957,6 +957,15 @@ reset and the step at release, not the loop after it, put the trim, drift and li
 bench's runs raced to make the link to the logic model in their shared folder, and one found
 it made by another. The link is now made once, under a lock.
 
+The same bench after the reset hold of 2.16 and the OTA tails of 2.15 (schematic, before
+trim, the vpre replica of the previous build) started where typed: +2.8%, -3.0% and -4.9%
+at release. From above the run settled as planned, within 0.02% in 13 periods with a fitted
+slowest pole of 0.59, at 7730.8 Hz. From below both runs climbed about 30 to 45 Hz a period,
+overshot to 7738 and 7741 Hz and were still falling at the end (7736.1 and 7738.7 Hz over
+their last 8 periods, slowest poles 0.77 and 0.80), so the runs from 3% above and 3% below
+ended 0.068% apart against the 0.02% asked. The approach from below, limited to I_b/C1 a
+period, and its overshoot are what remains between a typed start and a settled run.
+
 
 4.22 Sign-off stopped by a pending row without its reason
 ---------------------------------------------------------
