@@ -985,6 +985,22 @@ guesses. Nodesets for M2's drain and the node behind its switch at V_C, the sour
 switches' nodes a little below VDD and the node pre_d of M_pre's switches at V_N restore
 it: 51.4, 56.2 and 46.5 degrees, as before the hold.
 
+4.24 Typed V_C lifted at the start of the runs at ff_hot
+-------------------------------------------------------
+
+In the sign-off run of the fourth build the loop run at ff_hot started 44% fast at release:
+V_C rose from its typed 366.2 mV to 382.6 mV within the first 5 us of the run and to
+385.5 mV by 20 us, and then held through the reset as 2.16 intends. The loop came down from
+above and settled within its 24 periods (10302.1 Hz), but only just. The settle bench at
+ss_cold and ff_hot (signoff sim with QC_RECORD_RUNS=1, schematic, before trim) shows the same:
+at ss_cold the runs started as typed (+3.0%, -2.9% and -4.7%), settled from above in 12
+periods with a slowest pole of 0.69, and from below overshot and ended 0.062% apart from
+the run above; at ff_hot all three runs started 41 to 45% fast, whatever their typed start,
+and ended within 0.023% of each other. An earlier loop run at ff_hot, with the OTA tails of
+2.15 but before the reset hold and the new replica, started 1.7% slow, so the lift comes
+with one of those two. The likely path is the one-way precharge copying vpre while the new
+replica and the bias settle from the typed state, which was not run apart. It is open.
+
 5 Attempts on rows still open
 =============================
 
