@@ -81,8 +81,9 @@ signoff/pending, which CI prints.
 Corner figures are given in the order tt, ss_cold, ff_hot. The settling rule accepts a
 whole-timer frequency only when a straight line through the last 12 output periods leaves
 under 0.02% to settle, extrapolated with the corner's loop gain per period. Runs at each
-corner's own temperature and supply from its typed levels settle (the loop bench). The trim
-and line runs start 2 to 8% off lock, climb at about 0.5% a period from below and overshoot
+corner's own temperature and supply from its typed levels settle (the loop bench). Every run at ff_hot
+starts about 44% fast, because its typed V_C is lifted by about 19 mV in its first 5 us
+(design notes, section 4.24). The trim and line runs elsewhere start 2 to 8% off lock, climb at about 0.5% a period from below and overshoot
 by about 0.1%, so most are still moving after 20 output periods (design notes, sections
 4.21 and 5). The one-step trim at ss_cold, from 6374.7 Hz to code 29, lands 2.8% above the
 target.
