@@ -605,6 +605,10 @@ def mismatch_sample() -> str:
     return os.environ.get("SIGNOFF_SEED", "").strip()
 
 
+# Benches that the sign-off run leaves whole to their record targets, for its time
+LEFT_TO_RECORDS = ("ripple", "drift")
+
+
 def refused_in_signoff(bench: str) -> str:
     """Why the sign-off run leaves this run to a record target, or an empty string."""
     if recording():
@@ -612,10 +616,8 @@ def refused_in_signoff(bench: str) -> str:
     seed = mismatch_sample()
     if seed and bench in ("trim", "line"):
         return f"mismatch sample {seed} is not simulated in the sign-off run; make mismatch-record runs it"
-    if bench == "ripple":
-        return "the ripple runs are not simulated in the sign-off run; make ripple-record runs them"
-    if bench == "drift":
-        return "the drift runs are not simulated in the sign-off run; make drift-record runs them"
+    if bench in LEFT_TO_RECORDS:
+        return f"the {bench} runs are not simulated in the sign-off run; make {bench}-record runs them"
     if bench == "line":
         temperature = float(setting("SIGNOFF_TEMP"))
         own = CORNER_TEMPERATURE[corner_name()]

@@ -397,7 +397,6 @@ def test_logic_alone_runs_beside_the_timer_at_tt_only(signoff_env, monkeypatch, 
     monkeypatch.setenv("SIGNOFF_VDD", "1.8")
     started = threading.Event()
     calls = []
-
     stops = []
 
     def logic_run(folder, header, netlist, frequency, supply, *rest, runner=None):
