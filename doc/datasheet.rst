@@ -87,7 +87,7 @@ The macro qc_top has the ports below. Trim inputs are static.
      - TC trim, G_gp/G_hp from 0.50 (code 0) to 0.65 (code 15), nominal code 10
    * - clk_out
      - output
-     - about 8 kHz, rail to rail, 50% duty
+     - about 8 kHz, rail to rail, 50% duty, into 50 fF or less (the load of the power figure)
    * - lock
      - output
      - high after 32 output periods in which the acquisition current stayed off and the

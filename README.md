@@ -47,7 +47,7 @@ The macro qc_top has the ports below. Trim inputs are static.
 | en | input | high enables; low powers the loop down and clears lock |
 | f0 to f7 | input | frequency trim code ftrim, C_SW = 3.50 pF + code x 20 fF |
 | tc0 to tc3 | input | TC trim code tctrim, G_gp/G_hp from 0.50 to 0.65 |
-| clk_out | output | 8 kHz, rail to rail, 50% duty |
+| clk_out | output | about 8 kHz, rail to rail, 50% duty, into 50 fF or less (the load of the power figure) |
 | lock | output | high once the loop has settled, low while en is low |
 
 ## 3 Results
@@ -64,7 +64,7 @@ signoff/pending, which CI prints.
 | function_tt | 7200 to 8800 Hz at tt | 7732.2 Hz, met | loop bench at tt, typed start, 24 output periods after the reset at reltol 1e-4 |
 | function | 5600 to 12000 Hz | 7732.2, 6423.9 and 10302.1 Hz at tt, ss_cold and ff_hot, met | loop bench, as above |
 | clock_swing | 95% or more | 100% at every corner, met | loop bench |
-| power | 160 nW or less at tt | 145.1 nW, met | loop bench at tt: analog blocks from the whole-timer run, logic alone 11.86 nA beside it at eight times the typed lock frequency, at 1.8 V |
+| power | 160 nW or less at tt | 145.1 nW, met | loop bench at tt: analog blocks from the whole-timer run, logic alone 11.86 nA beside it at eight times the typed lock frequency, at 1.8 V, clk_out into 50 fF |
 | freq_trimmed | 7960 to 8040 Hz after trim | 8223.3 Hz at ss_cold, not met; no figure at tt and ff_hot | trim bench: at ss_cold the untrimmed run locked at 6374.7 Hz and code 29 gave 8223.3 Hz, 2.8% above the target; the untrimmed runs at tt and ff_hot are refused by the settling rule (0.021% and 0.030% still to come) |
 | mc_trimmed, mc_line_sens | as freq_trimmed and line_sens, 10 samples | no figure | refused in the sign-off run for its time; `make mismatch-record` |
 | drift_box | 1.0% or less | no figure | refused in the sign-off run for its time (`make drift-record`, not run in this build) |
